@@ -41,13 +41,13 @@ clean-seq:
 # --- tests, main job, CI ---------------------------------------------------
 # make test   the project's own tests: measurement code, sequencer RTL, sequencer netlist
 # make tt     the main job: build, run every bench at the typical corner through
-#             signoff sim, write docs/results-tt.md (generated; see scripts/results.tcl).
+#             signoff sim, write doc/results-tt.md (generated; see scripts/results.tcl).
 #             A missed row is a result (its status is in the table); a bench that
 #             gives no row or leaves one unmeasured fails the target.
 # make check  what CI runs: make test, then signoff run on each configuration, then
 #             print signoff/pending
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := dc loadstep loop psrr boost_bias pgcmp system shdn vinramp novin overload stepsys
+TT_BENCHES := dc loadstep loop psrr boost_bias pgcmp system shdn vinramp novin overload stepsys short
 
 .PHONY: test tt check test-meas
 test: test-meas test-rtl test-seq-spice
@@ -57,13 +57,39 @@ test-meas:
 
 tt: seq
 	@mkdir -p build/tt
+	@: > build/tt/runs.txt
 	@for b in $(TT_BENCHES); do \
 	  echo "== $$b"; \
-	  signoff sim signoff/nepra.toml $$b --corner tt > build/tt/$$b.txt 2>&1 || true; \
+	  cmd="signoff sim signoff/nepra.toml $$b --corner tt"; \
+	  $$cmd --out build/tt/$$b > build/tt/$$b.txt 2>&1 || true; \
+	  printf '%s\t%s\n' build/tt/$$b "$$cmd" >> build/tt/runs.txt; \
 	  grep -E '^row ' build/tt/$$b.txt || { cat build/tt/$$b.txt; echo "tt: bench $$b gave no row"; exit 1; }; \
 	  if grep -q 'not measured' build/tt/$$b.txt; then cat build/tt/$$b.txt; echo "tt: bench $$b left a row unmeasured"; exit 1; fi; \
 	done
-	$(TCLSH) scripts/results.tcl build/tt docs/results-tt.md
+	$(TCLSH) scripts/results.tcl tt build/tt/runs.txt doc/results-tt.md
+
+# make crossings  each block's shortest bench once at the crossings (outside CI); writes
+#                 doc/crossings-table.md (generated). Crossing: corner and --at settings.
+CROSSINGS := ss_hot_low:slow_cold:temp=125 ff_hot_low:fast_hot:vdd=2.2 \
+             ss_cold_high:slow_cold:vdd=3.6 ss_rclow:ss_rclow: ff_rchigh:ff_rchigh:
+CROSS_BENCHES := dc loadstep loop psrr boost_bias pgcmp system
+JOBS ?= $(shell nproc)
+
+.PHONY: crossings
+crossings: seq
+	@mkdir -p build/crossings
+	@: > build/crossings/runs.txt
+	@for x in $(CROSSINGS); do \
+	  name=$${x%%:*}; rest=$${x#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
+	  for b in $(CROSS_BENCHES); do \
+	    cmd="signoff sim scripts/crossings.toml $$b --corner $$corner$${at:+ --at $$at}"; \
+	    echo "== $$name $$b: $$cmd"; \
+	    $$cmd -j $(JOBS) --out build/crossings/$$name.$$b > build/crossings/$$name.$$b.txt 2>&1 || true; \
+	    printf '%s\t%s\n' build/crossings/$$name.$$b "$$cmd" >> build/crossings/runs.txt; \
+	    grep -E '^row ' build/crossings/$$name.$$b.txt || { cat build/crossings/$$name.$$b.txt; echo "crossings: $$name $$b gave no row"; }; \
+	  done; \
+	done
+	$(TCLSH) scripts/results.tcl crossings build/crossings/runs.txt doc/crossings-table.md
 
 check: seq test
 	@status=0; \

@@ -6,7 +6,7 @@ NEPRA novin: vin absent, vddl up, en high; pg must stay low
 .include $ROOT/build/seq/nepra_seq.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/load.spice
-.option method=gear
+.option method=gear trtol=1 chgtol=1e-16
 vvin vin 0 0
 vvddl vddl 0 {vddl}
 rref vref 0 10k
@@ -24,7 +24,7 @@ xload vout isink iref 0 nepra_load
 iref 0 iref 0
 .control
 set num_threads=1
-tran 2n 20u 0 0.5n
+tran 2n 20u 0 20n
 let pg = v(pg)
 let vddl = v(vddl)
 set wr_singlescale

@@ -9,7 +9,7 @@ NEPRA overload: 20 mA for 20 us, then 0.5 mA; pg must come back and vout recover
 .include $ROOT/build/seq/nepra_seq.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/load.spice
-.option method=gear
+.option method=gear trtol=1 chgtol=1e-16
 vvin vin 0 {vdd}
 vvddl vddl 0 {vddl}
 vrefs vref_s 0 1.2
@@ -29,7 +29,7 @@ xload vout isink iref 0 nepra_load
 iref 0 iref pwl(0 50u 30u 50u 30.2u 2m 50u 2m 50.2u 50u)
 .control
 set num_threads=1
-tran 2n 85u 0 0.5n
+tran 2n 85u 0 20n
 let vout = v(vout)
 let pg = v(pg)
 let iload = i(vsense)

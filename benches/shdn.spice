@@ -5,7 +5,7 @@ NEPRA shdn: shutdown current, en low, clock running, load off
 .include $ROOT/build/seq/nepra_seq.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/load.spice
-.option method=gear
+.option method=gear trtol=1 chgtol=1e-16
 vvin vin_s 0 {vdd}
 vmvin vin_s vin 0
 vvddl vddl_s 0 {vddl}
@@ -26,7 +26,7 @@ xload vout isink iref 0 nepra_load
 iref 0 iref 0
 .control
 set num_threads=1
-tran 2n 20u 0 0.5n
+tran 2n 20u 0 20n
 let ivin = i(vmvin)
 let ivddl = i(vmvddl)
 let clk = v(clk)

@@ -9,7 +9,7 @@ NEPRA stepsys: legal load steps after power-good must leave pg and boost_en high
 .include cells/nepra.spice
 .include $ROOT/build/seq/nepra_seq.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.option method=gear
+.option method=gear trtol=1 chgtol=1e-16
 vvin vin_s 0 {vdd}
 vmvin vin_s vin 0
 vvddl vddl_s 0 {vddl}
@@ -32,7 +32,7 @@ iref 0 iref pwl(0 50u 22.5u 50u 22.7u 500u 25.5u 500u 25.7u 50u 28.75u 50u 28.95
 .include $ROOT/benches/load.spice
 .control
 set num_threads=1
-tran 2n 48u 0 0.5n
+tran 2n 48u 0 20n
 let vout = v(vout)
 let pg = v(pg)
 let boost_en = v(xdut.boost_en)

@@ -3,14 +3,16 @@ NEPRA system: the macro with its sequencer, enabled from reset, at {iload}
 * transistor level). rst_n releases at 1 us, en rises at 2 us; clk 1 MHz with 5 ns edges
 * through 200 Ohm; vref and ibias through 10 kOhm; logic inputs through 1 kOhm. The load
 * mirror carries iload from the start (it carries nothing while vout is at 0 V).
-* 0 V sources read the currents into the vin and vddl pins. Gear integration, 0.5 ns
-* steps at most: the kit's cell netlists have no junction areas, and trapezoidal steps
-* let their floating internal nodes ring. Figures from benches/meas/post.tcl system.
+* 0 V sources read the currents into the vin and vddl pins. Figures from
+* benches/meas/post.tcl system.
+* Hazard: the kit's cell netlists have no junction areas, so a flip-flop's inner nodes
+* hold charges under ngspice's default chgtol (1e-14 C); step control then ignores them
+* and the flops race through on coarse steps. chgtol 1e-16 and trtol 1 keep them resolved.
 .include cells/nepra.spice
 .include $ROOT/build/seq/nepra_seq.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param iload=5e-3
-.option method=gear
+.option method=gear trtol=1 chgtol=1e-16
 vvin vin_s 0 {vdd}
 vmvin vin_s vin 0
 vvddl vddl_s 0 {vddl}
@@ -33,7 +35,7 @@ iref 0 iref {iload/10}
 .include $ROOT/benches/load.spice
 .control
 set num_threads=1
-tran 2n 40u 0 0.5n
+tran 2n 40u 0 20n
 let vout = v(vout)
 let en = v(en)
 let pg = v(pg)

@@ -1,10 +1,5 @@
-* nepra_ana: the analog top of NEPRA. Blocks, three level-shifter channels, and
-* estimated wire loads. vpd (the pass drain) is a pin apart from vout so that the loop
-* bench can break the loop there; the macro ties them.
-* Wire loads are estimates for the planned floorplan (core of EA, boost and comparator
-* beside the pass array, MIMs over the array), at ~0.1 fF/um for met1-met2 at minimum
-* width and ~0.25 fF/um for the wide output and supply straps; each cw_ line gives the
-* length assumed. They go once the core is drawn and extracted.
+* nepra_ana: the analog top; vpd (pass drain) is a pin apart from vout for the loop bench
+* wire loads: estimates for the planned floorplan, ~0.1 fF/um at minimum width, ~0.25 fF/um on straps
 .include cells/nepra_ea.spice
 .include cells/nepra_pass.spice
 .include cells/nepra_fb.spice
@@ -12,17 +7,15 @@
 .include cells/nepra_pgcmp.spice
 .include cells/nepra_lvlsh.spice
 .subckt nepra_ana vin vss vout vpd vddl vref ibias bias_en pass_en boost_en pgc
-* --- logic from the vddl domain to the vin domain, active high, OFF = 0
+* enables into the vin domain
 xls1 vin vddl vss bias_en bias_en_h nepra_lvlsh
 xls2 vin vddl vss pass_en pass_en_h nepra_lvlsh
 xls3 vin vddl vss boost_en boost_en_h nepra_lvlsh
-* --- blocks
 xea vin vss ibias vref fb vg bias_en_h pass_en_h ib_boost ib_cmp nepra_ea
 xpass vin vg vpd pass_en_h nepra_pass
 xfb vout fb pgtap vss nepra_fb
 xboost vin vss vout vg ib_boost boost_en_h nepra_boost
 xpg vin vss vddl vref pgtap ib_cmp bias_en_h pgc nepra_pgcmp
-* --- estimated wire loads
 * vg: EA and boost outputs to the gate strap across the 16 pass units, ~300 um
 cw_vg vg vss 30f
 * vpd, vout: wide strap from the pass drains to the divider, the boost's Cc and the pin, ~400 um

@@ -930,6 +930,77 @@ test post_rejects_unknown_bench_and_missing_folder {
     post_fails loadstep [file join $::base no-such-folder] {*not a folder*}
 }
 
+
+# short.dat, 0-40 us: sw high 5-15 us (release at 15 us); vout 1.8 V, 0.05 V
+# in the short, after the release a ramp to peak (V) at 16 us and a linear fall
+# to 1.8 V at tdown (us); pg high from tpg (us) on.
+proc gen_short {dir peak tdown tpg {swfall 15.0}} {
+    write_record [file join $dir short.dat] 40 0.01 {vout pg sw} [list short_point $peak $tdown $tpg $swfall]
+}
+proc short_point {peak tdown tpg swfall t} {
+    if {$t < 5.0} {
+        set vout 1.8
+    } elseif {$t < 15.0} {
+        set vout 0.05
+    } elseif {$t < 16.0} {
+        set vout [ramp $t 15.0 1.0 0.05 $peak]
+    } else {
+        set vout [ramp $t 16.0 [expr {$tdown - 16.0}] $peak 1.8]
+    }
+    list $vout [logic $t $tpg] [logic $t 5.0 $swfall]
+}
+
+test short_known_return_time {
+    # 2.8 V at 16 us falling to 1.8 V at 26 us: 1.854 V is crossed at 26 - 0.54 us
+    set d [scratch sh1]
+    gen_short $d 2.8 26.0 30.0
+    set f [figs [meas::short $d]]
+    near [dict get $f t_back_us] [expr {26.0 - 10.0 * 0.054 - 15.0}] 1e-6 t_back_us
+    near [dict get $f pg_out_us] 0 1e-12 pg_out_us
+    post_prints short $d {t_back_us pg_out_us}
+}
+
+test short_undershoot_side_reads_the_low_edge {
+    # peak under the window: the ramp from 0.05 V to 1.5 V then up to 1.8 V at 26 us;
+    # re-entry through 1.746 V at 26 - 10 * 0.054 / 0.3 us
+    set d [scratch sh2]
+    gen_short $d 1.5 26.0 30.0
+    near [dict get [figs [meas::short $d]] t_back_us] [expr {26.0 - 10.0 * 0.054 / 0.3 - 15.0}] 1e-6 t_back_us
+}
+
+test short_pg_high_out_of_window {
+    # pg rises at 20 us while vout is still above 1.854 V until 25.46 us
+    set d [scratch sh3]
+    gen_short $d 2.8 26.0 20.0
+    near [dict get [figs [meas::short $d]] pg_out_us] [expr {26.0 - 0.54 - 20.0}] 0.02 pg_out_us
+}
+
+test short_pg_before_release_not_counted {
+    # pg high from 1 us, through the short: only the time after the release counts,
+    # less the 0.108 / 2.75 us that the rising ramp spends inside the window
+    set d [scratch sh4]
+    gen_short $d 2.8 26.0 1.0
+    near [dict get [figs [meas::short $d]] pg_out_us] [expr {26.0 - 0.54 - 15.0 - 0.108 / 2.75}] 0.02 pg_out_us
+}
+
+test short_not_back_fails {
+    set d [scratch sh5]
+    gen_short $d 2.8 60.0 30.0
+    post_fails short $d {*not back*}
+}
+
+test short_no_release_fails {
+    set d [scratch sh6]
+    gen_short $d 2.8 26.0 30.0 Inf
+    post_fails short $d {*sw has*}
+}
+
+test short_missing_column_fails {
+    set d [scratch sh7]
+    write_record [file join $d short.dat] 10 0.01 {vout pg} {apply {{t} {list 1.8 1.8}}}
+    post_fails short $d {*sw*}
+}
+
 test cleanup_scratch {
     file delete -force $::base
 }

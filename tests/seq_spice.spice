@@ -29,8 +29,8 @@ Cg pg       0 5f
 set num_threads=1
 * Gear, 0.5 ns max step: with trapezoidal and a 2 ns step the flops' floating
 * internal nodes ring and a master latch flipped at a clock edge.
-option method=gear
-tran 1n 31u 0 0.5n
+option method=gear trtol=1 chgtol=1e-16
+tran 1n 31u 0 20n
 meas tran t_bias_en  when v(bias_en)=0.9  rise=1
 meas tran t_pass_en  when v(pass_en)=0.9  rise=1
 meas tran t_boost_en when v(boost_en)=0.9 rise=1

@@ -657,6 +657,63 @@ proc meas::recover {dir} {
                 vout_peak_after_v [meas::window_max $t $vout $tf $tend]]
 }
 
+# Time after t0 at which v last enters [lo, hi] and stays there to the end:
+# the re-entry is interpolated on the band edge it crosses; 0 if v never leaves
+# the band after t0. Fails if v is outside the band at the end of the record.
+proc meas::back_in_band {t v t0 lo hi} {
+    lassign [meas::segment $t $v $t0 [lindex $t end]] ts vs
+    set k [expr {[llength $ts] - 1}]
+    set vk [lindex $vs $k]
+    if {$vk < $lo || $vk > $hi} {
+        error "not back within $lo .. $hi at the end of the record ([format %.4g $vk])"
+    }
+    while {$k >= 0 && [lindex $vs $k] >= $lo && [lindex $vs $k] <= $hi} { incr k -1 }
+    if {$k < 0} { return 0.0 }
+    set t0k [lindex $ts $k]
+    set t1k [lindex $ts [expr {$k + 1}]]
+    set v0k [lindex $vs $k]
+    set v1k [lindex $vs [expr {$k + 1}]]
+    set edge [expr {$v0k > $hi ? $hi : $lo}]
+    return [expr {$t0k + ($t1k - $t0k) * ($edge - $v0k) / ($v1k - $v0k) - $t0}]
+}
+
+# short.dat (time, vout, pg, sw): vout shorted to ground while sw is high (one
+# pulse; threshold half of max(sw)), the release is sw's fall. Window 1.746-1.854 V.
+#  t_back_us  = time from the release until vout is within the window for the
+#               rest of the record (fails if it is not back at the end);
+#  pg_out_us  = time after the release with pg high (half of max(pg)) while
+#               vout is outside the window, taken at each interval's midpoint.
+proc meas::short {dir {lo 1.746} {hi 1.854}} {
+    set tab [meas::load $dir short.dat]
+    set t [meas::check_scale $tab time]
+    set vout [meas::col $tab vout]
+    set pg [meas::col $tab pg]
+    set sw [meas::col $tab sw]
+    set thr [meas::logic_threshold $sw sw]
+    set rises [meas::crossings $t $sw $thr rise]
+    set falls [meas::crossings $t $sw $thr fall]
+    if {[llength $rises] != 1 || [llength $falls] != 1 || [lindex $falls 0] <= [lindex $rises 0]} {
+        error "short.dat: sw has [llength $rises] rise(s) and [llength $falls] fall(s),\
+               need one pulse"
+    }
+    set trel [lindex $falls 0]
+    set pthr [meas::logic_threshold $pg pg]
+    set out 0.0
+    for {set i 1} {$i < [llength $t]} {incr i} {
+        set ta [lindex $t [expr {$i - 1}]]
+        set tb [lindex $t $i]
+        if {$tb <= $trel} continue
+        set ta [expr {max($ta, $trel)}]
+        set tm [expr {0.5 * ($ta + $tb)}]
+        set vm [meas::value_at $t $vout $tm]
+        if {[meas::value_at $t $pg $tm] > $pthr && ($vm < $lo || $vm > $hi)} {
+            set out [expr {$out + $tb - $ta}]
+        }
+    }
+    return [list t_back_us [expr {1e6 * [meas::back_in_band $t $vout $trel $lo $hi]}] \
+                pg_out_us [expr {1e6 * $out}]]
+}
+
 # pgstay.dat (time, pg, vddl): pg_max_v = max pg over the record.
 proc meas::pgstay {dir} {
     set tab [meas::load $dir pgstay.dat]
@@ -692,5 +749,5 @@ proc meas::holdhigh {dir} {
 
 # Bench names post.tcl accepts.
 proc meas::benches {} {
-    return {loadstep loop psrr system shdn pgcmp boost_bias run_vmax recover pgstay holdhigh}
+    return {loadstep loop psrr system shdn pgcmp boost_bias run_vmax recover pgstay holdhigh short}
 }

@@ -1,0 +1,51 @@
+NEPRA short: vout shorted to ground through 1 Ohm for 10 us after power-good, then released
+* nepra with its sequencer from reset at 5 mA, as in the system bench; the short is a wide
+* 5 V NMOS in series with 1 Ohm, its gate driven 0 -> vin with 20 ns edges (sw), on from
+* 16 us to 26 us (pg is high from ~14.5 us). Rows: vout back within 1.746-1.854 V within 25 us of the release, pg never
+* high while vout is out of that window after the release; the peak and the short's current
+* are printed. Figures t_back_us, pg_out_us from benches/meas/post.tcl short.
+.include cells/nepra.spice
+.include $ROOT/build/seq/nepra_seq.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/load.spice
+.param iload=5e-3
+.option method=gear trtol=1 chgtol=1e-16
+vvin vin 0 {vdd}
+vvddl vddl 0 {vddl}
+vrefs vref_s 0 1.2
+rref vref_s vref 10k
+iib 0 ib_s 2u
+rib ib_s ibias 10k
+vclk clk_s 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
+rclk clk_s clk 200
+vrst rst_s 0 pwl(0 0 1u 0 1.005u {vddl})
+rrst rst_s rst_n 1k
+ven en_s 0 pwl(0 0 2u 0 2.005u {vddl})
+ren en_s en 1k
+xdut vin 0 vout vddl vref ibias clk rst_n en pg nepra
+cpg pg 0 50f
+vsense vout isink 0
+xload vout isink iref 0 nepra_load
+iref 0 iref {iload/10}
+* short: W 2000 / L 0.5 as 40 fingers (~0.5 Ohm on) and 1 Ohm
+vsw sw 0 pwl(0 0 16u 0 16.02u {vdd} 26u {vdd} 26.02u 0)
+vshort vout vs1 0
+rshort vs1 vs2 1
+xshort vs2 sw 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=40 ad=580 as=580 pd=23.2 ps=123.2
+.control
+set num_threads=1
+tran 2n 52u 0 20n
+meas tran vout_peak_v max v(vout) from=26u to=52u
+meas tran ishort_ma avg i(vshort) from=21u to=26u
+let ishort_ma = ishort_ma * 1000
+echo "vout_peak_v = $&vout_peak_v"
+echo "ishort_ma = $&ishort_ma"
+let vout = v(vout)
+let pg = v(pg)
+let sw = v(sw)
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata short.dat vout pg sw
+.endc
+.end

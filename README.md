@@ -42,7 +42,7 @@ outside this repository; the locked limits are copied in signoff/nepra.limits.to
 Every figure below comes from the schematic (hand-written SPICE with estimated wire
 loads), simulated by signoff at the typical corner (tt, vin 3.0 V, 27 C, vddl
 1.8 V), each from the run named beside it (`signoff sim signoff/nepra.toml BENCH
---corner tt`; `make tt` runs them all and writes docs/results-tt.md). Nothing here is
+--corner tt`; `make tt` runs them all and writes doc/results-tt.md). Nothing here is
 extracted or from a model yet; the slow and fast corners stand in signoff/pending.
 
 | figure | limit | result (schematic, tt) | run (BENCH) |
@@ -78,7 +78,7 @@ figures and causes in signoff/pending.
 On a fresh machine of the project's kind (the kit under PDK_ROOT, ngspice, Yosys,
 Icarus and signoff on the path):
 
-    make tt        # builds the sequencer netlist, runs the whole circuit and every bench at tt, writes docs/results-tt.md
+    make tt        # builds the sequencer netlist, runs the whole circuit and every bench at tt, writes doc/results-tt.md
     bash .ci/run   # what CI runs: installs what it uses, make check (make test, signoff run on each configuration, signoff/pending)
 
 `make test` alone runs the project's own tests: the measurement code
