@@ -1,9 +1,5 @@
 NEPRA short: vout shorted to ground through 1 Ohm for 10 us after power-good, then released
-* nepra with its sequencer from reset at 5 mA, as in the system bench; the short is a wide
-* 5 V NMOS in series with 1 Ohm, its gate driven 0 -> vin with 20 ns edges (sw), on from
-* 16 us to 26 us (pg is high from ~14.5 us). Rows: vout back within 1.746-1.854 V within 25 us of the release, pg never
-* high while vout is out of that window after the release; the peak and the short's current
-* are printed. Figures t_back_us, pg_out_us from benches/meas/post.tcl short.
+* rows: back within 1.746-1.854 V within 25 us of the release; pg never high out of it
 .include cells/nepra.spice
 .include $ROOT/build/seq/nepra_seq.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -27,7 +23,7 @@ cpg pg 0 50f
 vsense vout isink 0
 xload vout isink iref 0 nepra_load
 iref 0 iref {iload/10}
-* short: W 2000 / L 0.5 as 40 fingers (~0.5 Ohm on) and 1 Ohm
+* short after pg: 5 V NMOS W 2000 / L 0.5 (~0.5 Ohm on) and 1 Ohm, 16-26 us
 vsw sw 0 pwl(0 0 16u 0 16.02u {vdd} 26u {vdd} 26.02u 0)
 vshort vout vs1 0
 rshort vs1 vs2 1
