@@ -1,10 +1,6 @@
 NEPRA dc: output voltage of nepra_ana, enabled, at {vdd} and {iload}
-* bias_en and pass_en sit at vddl as the settled sequencer leaves them; vpd is tied to
-* vout. boost_en is low: the boost's gates sit on their replicas, as the precharge
-* leaves them. Their zero-bias conductance (pseudo-resistors, < 1 fA at ss, -40 C) is
-* below what .op resolves, so with boost_en high the gates' DC would be set by the
-* simulator's gmin rather than by the circuit; in silicon they hold the precharged
-* level, and the leakage shift from it is measured apart (boost_bias).
+* bias_en, pass_en and boost_en sit at vddl as the settled sequencer leaves them; vpd
+* is tied to vout.
 * vref (1.2 V) and ibias (2 uA) come through 10 kOhm; the load is the chip's mirror sink.
 .include cells/nepra_ana.spice
 .include $ROOT/benches/load.spice
@@ -15,7 +11,7 @@ vrefs vref_s 0 1.2
 rref vref_s vref 10k
 iib 0 ib_s 2u
 rib ib_s ibias 10k
-xdut vin 0 vout vout vddl vref ibias vddl vddl 0 pgc nepra_ana
+xdut vin 0 vout vout vddl vref ibias vddl vddl vddl pgc nepra_ana
 cpgc pgc 0 5f
 vsense vout isink 0
 xload vout isink iref 0 nepra_load
