@@ -1,21 +1,17 @@
 * nepra_ana: the analog top; vpd (pass drain) is a pin apart from vout for the loop bench
 * wire loads: estimates for the planned floorplan, ~0.1 fF/um at minimum width, ~0.25 fF/um on straps
-.include cells/nepra_ea.spice
+.include cells/nepra_core.spice
 .include cells/nepra_pass.spice
 .include cells/nepra_fb.spice
-.include cells/nepra_boost.spice
-.include cells/nepra_pgcmp.spice
 .include cells/nepra_lvlsh.spice
 .subckt nepra_ana vin vss vout vpd vddl vref ibias bias_en pass_en boost_en pgc
 * enables into the vin domain
 xls1 vin vddl vss bias_en bias_en_h nepra_lvlsh
 xls2 vin vddl vss pass_en pass_en_h nepra_lvlsh
 xls3 vin vddl vss boost_en boost_en_h nepra_lvlsh
-xea vin vss ibias vref fb vg bias_en_h pass_en_h ib_boost ib_cmp nepra_ea
+xcore vin vss vddl ibias vref fb pgtap vout vg bias_en_h pass_en_h boost_en_h pgc nepra_core
 xpass vin vg vpd pass_en_h nepra_pass
 xfb vout fb pgtap vss nepra_fb
-xboost vin vss vout vg ib_boost boost_en_h nepra_boost
-xpg vin vss vddl vref pgtap ib_cmp bias_en_h pgc nepra_pgcmp
 * vg: EA and boost outputs to the gate strap across the 16 pass units, ~300 um
 cw_vg vg vss 30f
 * vpd, vout: wide strap from the pass drains to the divider, the boost's Cc and the pin, ~400 um
@@ -26,9 +22,6 @@ cw_fb fb vss 15f
 cw_pgtap pgtap vss 15f
 * vref: pin to the EA and the comparator, ~300 um
 cw_vref vref vss 30f
-* ib_boost and ib_cmp: bias currents across the core, ~150 um each
-cw_ibb ib_boost vss 15f
-cw_ibc ib_cmp vss 15f
 * shifted enables to the three blocks, ~200 um each
 cw_ben bias_en_h vss 20f
 cw_pen pass_en_h vss 20f
