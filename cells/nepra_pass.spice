@@ -1,6 +1,6 @@
 .subckt nepra_pass vin vg vpd pass_en_h
 * pass units, 4 fingers of 10 um, drains inner
-* 1200 um: near saturation at vsd 0.39 V, ss 125 C (PSRR)
+* 960 um: PSRR >= 25 dB at vsd 0.4 V, 125 C; wider pulls the Rz pole into the 5 mA crossover
 xp1 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
 xp2 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
 xp3 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
@@ -25,23 +25,17 @@ xp21 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6
 xp22 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
 xp23 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
 xp24 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
-xp25 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
-xp26 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
-xp27 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
-xp28 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
-xp29 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
-xp30 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
 * off pull-up, weak on purpose
 xpu vg pass_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* rz 4.3 kOhm, zero near the 0.1 mA crossover
-xrz vg nz vin sky130_fd_pr__res_high_po w=1 l=12
-* cz 34 pF, 19 MIM units, top plate on nz
-xcz nz vin sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=19
-* current limit: sense unit over 0.93 MOhm, clamp onto vg
+* rz ~3.6 kOhm: its pole with the gate sits above the 5 mA crossover
+xrz vg nz vin sky130_fd_pr__res_high_po w=1 l=10
+* cz 40 pF, 22 MIM units, top plate on nz: zero under the 0.1 mA crossover
+xcz nz vin sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
+* current limit: sense unit over 0.7 MOhm, clamp onto vg
 * It trips at a pass vsg of about two PMOS thresholds, so the limit falls with
 * temperature (short ~16 mA at 125 C, ~38 mA at 27 C); at ss -40 C, vin 2.2 V it
 * never acts and vin alone bounds a short (~58 mA).
 xms vpd vg na na sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
-xrc vin na vin sky130_fd_pr__res_high_po w=0.35 l=1000
+xrc vin na vin sky130_fd_pr__res_high_po w=0.35 l=750
 xmc vg na vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
 .ends nepra_pass
