@@ -1,10 +1,6 @@
-NEPRA overload: 20 mA for 20 us, then 0.5 mA; pg must come back and vout recover
-* nepra enabled from reset at 0.5 mA (as the system bench); at 30 us the load mirror's
-* reference steps to 2 mA (20 mA asked: the pass cannot give it and vout collapses),
-* at 50 us back to 0.5 mA. The sequencer sees pgc low, drops pg and boost_en
-* (re-precharge), and repeats its pgc-rise sequence. Figures from benches/meas/post.tcl
-* recover: t_pg_back_us (<= 25), vout_end_v (within 3%), vout_peak_after_v (<= 1.9 V).
-* Design review finding R4.
+NEPRA overload: 40 mA for 20 us, then 0.5 mA; pg must come back and vout recover
+* 40 mA from 20 to 40 us: past the pass current limit at every corner, so vout
+* collapses and the sequencer drops pg and boost_en; then 0.5 mA
 .include cells/nepra.spice
 .include $ROOT/build/seq/nepra_seq.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -26,10 +22,10 @@ xdut vin 0 vout vddl vref ibias clk rst_n en pg nepra
 cpg pg 0 50f
 vsense vout isink 0
 xload vout isink iref 0 nepra_load
-iref 0 iref pwl(0 50u 30u 50u 30.2u 2m 50u 2m 50.2u 50u)
+iref 0 iref pwl(0 50u 20u 50u 20.2u 4m 40u 4m 40.2u 50u)
 .control
 set num_threads=1
-tran 2n 85u 0 20n
+tran 2n 70u 0 20n
 let vout = v(vout)
 let pg = v(pg)
 let iload = i(vsense)

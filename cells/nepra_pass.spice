@@ -33,8 +33,8 @@ xrz vg nz vin sky130_fd_pr__res_high_po w=1 l=10
 xcz nz vin sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 * current limit: sense unit over 0.7 MOhm, clamp onto vg
 * It trips at a pass vsg of about two PMOS thresholds, so the limit falls with
-* temperature (short ~16 mA at 125 C, ~38 mA at 27 C); at ss -40 C, vin 2.2 V it
-* never acts and vin alone bounds a short (~58 mA).
+* temperature (short ~13 mA at ff 125 C, ~30 mA at tt 27 C); at ss -40 C, vin 2.2 V it
+* never acts and the pass alone bounds a short (~45 mA).
 xms vpd vg na na sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
 xrc vin na vin sky130_fd_pr__res_high_po w=0.35 l=750
 xmc vg na vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
