@@ -19,9 +19,9 @@ xls3 vin vddl vss boost_en boost_en_h nepra_lvlsh
 * --- blocks
 xea vin vss ibias vref fb vg bias_en_h pass_en_h ib_boost ib_cmp nepra_ea
 xpass vin vg vpd pass_en_h nepra_pass
-xfb vout fb pgtap vss nepra_fb
+xfb vout fb pgtap pgtap_h ovtap ovtap_h vss nepra_fb
 xboost vin vss vout vg ib_boost boost_en_h nepra_boost
-xpg vin vss vddl vref pgtap ib_cmp bias_en_h pgc nepra_pgcmp
+xpg vin vss vddl vref pgtap pgtap_h ovtap ovtap_h ib_cmp bias_en_h pgc nepra_pgcmp
 * --- estimated wire loads
 * vg: EA and boost outputs to the gate strap across the 16 pass units, ~300 um
 cw_vg vg vss 30f
@@ -31,6 +31,9 @@ cw_vout vout vss 50f
 * fb and pgtap: divider taps to the EA and the comparator, ~150 um each
 cw_fb fb vss 15f
 cw_pgtap pgtap vss 15f
+cw_pgtaph pgtap_h vss 15f
+cw_ovtap ovtap vss 15f
+cw_ovtaph ovtap_h vss 15f
 * vref: pin to the EA and the comparator, ~300 um
 cw_vref vref vss 30f
 * ib_boost and ib_cmp: bias currents across the core, ~150 um each

@@ -1,11 +1,6 @@
-* nepra_fb: feedback divider and output capacitance.
-* 57 equal res_high_po units (w 0.35 um, l 6 um, ~6.5 kOhm each, ~370 kOhm in all,
-* ~4.9 uA at 1.8 V). Taps counted from vss: fb at 38/57 = 2/3 (1.200 V at vout 1.800 V),
-* pgtap at 40/57 = 0.70175 (1.200 V at vout 1.710 V: the power-good rising trip).
-* One unit size throughout so that the ratios hold over process and temperature.
-* cout: 100 pF of cap_mim_m3_1 as 55 units of 30 um x 30 um (1.81 pF each).
-.subckt nepra_fb vout fb pgtap vss
-* 17 units vout -> pgtap
+.subckt nepra_fb vout fb pgtap pgtap_h ovtap ovtap_h vss
+* one unit size: ratios track
+* vout to n41, 16 units
 xr57 vout n56 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr56 n56 n55 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr55 n55 n54 vss sky130_fd_pr__res_high_po w=0.35 l=6
@@ -22,13 +17,31 @@ xr45 n45 n44 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr44 n44 n43 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr43 n43 n42 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr42 n42 n41 vss sky130_fd_pr__res_high_po w=0.35 l=6
-xr41 n41 pgtap vss sky130_fd_pr__res_high_po w=0.35 l=6
-* 2 units pgtap -> fb
+* pgtap_h, 40.5/57: falling trip 1.689 V
+* half units of two in parallel
+xr41a n41 pgtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr41b n41 pgtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr41c pgtap_h pgtap vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr41d pgtap_h pgtap vss sky130_fd_pr__res_high_po w=0.35 l=6
+* pgtap, 40/57: rising trip 1.710 V
 xr40 pgtap n39 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr39 n39 fb vss sky130_fd_pr__res_high_po w=0.35 l=6
-* 38 units fb -> vss
-xr38 fb n37 vss sky130_fd_pr__res_high_po w=0.35 l=6
-xr37 n37 n36 vss sky130_fd_pr__res_high_po w=0.35 l=6
+* fb, 38/57: 1.200 V at 1.800 V
+* ovtap_h, 37.25/57: over-voltage release 1.836 V
+* half and quarter units in parallel
+xr38a fb n38h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr38b fb n38h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr38c n38h ovtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr38d n38h ovtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr38e n38h ovtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr38f n38h ovtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+* ovtap, 37/57: over-voltage trip 1.849 V
+xr38k ovtap_h ovtap vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr38l ovtap_h ovtap vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr38m ovtap_h ovtap vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr38n ovtap_h ovtap vss sky130_fd_pr__res_high_po w=0.35 l=6
+* ovtap to vss, 37 units
+xr37 ovtap n36 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr36 n36 n35 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr35 n35 n34 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr34 n34 n33 vss sky130_fd_pr__res_high_po w=0.35 l=6
@@ -65,6 +78,6 @@ xr4 n4 n3 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr3 n3 n2 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr2 n2 n1 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr1 n1 vss vss sky130_fd_pr__res_high_po w=0.35 l=6
-* 100 pF output capacitance (MIM top plate c0 on vout)
+* cout 100 pF, 30 um units
 xcout vout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 .ends nepra_fb

@@ -1,96 +1,122 @@
-* nepra_pgcmp: power-good comparator, pgtap against vref; rising trip at pgtap = vref.
-* Ports: vin (supply), vss, vddl (1.8 V logic rail), vref (1.2 V, gate only), pgtap (divider
-* tap, gate only), ib_cmp (1.0 uA sourced in by a vin-side mirror), bias_en_h (vin-domain
-* enable, 0 or vin), pgc (vddl-domain output, 1 = power good).
-*
-* Stage 1: native NMOS pair (weak inversion, 0.5 uA a side) with a PMOS mirror load p3 (diode,
-* x) -> p4 (y). y rises when i1 (pgtap side) exceeds i2: rising trip at i1 = i2, pgtap = vref.
-* At the trip y is within ~0.1 V of x, so p3/p4 and m1/m2 see nearly equal Vds (systematic
-* offset < 1 mV at vout).
-* Hysteresis: while good, ps connects p6 (0.4 x p3) in parallel with p4; the mirror ratio
-* becomes 1.4 and the falling trip is at i1/i2 = 1/1.4, pgtap = vref - n*Vt*ln(1.4)
-* (~14 mV at pgtap = 20 mV at vout at 27 C, PTAT). Both trips are set by device ratios.
-* Headroom: p3/p4 run in weak inversion (W/L 200) so |Vgs| stays <= 1.1 V at ss, -40 C,
-* 0.5 uA; with the pair source at 0.8-0.9 V the pair keeps >= 0.2 V Vds at vin 2.2 V.
-* Stage 2: p8 (p3/20, cascoded by pc) against a 0.5 uA sink ms: o1 = 0 when good, vin when
-* not good; inverter -> o2 (vin domain, high = good). No stage-2 current while good.
-* Crossing: 5 V NMOS nx (gate o2) pulls pgn down against a ~50 nA vddl pull-up (ten long
-* pfet_01v8 in series, gates at vss); a vddl inverter gives pgc. With vin absent, bias off or
-* not good, o2 = 0, so pgn = vddl and pgc = 0.
-* vin headroom check (uvok): below vin ~1.9-2.1 V (corner dependent, always < 2.2 V) stage 1
-* has no headroom and cannot be trusted; uvok then forces o1 high, so pgc = 0 through a vin
-* ramp or brown-out even with the bias present.
-* bias_en_h low: mirror gate clamped to vss; x, y, tail, rt, o1 pulled to vin, uvok to vss
-* (o2 = 0); no static current.
-.subckt nepra_pgcmp vin vss vddl vref pgtap ib_cmp bias_en_h pgc
-* --- bias: 1.0 uA received into a diode, mirrored to the tail (1:1) and the stage-2 sink (1:2)
+.subckt nepra_pgcmp vin vss vddl vref pgtap pgtap_h ovtap ovtap_h ib_cmp bias_en_h pgc
+* bias: 1 uA in, tails 1 and 0.5 uA
 xmnb ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xmt tail ib_cmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-* sink 0.5 uA (fast o1 fall); p8 (p3/20) then trips with y ~0.1 V below x: < 0.5 mV at the input
+xmto tailo ib_cmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* stage-2 sinks 0.5 and 0.25 uA
 xms s1 ib_cmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* sink enabled only while vin is high enough (uvok)
 xmsd o1 uvok s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* bias off (enb high): mirror gate held at vss
-xmnbd ib_cmp enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* enable inverter (full-swing input, no static current)
+xmso ov1 ib_cmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* enable inverter; bias off clamps ib_cmp
 xmpe enb bias_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xmne enb bias_en_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* --- input pair: native, weak inversion at 0.5 uA; gate area 160 um2 each for matching
-* (6 mV*um/sqrt(WL) per device)
-xm1 x pgtap tail vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.029 nrs=0.029
-xm2 y vref tail vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.029 nrs=0.029
-* --- mirror load: short L, wide (weak inversion, low |Vgs|); area 200 um2 for matching
-* (12 mV*um/sqrt(WL) per device)
-xp3 x x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=4 ad=29 as=43.5 pd=201.16 ps=301.74 nrd=0.0058 nrs=0.0058
-xp4 y x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=4 ad=29 as=43.5 pd=201.16 ps=301.74 nrd=0.0058 nrs=0.0058
-* hysteresis: p6 = 0.4 x p3 switched onto y by ps while good (o1 low)
-xp6 h x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 nrd=0.0072 nrs=0.0072
-xps y o1 h vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* bias off: x, y, tail and o1 pulled to vin (natives then off: no static path)
+xmnbd ib_cmp enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* hysteresis: tail steered to the pgtap_h pair while good
+* (40.5/57, 21 mV at vout); no switch on a gate, no kick
+xsa ta ga tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xsb tb gb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* native pairs, weak inversion, 160 um2 each
+xm1 x pgtap ta vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
+xm2 y vref ta vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
+xm1h x pgtap_h tb vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
+xm2h y vref tb vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
+* mirror, W/L 200: |Vgs| <= 1.1 V at ss, -40 C
+xp3 x x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=4 ad=58 as=58 pd=202.32 ps=302.32 nrd=0.0058 nrs=0.0058
+xp4 y x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=4 ad=58 as=58 pd=202.32 ps=302.32 nrd=0.0058 nrs=0.0058
+* bias off: x, y, tail, o1, rt to vin
 xpxe x bias_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xpye y bias_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xpte tail bias_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xpoe o1 bias_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* --- vin headroom check. mr/nr: replica of the tail (native follower from vref at the
-* pair's current density, 0.1 uA), independent of pgtap. puv needs vin > rt + |Vgs(p3)| +
-* ~0.15 V to beat the 0.1 uA sink nuv; below that (vin ramp, brown-out) stage 1 cannot tell
-* good from not good, so uvok low forces o1 high (not good) and opens the o1 sink
+xpre rt bias_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* headroom check: tail replica at 0.1 uA
+* Below vin ~2 V the pair cannot tell good from not good: uvok low then holds o1 high.
 xmr vin vref rt vss sky130_fd_pr__nfet_05v0_nvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xnr rt ib_cmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xpre rt bias_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xpuv uvok rt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xnuv uvok ib_cmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xpfo o1 uvok vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-* bias off: uvok held at vss; after enable puv recharges it through cuv, which keeps
-* the output at not good for ~1 us while stage 1 settles from its preset (x, y at vin)
+* enable hold-off, ~1 us through cuv
 xnue uvok enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xcuv uvok vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* --- stage 2: p8 = p3/20 (small, to keep the gate load on y low) against ms
+* stage 2: p3/20; cascode, no Miller on y
 xp8 c8 y vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-* cascode, gate at vss (source settles ~|Vth| above vss): isolates y from the o1 swing
-* (no Miller multiplication of p8 Cgd, which otherwise slows the trip on slow ramps)
 xpc o1 vss c8 vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-* vin-domain inverter: o2 = 1 when good
-xpo o2 o1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xno o2 o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* --- crossing into vddl: nx pulls pgn low when o2 is high (good)
-xnx pgn o2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* ~50 nA pull-up (tt, 1.8 V): 13 pfet_01v8 0.42/15 in series, gates at vss (L 20 has no
-* valid model bin at ss, -40 C: BSIM4 stops on a negative Pclm; L 15 holds at all corners)
-xpu1 u1 vss vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xpu2 u2 vss u1 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xpu3 u3 vss u2 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xpu4 u4 vss u3 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xpu5 u5 vss u4 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xpu6 u6 vss u5 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xpu7 u7 vss u6 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xpu8 u8 vss u7 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xpu9 u9 vss u8 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xpu10 u10 vss u9 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xpu11 u11 vss u10 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xpu12 u12 vss u11 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xpu13 pgn vss u12 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-* vddl output inverter (L 0.5 for low leakage at 125 C): pgc = 1 when pgn is low
-xpi pgc pgn vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
-xni pgc pgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+* o2 high when above the lower trip
+* Schmitt trigger: the steering kick dips o1 by ~0.1 V
+xpso1 op o1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpso2 o2 o1 op vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpso3 op o2 vss vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnso1 on o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnso2 o2 o1 on vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnso3 on o2 vin vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpo3 o3 o2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xno3 o3 o2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* steering gates: NAND latch, make before break
+* (a gap would leave the mirror pushing y with no tail)
+xpgaa ga o2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpgab ga gb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xngaa ga o2 ga1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xngab ga1 gb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpgba gb o3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpgbb gb ga vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xngba gb o3 gb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xngbb gb1 ga vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* over-voltage: tail steered to the ovtap_h pair while over
+* (37.25/57, 12 mV at vout)
+xsoa toa gao tailo vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xsob tob gbo tailo vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* over-voltage pairs and mirror as above
+xm1o xo ovtap toa vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
+xm2o yo vref toa vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
+xm1oh xo ovtap_h tob vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
+xm2oh yo vref tob vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
+xp3o xo xo vin vin sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=4 ad=58 as=58 pd=202.32 ps=302.32 nrd=0.0058 nrs=0.0058
+xp4o yo xo vin vin sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=4 ad=58 as=58 pd=202.32 ps=302.32 nrd=0.0058 nrs=0.0058
+* bias off: xo, yo, tailo to vin, ov1 low
+xpxoe xo bias_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpyoe yo bias_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xptoe tailo bias_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnoe ov1 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* stage 2: ov1 high when not over
+xp8o c8o yo vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xpco ov1 vss c8o vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+* Schmitt trigger, as above
+xpsv1 vp ov1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpsv2 ov2 ov1 vp vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpsv3 vp ov2 vss vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnsv1 vn ov1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnsv2 ov2 ov1 vn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnsv3 vn ov2 vin vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpv3 ov3 ov2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnv3 ov3 ov2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* steering gates, as above
+xpgaoa gao ov2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpgaob gao gbo vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xngaoa gao ov2 gao1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xngaob gao1 gbo vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpgboa gbo ov3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpgbob gbo gao vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xngboa gbo ov3 gbo1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xngbob gbo1 gao vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* crossing: pgn low only when o2 and ov3 are high
+xnx pgn o2 nx vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnov nx ov3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* ~50 nA pull-up; L 15, as L 20 has no model bin at ss, -40 C
+xpu1 u1 vss vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xpu2 u2 vss u1 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xpu3 u3 vss u2 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xpu4 u4 vss u3 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xpu5 u5 vss u4 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xpu6 u6 vss u5 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xpu7 u7 vss u6 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xpu8 u8 vss u7 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xpu9 u9 vss u8 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xpu10 u10 vss u9 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xpu11 u11 vss u10 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xpu12 u12 vss u11 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xpu13 pgn vss u12 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+* output inverter, L 0.5 for leakage at 125 C
+xpi pgc pgn vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238
+xni pgc pgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
 .ends nepra_pgcmp
