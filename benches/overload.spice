@@ -22,16 +22,20 @@ xdut vin 0 vout vddl vref ibias clk rst_n en pg nepra
 cpg pg 0 50f
 vsense vout isink 0
 xload vout isink iref 0 nepra_load
-iref 0 iref pwl(0 50u 20u 50u 20.2u 4m 40u 4m 40.2u 50u)
+* iload below is the demand (10x the reference), not what the collapsed sink carries
+iref 0 irefm pwl(0 50u 20u 50u 20.2u 4m 40u 4m 40.2u 50u)
+vmref irefm iref 0
 .control
 set num_threads=1
 tran 2n 70u 0 20n
 let vout = v(vout)
 let pg = v(pg)
-let iload = i(vsense)
+let iload = 10 * i(vmref)
+let pgc = v(xdut.pgc)
+let boost_en = v(xdut.boost_en)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata recover.dat vout pg iload
+wrdata recover.dat vout pg iload pgc boost_en
 .endc
 .end

@@ -32,8 +32,8 @@ xshort vs2 sw 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=40 ad=580 as=580 
 set num_threads=1
 tran 2n 52u 0 20n
 meas tran vout_peak_v max v(vout) from=26u to=52u
-meas tran ishort_ma avg i(vshort) from=21u to=26u
-let ishort_ma = ishort_ma * 1000
+meas tran ishort_a avg i(vshort) from=21u to=26u
+let ishort_ma = ishort_a * 1000
 echo "vout_peak_v = $&vout_peak_v"
 echo "ishort_ma = $&ishort_ma"
 let vout = v(vout)

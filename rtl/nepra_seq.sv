@@ -5,7 +5,7 @@
 //     asserted asynchronously, released through the en synchroniser.
 //   en rise  : bias_en on edge 2 (it is the second synchroniser flop),
 //              pass_en N_BIAS edges later (edge 5) -> soft-start ramp.
-//   pgc rise : seen on edge 2, boost_en on edge 3, pg on edge 4.
+//   pgc rise : seen on edge 2, boost_en on edge 3 if still high, pg on edge 4.
 //   pgc low for N_DROP consecutive synchronised cycles: boost_en = pg = 0
 //              (re-precharges the boost bias); shorter dips (load steps,
 //              up to ~1.6 us) are ignored. bias_en and pass_en stay on.
@@ -85,7 +85,9 @@ module nepra_seq #(
       boost_en <= 1'b0;
       pg       <= 1'b0;
     end else begin
-      if (pgc_s2 && pass_en) boost_en <= 1'b1;
+      // two synchronised samples high: a one-sample pgc pulse (the comparator's
+      // over-voltage side lags a fast rise) does not release the boost
+      if (pgc_s2 && pgc_s1 && pass_en) boost_en <= 1'b1;
       pg <= boost_en;
     end
 

@@ -192,8 +192,23 @@ module seq_tb;
       edge_();
       expect_outs({2'b11, n <= 5, n <= 5}, $sformatf("long dip, edge %0d", n));
     end
+    end_case("pgc low 12 cycles: drop on edge 6");
+
+    // ---- a pgc pulse seen on one edge only does not release the boost --------------
+    begin_case();
+    at_phase(700.0);
+    pgc = 1'b1;
+    #(0.6 * T);  // one rising edge inside the pulse
+    pgc = 1'b0;
+    for (int n = 1; n <= 6; n++) begin
+      edge_();
+      expect_outs(4'b1100, $sformatf("one-sample pgc pulse, edge %0d", n));
+    end
+    end_case("pgc pulse over one edge: boost_en and pg stay 0");
+
+    begin_case();
     check_pgc_rise(901.0);
-    end_case("pgc low 12 cycles: drop on edge 6; new rise boost_en edge 3, pg edge 4");
+    end_case("new pgc rise: boost_en edge 3, pg edge 4");
 
     // ---- repeated short dips (load steps) with one cycle high between ------------
     begin_case();

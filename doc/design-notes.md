@@ -99,7 +99,9 @@ negative Pclm for that size, and the whole slow_cold dc run read nonsense. Found
 sweeping every size used in cells/ through a one-device deck at ss, -40 C. Fix:
 thirteen 0.42/15 in series (about the same total length), valid at all three corners.
 
-**At -40 C the boost gates' DC is not defined by .op.** At ss, -40 C the
+**At -40 C the boost gates' DC is not defined by .op (first landing; the set-current
+pseudo-resistors of the second round removed the cause, and every bench now runs with
+the boost active).** At ss, -40 C the
 pseudo-resistors' zero-bias current is ~0.07 fA (scratch DC runs; ~0.6 fA at L 0.15),
 under the ~1 fA that gmin (1e-15 S) puts on each node; with gmin at 1e-18 some other
 femtoamp took over. The .op then left the gates ~0.5 V off their replicas, mbp sinking
@@ -164,8 +166,8 @@ as black boxes (`read_liberty -lib`), and abc had picked isolation cells
 (lpflow_isobufsrc), now excluded. (2) In the transistor-level check boost_en and pg came
 one edge late: the kit's cell netlists give internal nodes no junction areas, one such
 node rang to 2.0 V under trapezoidal integration with 2 ns steps and flipped a master
-latch by charge sharing. With gear integration and 0.5 ns steps the capture is right;
-the system-level benches use both. (3) ngspice's control language read `<` as a
+latch by charge sharing. With gear integration and 0.5 ns steps the capture read right
+there, but not in the whole macro: superseded by the chgtol note of the second round. (3) ngspice's control language read `<` as a
 redirection in the check's verdict; it uses `lt`.
 
 **Measurement code.** A current-source load's `@i[current]` is not saved unless asked
@@ -182,3 +184,106 @@ vg low enough. Neither convergence options (itl1, gminsteps, srcsteps, gear) nor
 .nodeset on vout changed it. The system bench, which enables the macro from shutdown
 through the sequencer, regulates at slow_cold (1.794 V). Not fixed yet: the dc figure
 should come from a short enable transient instead of a bare .op (signoff/pending).
+
+## Second round: the corners with the boost active
+
+Each failure of the review of the first landing (V0-V6 in the review table) and those
+met while mending them, with cause and fix. Figures are from the schematic, each from the
+run named with it (`signoff sim signoff/nepra.toml BENCH --corner C`); scratch runs are
+marked as such.
+
+**The sequencer's flip-flops raced through on coarse steps (V0, and the edge counts of
+V7).** The system bench stepped at 0.5 ns at most over 40 us and took 12.5 minutes for
+its three loads alone; with a 5 or 20 ns step limit the same deck read pass_en one or
+two edges early and boost_en on a falling clock edge, and even at 0.5 ns the whole
+macro once read pass_en seven edges after bias_en where the RTL gives three. Cause: the
+kit's cell netlists give internal nodes no junction areas, so a flip-flop's storage
+nodes hold charges of ~1 fC, under ngspice's default chgtol (1e-14 C); the truncation
+error control then ignores them and a master and slave latch can both be open within
+one step. A clock receiver alone (kit clkbuf_2, the pin's 5 ns edges are beyond the
+flops' 1.5 ns max transition) did not cure it (scratch run of the netlist check, 5 ns
+steps). Fix: the sequencer decks run with chgtol 1e-16 and trtol 1 at a 20 ns step
+limit; the netlist check (make test-seq-spice) then reads bias_en 3.5, pass_en 6.5,
+boost_en 14.5 and pg 15.5 us as the RTL, and the system bench at tt takes about 4
+minutes for its three loads under load (`signoff sim signoff/nepra.toml system
+--corner tt`), t_pg 12.5-15.5 us with pg on edge 4 and boost_en on edge 3 after pgc.
+The clock receiver stays, for the max transition.
+
+**The boost was too weak at 125 C (V1).** 295 / 308 mV at fast_hot. Fix: the class-AB
+stage at 8 uA a side, four unit devices against a one-unit replica on each side
+(separate instances, each its own mismatch draw); the pull-down is a thin-oxide lvt
+PMOS at L 2 (the 5 V PMOS left its replica node at 0.17-0.35 V when cold, too low for
+any pseudo-resistor gate), the pull-up NMOS has a cascode so its drain sits near its
+replica's, the follower rail three W 80 natives. The first try at L 0.5 carried 35%
+over its replica at 125 C (DIBL): 2.8 uA into vg, vout 1.888 V at fast_hot.
+
+**The pseudo-resistors' resistance was left to the devices' zero-bias current (V2).**
+Fix: each is an nfet_01v8 and a pfet_01v8 in series whose gates come from diode
+replicas carrying a set current, so the resistance is about 2 UT / iset and .op places
+the gates at every corner. iset is a floor of ~3-13 pA divided down from the 2 uA bias
+by stacked minimum units (long-L mirrors drifted 15x with temperature, scratch run)
+plus the leakage of an off W 48 NMOS junction, ~200x the gate node's own, so it rises
+with the leakage it must hold (~0.55 nA at 125 C). Resistance reached (scratch .op runs
+with a 2 pA test current): tt 8.6 GOhm at 27 C, 0.13 GOhm at 125 C; ss 20.5 / 0.14, and
+12 GOhm at -40 C; ff 3.5 / 0.10. Only ss reaches tens of GOhm at 27 C: the floor's
+stacked units give 6-13 pA at tt and ff. At 125 C the resistance is a tenth of the plan's
+1 GOhm, which is what holds the shift under 2 mV with the nodes' own leakage there. With
+gmin and abstol 1000x lower the gates move 0.03 mV (boost_gmin, slow_cold). A clamp holds
+the thin-oxide pull-down's gate above ~0 V when vout is shorted.
+
+**PSRR 18 dB at ss, 125 C, vin 2.2 V (V3).** The 640 um pass was in triode at vsd
+0.4 V (gds/gm ~0.39), so vg had to move past vin. 30 units gave 25.5 dB but with the
+8 uA boost left 37-44 deg of phase margin at 5 mA (loop at the three corners): the pole
+of Rz with the wider gate falls into the ~20 MHz crossover. Scratch grids of unit
+count, Rz and Cz (loop at 5 mA and loadstep at fast_hot, the circuit as merged):
+
+| units, Rz, Cz | PM at 5 mA, tt / slow_cold / fast_hot | undershoot at fast_hot |
+|---|---|---|
+| 30, 4.3 kOhm, 34 pF | 38.1 / 37.0 / 44.5 deg | 193 mV |
+| 30, 4.0 kOhm, 40 pF | 40.8 / 39.6 / 47.2 deg | 217 mV |
+| 26, 4.0 kOhm, 38 pF | 43.0 / 42.6 / 49.4 deg | 222 mV |
+| 24, 4.0 kOhm, 40 pF | 44.5 / 44.6 / 50.9 deg | 234 mV |
+| 24, 3.6 kOhm, 40 pF | 47.4 / 47.7 / 53.5 deg | 247 mV |
+| 22, 3.6 kOhm, 40 pF | 49.0 / 50.1 / 55.1 deg | 254 mV |
+
+The margin at 5 mA and the undershoot trade one for the other through Rz times the
+pass's gain; 24 units, Rz ~3.6 kOhm and Cz 40 pF were kept (PSRR 26.3 dB at ss 125 C,
+2.2 V). The pass's nrd was 0.58/W where the kit takes 0.29/W (its rsh models the drift
+region): 0.8 dB of PSRR at ss 125 C; and pd/ps left out the gate edges although the
+kit's models take them in (permod 1).
+
+**After an output short the regulator locked at 2.75 V (V4).** Reproduced on the
+short bench before the fix: vout peaked at 2.906 V after the release and held 2.752 V
+with pg high; the short drew 72 mA (`signoff sim signoff/nepra.toml short --corner tt`,
+first version of the bench). Cause: pgc rose as vout passed 1.71 V on its way up, the
+sequencer released the boost with vout 1 V high, and the gates stored that error.
+Fixes: pgc now means "inside the window" (an over-voltage side in the comparator trips
+at 1.849 V and releases at 1.833 V), so the boost is released and pg asserted only with
+vout near its target; the soft-start ramp is held within one |Vtp| of fb (a 5 V PMOS
+from ss to vss, gate on fb), so it restarts from where fb is after a short; and the
+pass current is limited by a sense unit over 0.7 MOhm whose drop turns on a clamp from
+vin to vg. The limit is a threshold on the pass's vsg, so it falls with temperature:
+ilim (the load at which vout leaves the window) 22.9 mA at tt, 8.6 mA at fast_hot,
+27.5 mA at slow_cold (vin 2.2 V, where the pass's own dropout sets it); the short draws
+30 / 13 / 45 mA (`signoff sim signoff/nepra.toml ilim --corner C`). A limit set by a
+current ratio would need a vss port on the pass block; not done.
+
+**No load: the start-up peak was stored on the boost's gates.** With the 8 uA boost
+and the 40 pF Cz, the system bench at no load read vout 1.853 V at the end of its 40 us
+(tt), though a bare .op there reads 1.802 V: vout peaked at 1.885 V at the end of the
+ramp, decayed at the divider's 5 uA into 120 pF, and was still 35 mV high when the
+boost was released, which the gates then held. Fix: a ~20 uA bleeder (a 90 kOhm
+res_high_po from vout to vss in the divider block), so the peak decays before the
+release: no-load vout 1.798 V, peak 1.842 V, Iq 81.3 uA (`signoff sim
+signoff/nepra.toml system --corner tt`).
+
+**Power-good hysteresis grew with temperature (V5).** 16.3 mV at slow_cold, 27.6 mV
+at fast_hot: n UT ln(1.4) of the switched mirror is PTAT. Fix: a second native pair on
+a half-unit divider tap (40.5/57) takes the tail current while good, so the falling
+trip is a resistor ratio: 23.1-23.9 mV at the three corners and at ss 125 C (pgcmp).
+Met on the way: switching the pair's gate between taps injected charge right at the
+trip (in 3 of 30 samples pgc fell 68 ns after rising): the tail is steered instead; a
+gap in the steering let the mirror push current with no tail: a NAND latch makes one
+switch close before the other opens; the idle pair's source kicked the stage-2 node:
+Schmitt triggers on both stage-2 outputs. Open: 2 of 30 fast_hot samples still show a
+68 ns pgc dip at the over-voltage release; the sequencer ignores dips under 4 us.
