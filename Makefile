@@ -68,11 +68,14 @@ tt: seq
 	done
 	$(TCLSH) scripts/results.tcl tt build/tt/runs.txt doc/results-tt.md
 
-# make crossings  each block's shortest bench once at the crossings (outside CI); writes
-#                 doc/crossings-table.md (generated). Crossing: corner and --at settings.
-CROSSINGS := ss_hot_low:slow_cold:temp=125 ff_hot_low:fast_hot:vdd=2.2 \
-             ss_cold_high:slow_cold:vdd=3.6 ss_rclow:ss_rclow: ff_rchigh:ff_rchigh:
-CROSS_BENCHES := dc loadstep loop psrr boost_bias pgcmp system
+# make crossings  each block's shortest bench once at the crossings, outside CI; writes
+#                 doc/crossings-table.md (generated). An entry is name:corner:--at:benches.
+CROSS_BENCHES := dc,loadstep,boost_bias,loop,psrr,pgcmp
+CROSSINGS := ss_hot_low:slow_cold:temp=125:$(CROSS_BENCHES) \
+             ff_hot_low:fast_hot:vdd=2.2:$(CROSS_BENCHES) \
+             ss_cold_high:slow_cold:vdd=3.6:$(CROSS_BENCHES),system \
+             ss_rclow:ss_rclow::$(CROSS_BENCHES) \
+             ff_rchigh:ff_rchigh::$(CROSS_BENCHES)
 JOBS ?= $(shell nproc)
 
 .PHONY: crossings
@@ -80,9 +83,9 @@ crossings: seq
 	@mkdir -p build/crossings
 	@: > build/crossings/runs.txt
 	@for x in $(CROSSINGS); do \
-	  name=$${x%%:*}; rest=$${x#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
-	  for b in $(CROSS_BENCHES); do \
-	    cmd="signoff sim scripts/crossings.toml $$b --corner $$corner$${at:+ --at $$at}"; \
+	  name=$${x%%:*}; r=$${x#*:}; corner=$${r%%:*}; r=$${r#*:}; at=$${r%%:*}; bl=$${r#*:}; \
+	  for b in $$(echo $$bl | tr ',' ' '); do \
+	    cmd="signoff sim scripts/crossings.toml $$b --corner $$corner$${at:+ --at $$at} --samples 0"; \
 	    echo "== $$name $$b: $$cmd"; \
 	    $$cmd -j $(JOBS) --out build/crossings/$$name.$$b > build/crossings/$$name.$$b.txt 2>&1 || true; \
 	    printf '%s\t%s\n' build/crossings/$$name.$$b "$$cmd" >> build/crossings/runs.txt; \

@@ -1,32 +1,136 @@
-NEPRA: cases from the second review of the plan
-================================================
+NEPRA review table
+==================
 
-A second reading of the plan and the specification (no simulation) raised the cases
-below. Each is restated briefly, with what the project did about it; the project's own
-review table (docs/review.md) carries the same cases as S1 and S2 with the runs that
-show them.
+Every finding of the reviews of NEPRA: R1-R13 from the review of the plan, S1-S2 from
+the second reading of the plan, V0-V7 from the review of the first landing. Each row
+gives the failing case as it was found, its severity, what was done, and the run or row
+that covers it today. Figures are from the schematic (hand-written SPICE with estimated
+wire loads) unless marked; a run is ``signoff sim signoff/nepra.toml BENCH --corner C``,
+"every corner" is the whole ``signoff run signoff/nepra.toml`` (tt, slow_cold,
+fast_hot). Rows named r*, s* and v* are the project's own in signoff/nepra.toml. Where a
+row is not met it stands in signoff/pending with its figure.
 
-S1. A legal load step can drop power-good and the boost
---------------------------------------------------------
-With vout near its low limit and a rising trip near its high limit, a 0.5 to 5 mA step
-can hold vout under the falling trip for well over a microsecond. If the sequencer
-dropped pg and boost_en after two synchronised cycles of pgc low, boost_en would be low
-for a microsecond or two, and a step back to 0.5 mA in that window would meet a held
-boost: the EA alone slews vg at about 1 V/us while 4.5 mA charges the output at tens of
-V/us. Held for the plan. What was done: the sequencer drops pg and boost_en only after
-pgc has been low for four consecutive synchronised cycles (rtl/nepra_seq.sv, N_DROP),
-the RTL test covers dips of one to three cycles and of four or more, and the stepsys
-bench steps the load 0.5 -> 5 -> 0.5 mA four times after power-good, at four clock
-phases, on the transistor-level macro with its sequencer, and requires pg and boost_en
-to stay high (rows s1_pg_holds and s1_boost_holds, typical corner).
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
 
-S2. Signed errors pass max-only rows
-------------------------------------
-The rows for model agreement and for the boost bias shift have a maximum and no
-minimum. A signed error, such as a model undershoot half the transistors' (-50%) or a
-gate pulled 80 mV under its replica by junction leakage (-80 mV), would pass them. Held
-for the plan. What was done: both figures are magnitudes (benches/meas/meas.tcl:
-shift_mv is the largest |gate - replica| over the boost's biased gates, err_pct is
-100 |model - transistors| / |transistors|), and the measurement tests feed errors of
-both signs and both orders (tests/meas.test.tcl). The model bench itself is not built
-yet; its figure will use err_pct, and it stands in signoff/pending.
+   * - id
+     - finding and failing case
+     - severity
+     - what was done
+     - covered by, status today
+   * - R1
+     - enable overshoots toward vin
+     - serious
+     - soft start by series min-select devices in the EA; vg preset in the bias window
+     - system ``vout_peak_v`` at 0.1 and 5 mA (locked startup_peak, own r1_startup_peak_tt): 1.801 / 1.793 V at tt
+   * - R2
+     - vin up with vddl at 0 must leave vout at 0
+     - serious
+     - vddl detector in each level shifter holds its output at 0
+     - vinramp, r2_vin_first (<= 0.1 V), tt
+   * - R3
+     - an ideal load sink drives vout into breakdown before enable
+     - serious
+     - every bench loads vout with benches/load.spice (5 V NMOS mirror, PWL reference, 20 pF)
+     - built; no bench has an ideal sink on vout
+   * - R4
+     - after an overload the boost bias stays displaced
+     - serious
+     - the sequencer drops pg and boost_en after four low cycles of pgc (re-precharge); the overload is now 40 mA, past the current limit, so it does drop pg
+     - overload, r4_pg_back 7.5 us, r4_vout_back 1.797 V at tt (met); r4_peak 2.95 V against 1.9 V (unmet, pending): the release of a 40 mA overload into 0.5 mA with vg at the current limit
+   * - R5
+     - false power-good with vin absent
+     - serious
+     - the vin-domain output crosses into vddl through a 5 V NMOS against a weak pull-up
+     - novin, r5_no_vin (pg <= 0.2 V), tt
+   * - R6
+     - no damping at vg; a Miller capacitor would cost the PSRR
+     - serious
+     - Rz-Cz from vg to vin in the pass block (now ~3.6 kOhm, 40 pF), no Miller capacitor
+     - loop ``pm_held_deg`` (r6_pm_held) at 0.1 and 5 mA, every corner
+   * - R7
+     - PSRR needs loop gain and vg tracking vin
+     - serious
+     - Cz to vin; the psrr bench prints vg_track_db
+     - psrr, r7_vg_track now -3 to +1 dB (V6), every corner
+   * - R8
+     - the boost gate is a second DC set-point
+     - serious
+     - replica-biased class-AB, matched units; the boost is released only with vout inside the window (V4)
+     - boost_bias ``idc_vg_ua`` (r8_idc_vg <= 0.75 uA) at -40, 27 and 125 C, every corner
+   * - R9
+     - ngspice's gmin fakes the leakage
+     - serious
+     - gmin 1e-15 in signoff's [spice] options; pseudo-resistors set by the circuit (V2)
+     - boost_bias at 27 C, r9_bias_27c (<= 2 mV), every corner
+   * - R10
+     - the pseudo-resistor is not a linear resistor at 125 C
+     - serious
+     - replaced by a set-current pseudo-resistor (V2)
+     - boost_bias at 125 C (locked boost_bias_leakage, <= 50 mV), every corner
+   * - R11
+     - the comparator's stack does not fit at 2.2 V, ss, -40 C
+     - serious
+     - weak-inversion short-L PMOS loads; the window comparator keeps the budget (0.17 V spare)
+     - pgcmp at slow_cold
+   * - R12
+     - pg four cycles after the trip
+     - serious
+     - boost_en on edge 3, pg on edge 4; the boost now also needs pgc high on two synchronised samples
+     - system ``pg_edge`` = 4, ``boost_edge`` = 3 (r12_pg_edge, r12_boost_edge), tt; make test-rtl
+   * - R13
+     - the light-load output pole was misstated
+     - moderate
+     - the Rz-Cz zero sits under the 0.1 mA crossover; a ~20 uA bleeder on vout
+     - loop at 0.1 mA, every corner (locked phase_margin)
+   * - S1
+     - a legal load step can drop pg and the boost
+     - serious
+     - four synchronised low cycles before a drop (N_DROP)
+     - stepsys, s1_pg_holds and s1_boost_holds, tt
+   * - S2
+     - signed errors pass max-only rows
+     - moderate
+     - shift_mv, err_pct and the other max-only figures are magnitudes, tested with both signs
+     - tests/meas.test.tcl
+   * - V0
+     - CI red for a new user: the system bench at tt had not finished in 20 minutes under CI's load, shdn not in 10; 61 minutes in all, SIGNOFF FAIL
+     - serious
+     - the sequencer decks step at 20 ns with chgtol 1e-16 and trtol 1 (the flops' charges were under the default chgtol); clock receiver on the macro's clk pin; the core's lock file copied
+     - whole CI on a clean clone, timed in the README
+   * - V1
+     - boost too weak at 125 C: loadstep at fast_hot 295 / 308 mV
+     - serious
+     - class-AB stage at 8 uA a side, four units against one replica, thin-oxide lvt pull-down at L 2, cascoded pull-up
+     - loadstep, locked undershoot and overshoot, every corner
+   * - V2
+     - pseudo-resistors left to the devices' zero-bias current: no operating point with the boost active at ss, -40 C
+     - serious
+     - nfet and pfet in series with gates from diode replicas at a set current (a floor of pA from the bias plus a junction-leakage replica); dc, loop and psrr all run with boost_en high. Resistance reached (scratch .op runs): tt 8.6 GOhm at 27 C, 0.13 at 125 C; ss 20.5 and 0.14, 12 at -40 C; ff 3.5 and 0.10. Tens of GOhm at 27 C only at ss: the floor's stacked minimum units give 6-13 pA at tt and ff; at 125 C a tenth of the plan's 1 GOhm, which holds the shift under 2 mV with the nodes' own leakage
+     - boost_gmin, v2_gmin (gates move < 1 mV with gmin and abstol 1000x lower), slow_cold: 0.028 mV
+   * - V3
+     - PSRR at 5 mA, 100 kHz, vin 2.2 V: 18.0 dB at ss 125 C, 21.9 dB at ff 125 C
+     - serious
+     - pass of 24 units (960 um); Rz and Cz retuned for the 5 mA margin
+     - psrr, v3_psrr_hot_low at slow_cold and fast_hot with vdd 2.2, temp 125: 26.3 / 29.7 dB
+   * - V4
+     - after a 10 us output short the regulator locked at 2.75 V with pg high; the short drew 75-104 mA
+     - serious
+     - pgc is "inside the window" (over-voltage side at 1.849 V, release 1.833 V); the boost is released on two samples of pgc high; the soft-start ramp is held within one |Vtp| of fb; a pass current limit (sense unit and clamp on vg)
+     - short, v4_short_back (<= 25 us) and v4_short_pg (0 us) at tt and fast_hot: 1.1 / 1.7 us, 0 us; ilim, v4_ilim (>= 7 mA) and v4_ishort (<= 60 mA), every corner; pgcmp, v4_ov_trip
+   * - V5
+     - power-good hysteresis grows with temperature: 16.3 mV at slow_cold, 27.6 mV at fast_hot, 27.4 mV at ss 125 C
+     - moderate
+     - a second native pair on a half-unit divider tap takes the tail while good: the hysteresis is a resistor ratio
+     - pgcmp, v5_hyst_flat (18-28 mV, every corner) and v5_hyst_ss_hot (slow_cold at 125 C): 23.1-23.9 mV
+   * - V6
+     - r7_vg_track had no maximum; junction areas low on the boost's follower and the comparator's inner strips; cells opened with long summaries
+     - minor
+     - r7_vg_track max +1 dB; areas from the fingers (the kit's models take pd and ps with the gate edge); cells rewritten to the house style
+     - psrr, r7_vg_track; reading of cells/
+   * - V7
+     - the synthesised sequencer disagreed with its RTL in the macro (pass_en 7, 5, 3 edges after bias_en)
+     - serious
+     - cause found in the simulation set-up (see V0): with the flops resolved the macro reads bias_en at edge 2 and pass_en 3 edges later, as the RTL; the edge-count row of the system bench and the gate-level logic bench come with the model
+     - make test-seq-spice; system pg_edge and boost_edge rows, tt
