@@ -20,11 +20,11 @@ iref 0 iref {iload/10}
 .control
 set num_threads=1
 op
-let gate1 = v(xdut.xboost.gn)
-let rep1 = v(xdut.xboost.rn)
-let gate2 = v(xdut.xboost.gp)
-let rep2 = v(xdut.xboost.rp)
-let idc_vg = @m.xdut.xboost.xmpm2.msky130_fd_pr__pfet_g5v0d10v5[id] - @m.xdut.xboost.xmnm2.msky130_fd_pr__nfet_05v0_nvt[id]
+let gate1 = v(xdut.xcore.xboost.gn)
+let rep1 = v(xdut.xcore.xboost.rn)
+let gate2 = v(xdut.xcore.xboost.gp)
+let rep2 = v(xdut.xcore.xboost.rp)
+let idc_vg = @m.xdut.xcore.xboost.xmpm2.msky130_fd_pr__pfet_g5v0d10v5[id] - @m.xdut.xcore.xboost.xmnm2.msky130_fd_pr__nfet_05v0_nvt[id]
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

@@ -19,13 +19,13 @@ iref 0 iref {iload/10}
 .control
 set num_threads=1
 op
-let gn1 = v(xdut.xboost.gn)
-let gp1 = v(xdut.xboost.gp)
+let gn1 = v(xdut.xcore.xboost.gn)
+let gp1 = v(xdut.xcore.xboost.gp)
 let vout1 = v(vout)
 option gmin=1e-18 abstol=1e-15
 op
-let gn_move_mv = 1000*abs(v(xdut.xboost.gn) - op1.gn1)
-let gp_move_mv = 1000*abs(v(xdut.xboost.gp) - op1.gp1)
+let gn_move_mv = 1000*abs(v(xdut.xcore.xboost.gn) - op1.gn1)
+let gp_move_mv = 1000*abs(v(xdut.xcore.xboost.gp) - op1.gp1)
 let vout_move_mv = 1000*abs(v(vout) - op1.vout1)
 if gn_move_mv > gp_move_mv
   let gate_move_mv = gn_move_mv

@@ -25,10 +25,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 * boost active: ac1 (voltage injection), ac2 (current injection)
-ac dec 20 1k 1g
+ac dec 20 10 1g
 alter vt ac=0
 alter it ac=1
-ac dec 20 1k 1g
+ac dec 20 10 1g
 let va1_re = real(ac1.v(vpd))
 let va1_im = imag(ac1.v(vpd))
 let vb1_re = real(ac1.v(vout))
@@ -46,10 +46,10 @@ wrdata loop_act.dat va1_re va1_im vb1_re vb1_im it1_re it1_im va2_re va2_im vb2_
 alter vboost dc=0
 alter vt ac=1
 alter it ac=0
-ac dec 20 1k 1g
+ac dec 20 10 1g
 alter vt ac=0
 alter it ac=1
-ac dec 20 1k 1g
+ac dec 20 10 1g
 let va1_re = real(ac3.v(vpd))
 let va1_im = imag(ac3.v(vpd))
 let vb1_re = real(ac3.v(vout))

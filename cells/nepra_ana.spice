@@ -10,7 +10,7 @@ xls1 vin vddl vss bias_en bias_en_h nepra_lvlsh
 xls2 vin vddl vss pass_en pass_en_h nepra_lvlsh
 xls3 vin vddl vss boost_en boost_en_h nepra_lvlsh
 xcore vin vss vddl ibias vref fb pgtap pgtap_h ovtap ovtap_h vout vg bias_en_h pass_en_h boost_en_h pgc nepra_core
-xpass vin vg vpd pass_en_h nepra_pass
+xpass vin vss vg vpd pass_en_h nepra_pass
 xfb vout fb pgtap pgtap_h ovtap ovtap_h vss nepra_fb
 * vg: EA and boost outputs to the gate strap across the pass units, ~300 um
 cw_vg vg vss 30f

@@ -46,8 +46,6 @@ xmm2 e2 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 xmss ss pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcss ss vss sky130_fd_pr__cap_mim_m3_1 w=20 l=30 m=2
 xmssr ss pass_en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ramp re-arm: ss held within one |Vtp| of fb, so after a short or overload the ramp restarts from where fb is
-xmssc vss fb ss ss sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vg preset in the bias window: a 12 uA sink through a clamp whose gate comes from a
 * 1/32 pass replica at 2 uA, so vg stops near the pass threshold
 xmrep r1 r1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -1,4 +1,4 @@
-.subckt nepra_pass vin vg vpd pass_en_h
+.subckt nepra_pass vin vss vg vpd pass_en_h
 * pass units, 4 fingers of 10 um, drains inner
 * 960 um: PSRR >= 25 dB at vsd 0.4 V, 125 C; wider pulls the Rz pole into the 5 mA crossover
 xp1 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
@@ -31,11 +31,13 @@ xpu vg pass_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.1
 xrz vg nz vin sky130_fd_pr__res_high_po w=1 l=10
 * cz 40 pF, 22 MIM units, top plate on nz: zero under the 0.1 mA crossover
 xcz nz vin sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
-* current limit: sense unit over 0.7 MOhm, clamp onto vg
+* current limit: sense unit over 0.3 MOhm, clamp onto vg
 * It trips at a pass vsg of about two PMOS thresholds, so the limit falls with
-* temperature (short ~13 mA at ff 125 C, ~30 mA at tt 27 C); at ss -40 C, vin 2.2 V it
-* never acts and the pass alone bounds a short (~45 mA).
-xms vpd vg na na sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
-xrc vin na vin sky130_fd_pr__res_high_po w=0.35 l=750
+* temperature (ilim ~9 mA at ff 125 C, ~23 mA at tt 27 C); at ss -40 C, vin 2.2 V the
+* pass's own dropout bounds a short (~46 mA).
+* hazard: the sense drain goes to vss, not vpd: on vpd, in triode at vin 2.2 V and 125 C,
+* it closed a positive loop through the clamp (loop read -180 deg at 10 Hz)
+xms vss vg na na sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
+xrc vin na vin sky130_fd_pr__res_high_po w=0.35 l=300
 xmc vg na vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
 .ends nepra_pass
