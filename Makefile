@@ -38,6 +38,26 @@ test-seq-spice: $(SEQ_BUILD)/nepra_seq.spice tests/seq_spice.spice
 clean-seq:
 	rm -rf $(SEQ_BUILD)
 
+# --- core layout (one Magic script; GDS under build/, never committed) ------
+MAGIC      ?= magic
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+layout: build/layout/nepra_core.gds
+
+build/layout/nepra_core.gds: layout/nepra_core.tcl cells/nepra_core.spice cells/nepra_ea.spice cells/nepra_boost.spice cells/nepra_pgcmp.spice
+	rm -rf build/layout
+	@mkdir -p build
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/nepra_core.tcl < /dev/null > build/layout.log 2>&1
+	@grep '^nepra_core' build/layout.log
+	@test -s $@ || { tail -20 build/layout.log; echo "layout: no GDS written"; exit 1; }
+
+layout-png: doc/nepra_core.png
+
+doc/nepra_core.png: build/layout/nepra_core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
 # --- tests, main job, CI ---------------------------------------------------
 # make test   the project's own tests: measurement code, sequencer RTL, sequencer netlist
 # make tt     the main job: build, run every bench at the typical corner through
@@ -91,7 +111,7 @@ crossings: seq
 	done
 	$(TCLSH) scripts/results.tcl crossings build/crossings/runs.txt doc/crossings-table.md
 
-check: seq test
+check: seq layout test
 	@status=0; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \

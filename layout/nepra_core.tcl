@@ -1,0 +1,307 @@
+# nepra_core: EA, boost and power-good comparator from the kit's device generators
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/nepra_core.tcl
+# Sizes come from the block netlists; units below are Magic's internal 5 nm.
+
+proc u {x} {expr {int(round($x * 200))}}
+set GAP [u 2.2]   ;# between guard rings (hv nwell spacing)
+# tracks on met3 (pitch 0.66) and met1 (pitch 0.5) share a channel's height
+set slots [lsort -integer -index 1 [concat [lmap j [lrepeat 60 0] {list 3 [expr {[incr j3] * [u 0.66] - [u 0.33]}]}] [lmap j [lrepeat 80 0] {list 1 [expr {[incr j1] * [u 0.5] - [u 0.25]}]}]]]
+set SP [u 0.52]   ;# met2 spine pitch
+set ROWW [u 150]
+set WMAX 10.0     ;# finger width cap, wider devices folded
+
+# netlist: subcircuits, their devices and instances
+proc rdnet {f} {
+    global sub
+    set fh [open $f]; set txt [string map {"\n+" " "} [read $fh]]; close $fh
+    foreach ln [split $txt \n] {
+        set t [regexp -all -inline {\S+} [string tolower $ln]]
+        if {[lindex $t 0] eq ".subckt"} {set cur [lindex $t 1]; set sub($cur) [list [lrange $t 2 end] {}]}
+        if {[string match x* [lindex $t 0]] && [info exists cur]} {lset sub($cur) 1 end+1 $t}
+        if {[lindex $t 0] eq ".ends"} {unset cur}
+    }
+}
+foreach b {ea boost pgcmp core} {rdnet cells/nepra_$b.spice}
+set devs {}
+foreach inst [lindex $sub(nepra_core) 1] {
+    set cell [lindex $inst end]; set map {}
+    foreach p [lindex $sub($cell) 0] n [lrange $inst 1 end-1] {dict set map $p $n}
+    foreach d [lindex $sub($cell) 1] {
+        set i [lsearch -glob $d sky130_fd_pr__*]
+        set nodes {}
+        foreach n [lrange $d 1 [expr {$i - 1}]] {
+            lappend nodes [expr {[dict exists $map $n] ? [dict get $map $n] : "[lindex $inst 0]_$n"}]
+        }
+        set pr {nf 1 m 1}
+        foreach kv [lrange $d [expr {$i + 1}] end] {lassign [split $kv =] k v; dict set pr $k $v}
+        lappend devs [list [lindex $inst 0]_[lindex $d 0] [lindex $d $i] $nodes $pr]
+    }
+}
+
+# matching groups: dummies at the pair ends, replicas between their twins
+set groups {
+    {dum xea_xm1 xea_xm2 dum}
+    {dum xpg_xm1 xpg_xm2 dum}
+    {xboost_xmbp1 xboost_xmbp2 xboost_xmrp xboost_xmbp3 xboost_xmbp4}
+    {xboost_xmbn1 xboost_xmbn2 xboost_xmrn xboost_xmbn3 xboost_xmbn4}
+}
+
+# device generation, terminals from the generated geometry
+cellname rename (UNNAMED) nepra_core
+load nepra_core
+snap internal
+file mkdir build/layout
+cd build/layout
+proc rects {def} {
+    set fh [open $def.mag]; set r {}; set lay ""
+    foreach ln [split [read $fh] \n] {
+        if {[regexp {^<< (\S+) >>} $ln -> lay]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $ln -> a b c d]} {dict lappend r $lay [list $a $b $c $d]}
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+)} $ln -> a b]} {dict set r fixed [list $a $b]}
+    }
+    close $fh; return $r
+}
+proc lay {r pat} {set o {}; dict for {k v} $r {if {[regexp "^($pat)\$" $k]} {lappend o {*}$v}}; lsort -integer -index 0 $o}
+proc ctr {q} {lassign $q a b c d; list [expr {($a + $c) / 2}] [expr {($b + $d) / 2}]}
+set k 0
+proc gen {name model nodes pr} {
+    global cells WMAX k
+    set g [string map {res_high_po res_high_po_0p35} $model]
+    set p [sky130::${g}_defaults]
+    set w [expr {double([dict get $pr w])}]; set l [expr {double([dict get $pr l])}]; set nf [dict get $pr nf]
+    set ms {}
+    if {[string match *cap_mim* $model]} {
+        # units at most 30 um wide and 16 um tall, in parallel
+        set nw [expr {int(ceil($w / 30.0))}]; set nl [expr {int(ceil($l / 16.0))}]
+        dict set p w [expr {$w / $nw}]; dict set p l [expr {$l / $nl}]
+        set units [expr {$nw * $nl * [dict get $pr m]}]
+    } elseif {[string match *res* $model]} {
+        # segments of at most 12.5 um in series
+        set n [expr {int(ceil($l / 12.5))}]
+        dict set p l [expr {$l / $n}]; dict set p nx $n; set units 1
+    } else {
+        set nf [expr {$nf * int(ceil($w / $nf / $WMAX))}]
+        dict set p w [expr {$w / $nf}]; dict set p l $l; dict set p nf $nf; dict set p botc 0
+        set units [dict get $pr m]
+    }
+    for {set i 0} {$i < $units} {incr i} {
+        set inst ${name}_[incr k]
+        box values [expr {$k * 1000}] -200000 [expr {$k * 1000}] -200000
+        # the generator names cells by a weak hash of the values: a tag keeps each apart
+        dict set p tag $inst
+        select clear
+        magic::gencell sky130::$g $inst {*}$p
+        set def [instance list celldef $inst]
+        writeall force $def
+        select clear; select cell $inst
+        set r [rects $def]
+        lassign [dict get $r fixed] fx fy
+        lassign [box values] x1 y1 x2 y2
+        set x1 [expr {$x1 - $k * 1000}]; set y1 [expr {$y1 + 200000}]
+        lappend cells [list $inst $model $nodes $r [expr {$x1 + $fx}] [expr {$y1 + $fy}] [expr {$x2 - $x1 - $k * 1000}] [expr {$y2 + 200000 - $y1}]]
+    }
+}
+foreach d $devs {gen {*}$d}
+foreach g $groups {
+    if {"dum" ni $g} continue
+    foreach d $g {if {$d ne "dum"} {set ref [lsearch -inline -index 0 $devs $d]}}
+    set pre [lindex [split [lindex $ref 0] _] 0]
+    gen ${pre}_dum [lindex $ref 1] {vss vss vss vss} [lindex $ref 3]
+    gen ${pre}_dum [lindex $ref 1] {vss vss vss vss} [lindex $ref 3]
+}
+
+# rows: groups kept whole, passives last
+set items {}; set seen {}; set pas {}
+set ci 0
+foreach c $cells {dict lappend byname [regsub {_\d+$} [lindex $c 0] ""] $ci; incr ci}
+foreach d $devs {
+    set n [lindex $d 0]
+    if {$n in $seen} continue
+    set g [lsearch -inline -glob $groups "* $n *"]
+    if {$g eq ""} {set g [list $n]}
+    set it {}; set nd 0
+    foreach m $g {
+        if {$m eq "dum"} {set m [lindex [split [lindex $g 1] _] 0]_dum; lappend it [lindex [dict get $byname $m] $nd]; incr nd; continue}
+        lappend seen $m; lappend it {*}[dict get $byname $m]
+    }
+    if {[regexp {cap_mim|res_} [lindex $d 1]]} {lappend pas $it} {lappend items $it}
+}
+proc kind {c} {expr {[regexp {cap|res|01v8} [lindex $c 1]] ? "x" : [dict exists [lindex $c 3] nwell] ? "p" : "n"}}
+proc gap {a b} {
+    global cells GAP
+    expr {[kind [lindex $cells $a]] eq "n" && [kind [lindex $cells $b]] eq "n" ? [u 0.6] : $GAP}
+}
+proc ht {it} {tcl::mathfunc::max {*}[lmap i $it {lindex $::cells $i 7}]}
+set rows {{}}; set wcur 0
+foreach it [concat [lsort -command {apply {{a b} {expr {[ht $b] - [ht $a]}}}} $items] $pas] {
+    set w [lindex $cells [lindex $it 0] 6]
+    foreach i [lrange $it 1 end] p [lrange $it 0 end-1] {incr w [expr {[gap $p $i] + [lindex $cells $i 6]}]}
+    set last [lindex $rows end end]
+    if {$last ne ""} {incr w [gap $last [lindex $it 0]]}
+    if {$wcur + $w > $ROWW && $wcur > 0 || $it eq [lindex $pas 0]} {
+        lappend rows {}; set wcur 0; set w [expr {$w - ($last ne "" ? [gap $last [lindex $it 0]] : 0)}]
+    }
+    lset rows end [concat [lindex $rows end] $it]; incr wcur $w
+}
+
+# terminals: {net x y dir kind}, x y in the cell's own coordinates
+proc terms {c} {
+    lassign $c inst model nodes r
+    set t {}
+    set ring [lindex [lay $r {(mv)?[np]subdiffcont}] 0]
+    if {$ring ne ""} {
+        lassign $ring a b cc d
+        lappend t [list [lindex $nodes end] [expr {($a + $cc) / 2}] [expr {$d - 26}] up li]
+    }
+    if {[string match *cap_mim* $model]} {
+        lassign [lindex [lay $r mimcapcontact] 0] a b cc d
+        set m3 [lay $r metal3]
+        set y1 [tcl::mathfunc::min {*}[lmap q $m3 {lindex $q 1}]]
+        set y2 [tcl::mathfunc::max {*}[lmap q $m3 {lindex $q 3}]]
+        lappend t [list [lindex $nodes 0] [expr {($a + $cc) / 2}] $d up m4tab $y2]
+        lappend t [list [lindex $nodes 1] [expr {($a + $cc) / 2}] $y1 down m3tab]
+    } elseif {[string match *res* $model]} {
+        set hd [lay $r viali]
+        set top [lmap q $hd {if {[lindex $q 1] > 0} {set q} else continue}]
+        set bot [lmap q $hd {if {[lindex $q 1] < 0} {set q} else continue}]
+        for {set i 0} {$i < [llength $top] - 1} {incr i} {
+            set s [expr {$i % 2 ? $bot : $top}]
+            lassign [ctr [lindex $s $i]] x0 y0; lassign [ctr [lindex $s $i+1]] x1
+            lappend t [list "" $x0 [expr {$y0 - 30}] jump m1 $x1 [expr {$y0 + 30}]]
+        }
+        lappend t [list [lindex $nodes 0] {*}[ctr [lindex $bot 0]] down m1]
+        if {[llength $top] % 2} {
+            lappend t [list [lindex $nodes 1] {*}[ctr [lindex $top end]] up m1]
+        } else {
+            lappend t [list [lindex $nodes 1] {*}[ctr [lindex $bot end]] down m1]
+        }
+    } else {
+        set j 0
+        foreach q [lay $r {(mv)?[np]diffc}] {
+            lassign [ctr $q] x y
+            lappend t [list [lindex $nodes [expr {$j % 2 ? 2 : 0}]] $x [expr {min($y, [lindex $q 1] + 26)}] down m1]
+            incr j
+        }
+        foreach q [lay $r polycont] {lappend t [list [lindex $nodes 1] {*}[ctr $q] up m1]}
+    }
+    return $t
+}
+
+proc sq {layer x y s} {set h [expr {$s / 2}]; box values [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $s - $h}] [expr {$y + $s - $h}]; paint $layer}
+proc rc {layer x1 y1 x2 y2} {box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]; paint $layer}
+proc v1 {x y} {sq metal1 $x $y 64; sq metal2 $x $y 64; sq via1 $x $y 52}
+proc v2 {x y} {sq metal2 $x $y 74; sq metal3 $x $y 70; sq via2 $x $y 56}
+proc v3 {x y} {sq metal3 $x $y 76; sq metal4 $x $y 76; sq via3 $x $y 64}
+
+# x placement; down-stubs (drains, sources, bottom plates) run to a channel below the row, up-stubs above
+proc dg {d k} {if {[dict exists $d $k]} {dict get $d $k} {return 0}}
+set ports [lindex $sub(nepra_core) 0]
+set ri 0
+foreach row $rows {
+    set x 0; set prev ""
+    foreach i $row {
+        lassign [lindex $cells $i] inst model nodes r dx dy w
+        if {$prev ne ""} {incr x [gap $prev $i]}; set prev $i
+        dict set px $i $x
+        foreach t [terms [lindex $cells $i]] {
+            lassign $t net tx ty d
+            if {$d ne "jump"} {dict lappend xs [list $ri.$d $net] [expr {$tx - $dx + $x}]}
+        }
+        incr x $w
+    }
+    incr ri
+}
+dict for {key v} $xs {dict incr nch [lindex $key 1]}
+set spines [lsort [lmap n [dict keys $nch] {if {[dict get $nch $n] > 1 || $n in $ports} {set n} else continue}]]
+set X0 [expr {([llength $spines] + 2) * $SP}]
+
+# tracks by left edge; a net in several channels runs to its spine
+set ivs {}
+dict for {key v} $xs {
+    set si [lsearch $spines [lindex $key 1]]
+    lappend ivs [list $key [expr {$si >= 0 ? ($si + 1) * $SP - $X0 : [tcl::mathfunc::min {*}$v]}] [tcl::mathfunc::max {*}$v]]
+}
+set last {}; set ntr {}
+foreach iv [lsort -integer -index 1 $ivs] {
+    lassign $iv key lo hi
+    set ch [lindex $key 0]
+    set k 0
+    while {[dict exists $last $ch.$k] && [dict get $last $ch.$k] + [u 0.8] > $lo} {incr k}
+    dict set last $ch.$k $hi
+    dict set trk $key $k
+    dict set ntr $ch [expr {max([dg $ntr $ch], $k + 1)}]
+}
+
+proc chh {n} {expr {$n ? [lindex $::slots $n-1 1] + [u 1.2] : [u 1]}}
+
+# rows upward: channel, devices, channel
+set y [u 1]
+set ri 0
+foreach row $rows {
+    dict set cb $ri.down $y
+    set y [expr {$y + [chh [dg $ntr $ri.down]]}]
+    set hmax 0
+    foreach i $row {
+        lassign [lindex $cells $i] inst model nodes r dx dy w hh
+        set x [expr {$X0 + [dict get $px $i]}]
+        set ext [expr {[string match *cap_mim* $model] ? [u 2.2] : 0}]
+        select clear; select cell $inst
+        move to $x [expr {$y + $ext}]
+        set ox [expr {$x - $dx}]; set oy [expr {$y + $ext - $dy}]
+        foreach t [terms [lindex $cells $i]] {
+            lassign $t net tx ty0 d kind a b
+            set tx [expr {$tx + $ox}]; set ty0 [expr {$ty0 + $oy}]
+            if {$d eq "jump"} {rc metal1 $tx $ty0 [expr {$a + $ox}] [expr {$b + $oy}]; continue}
+            switch $kind {
+                li {sq viali $tx $ty0 34; v1 $tx $ty0}
+                m1 {v1 $tx $ty0}
+                m4tab {set ty1 [expr {$a + $oy + [u 1.6]}]; sq metal3 $tx $ty1 100
+                       rc metal4 [expr {$tx - 100}] [expr {$ty0 - 40}] [expr {$tx + 100}] $ty1; v3 $tx $ty1; v2 $tx $ty1; set ty0 $ty1}
+                m3tab {set ty1 [expr {$ty0 - [u 0.8]}]
+                       rc metal3 [expr {$tx - 100}] [expr {$ty1 - 35}] [expr {$tx + 100}] [expr {$ty0 + 10}]; v2 $tx $ty1; set ty0 $ty1}
+            }
+            dict lappend stubs [list $ri.$d $net] [list $tx $ty0]
+        }
+        set hmax [expr {max($hmax, $hh + 2 * $ext)}]
+    }
+    set y [expr {$y + $hmax + [u 0.4]}]
+    dict set cb $ri.up $y
+    set y [expr {$y + [chh [dg $ntr $ri.up]]}]
+    incr ri
+}
+dict for {key pts} $stubs {
+    lassign $key ch n
+    if {1} {
+        lassign [lindex $slots [dict get $trk $key]] ly yt
+        set yt [expr {[dict get $cb $ch] + [u 0.5] + $yt}]
+        set xs {}
+        foreach p $pts {
+            lassign $p px py
+            rc metal2 [expr {$px - 20}] $py [expr {$px + 20}] $yt
+            v[expr {$ly == 3 ? 2 : 1}] $px $yt; lappend xs $px
+        }
+        set si [lsearch $spines $n]
+        if {$si >= 0} {
+            set sx [expr {($si + 1) * $SP}]
+            lappend xs $sx; v[expr {$ly == 3 ? 2 : 1}] $sx $yt
+            dict lappend sy $n $yt
+        }
+        set hw [expr {$ly == 3 ? 30 : 23}]
+        rc metal$ly [tcl::mathfunc::min {*}$xs] [expr {$yt - $hw}] [tcl::mathfunc::max {*}$xs] [expr {$yt + $hw}]
+    }
+}
+foreach n $spines {
+    set sx [expr {([lsearch $spines $n] + 1) * $SP}]
+    set ys [dict get $sy $n]
+    set ytop [expr {[tcl::mathfunc::max {*}$ys] + 100}]
+    rc metal2 [expr {$sx - 20}] [expr {[tcl::mathfunc::min {*}$ys] - 100}] [expr {$sx + 20}] $ytop
+    if {$n in $ports} {box values [expr {$sx - 20}] [expr {$ytop - 40}] [expr {$sx + 20}] $ytop; label $n c metal2; port make}
+}
+set A 0; foreach c $cells {set A [expr {$A + [lindex $c 6] * [lindex $c 7] / 40000.0}]}; puts "device area $A um2"
+puts "nepra_core: [llength $cells] devices, [llength $rows] rows, [llength $spines] spines"
+select top cell
+puts "nepra_core bbox um: [lmap v [box values] {expr {$v / 200.0}}]"
+writeall force
+save nepra_core
+gds write nepra_core
+quit -noprompt
