@@ -1,5 +1,4 @@
-# nepra_core: EA, boost and power-good comparator from the kit's device generators
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/nepra_core.tcl
+# nepra_core layout from the kit's device generators
 # Sizes come from the block netlists; units below are Magic's internal 5 nm.
 
 proc u {x} {expr {int(round($x * 200))}}
@@ -69,7 +68,6 @@ proc gen {name model nodes pr} {
     set g [string map {res_high_po res_high_po_0p35} $model]
     set p [sky130::${g}_defaults]
     set w [expr {double([dict get $pr w])}]; set l [expr {double([dict get $pr l])}]; set nf [dict get $pr nf]
-    set ms {}
     if {[string match *cap_mim* $model]} {
         # units at most 30 um wide and 16 um tall, in parallel
         set nw [expr {int(ceil($w / 30.0))}]; set nl [expr {int(ceil($l / 16.0))}]
@@ -86,7 +84,9 @@ proc gen {name model nodes pr} {
     }
     for {set i 0} {$i < $units} {incr i} {
         set inst ${name}_[incr k]
-        box values [expr {$k * 1000}] -200000 [expr {$k * 1000}] -200000
+        # drawn apart, as Magic won't place a cell on an exact copy of itself
+        set gx [expr {$k * 1000}]; set gy -200000
+        box values $gx $gy $gx $gy
         # the generator names cells by a weak hash of the values: a tag keeps each apart
         dict set p tag $inst
         select clear
@@ -97,8 +97,7 @@ proc gen {name model nodes pr} {
         set r [rects $def]
         lassign [dict get $r fixed] fx fy
         lassign [box values] x1 y1 x2 y2
-        set x1 [expr {$x1 - $k * 1000}]; set y1 [expr {$y1 + 200000}]
-        lappend cells [list $inst $model $nodes $r [expr {$x1 + $fx}] [expr {$y1 + $fy}] [expr {$x2 - $x1 - $k * 1000}] [expr {$y2 + 200000 - $y1}]]
+        lappend cells [list $inst $model $nodes $r [expr {$x1 - $gx + $fx}] [expr {$y1 - $gy + $fy}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     }
 }
 foreach d $devs {gen {*}$d}
@@ -297,10 +296,9 @@ foreach n $spines {
     rc metal2 [expr {$sx - 20}] [expr {[tcl::mathfunc::min {*}$ys] - 100}] [expr {$sx + 20}] $ytop
     if {$n in $ports} {box values [expr {$sx - 20}] [expr {$ytop - 40}] [expr {$sx + 20}] $ytop; label $n c metal2; port make}
 }
-set A 0; foreach c $cells {set A [expr {$A + [lindex $c 6] * [lindex $c 7] / 40000.0}]}; puts "device area $A um2"
-puts "nepra_core: [llength $cells] devices, [llength $rows] rows, [llength $spines] spines"
 select top cell
-puts "nepra_core bbox um: [lmap v [box values] {expr {$v / 200.0}}]"
+lassign [box values] x1 y1 x2 y2
+puts "nepra_core: [llength $cells] devices, [llength $rows] rows, [llength $spines] spines, [expr {($x2 - $x1) / 200.0}] x [expr {($y2 - $y1) / 200.0}] um"
 writeall force
 save nepra_core
 gds write nepra_core
