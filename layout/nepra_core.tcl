@@ -41,9 +41,16 @@ foreach inst [lindex $sub(nepra_core) 1] {
 set groups {
     {dum xea_xm1 xea_xm2 dum}
     {dum xpg_xm1 xpg_xm2 dum}
+    {dum xpg_xm1h xpg_xm2h dum}
+    {dum xpg_xm1o xpg_xm2o dum}
+    {dum xpg_xm1oh xpg_xm2oh dum}
+    {xpg_xp3 xpg_xp4}
+    {xpg_xp3o xpg_xp4o}
     {xboost_xmbp1 xboost_xmbp2 xboost_xmrp xboost_xmbp3 xboost_xmbp4}
     {xboost_xmbn1 xboost_xmbn2 xboost_xmrn xboost_xmbn3 xboost_xmbn4}
 }
+set names [lmap d $devs {lindex $d 0}]
+set groups [lmap g $groups {if {[lindex $g 1] in $names && [lindex $g 2] in $names} {set g} else continue}]
 
 # device generation, terminals from the generated geometry
 cellname rename (UNNAMED) nepra_core
@@ -103,10 +110,9 @@ proc gen {name model nodes pr} {
 foreach d $devs {gen {*}$d}
 foreach g $groups {
     if {"dum" ni $g} continue
-    foreach d $g {if {$d ne "dum"} {set ref [lsearch -inline -index 0 $devs $d]}}
-    set pre [lindex [split [lindex $ref 0] _] 0]
-    gen ${pre}_dum [lindex $ref 1] {vss vss vss vss} [lindex $ref 3]
-    gen ${pre}_dum [lindex $ref 1] {vss vss vss vss} [lindex $ref 3]
+    set ref [lsearch -inline -index 0 $devs [lindex $g 1]]
+    gen [lindex $g 1]_dum [lindex $ref 1] {vss vss vss vss} [lindex $ref 3]
+    gen [lindex $g 1]_dum [lindex $ref 1] {vss vss vss vss} [lindex $ref 3]
 }
 
 # rows: groups kept whole, passives last
@@ -120,7 +126,7 @@ foreach d $devs {
     if {$g eq ""} {set g [list $n]}
     set it {}; set nd 0
     foreach m $g {
-        if {$m eq "dum"} {set m [lindex [split [lindex $g 1] _] 0]_dum; lappend it [lindex [dict get $byname $m] $nd]; incr nd; continue}
+        if {$m eq "dum"} {lappend it [lindex [dict get $byname [lindex $g 1]_dum] $nd]; incr nd; continue}
         lappend seen $m; lappend it {*}[dict get $byname $m]
     }
     if {[regexp {cap_mim|res_} [lindex $d 1]]} {lappend pas $it} {lappend items $it}
