@@ -3,10 +3,10 @@
 
 proc u {x} {expr {int(round($x * 200))}}
 set GAP [u 2.2]   ;# between guard rings (hv nwell spacing)
-# tracks on met3 (pitch 0.66) and met1 (pitch 0.5) share a channel's height
-set slots [lsort -integer -index 1 [concat [lmap j [lrepeat 60 0] {list 3 [expr {[incr j3] * [u 0.66] - [u 0.33]}]}] [lmap j [lrepeat 80 0] {list 1 [expr {[incr j1] * [u 0.5] - [u 0.25]}]}]]]
+# tracks on met3 (pitch 0.63) and met1 (pitch 0.44) share a channel's height
+set slots [lsort -integer -index 1 [concat [lmap j [lrepeat 80 0] {list 3 [expr {[incr j3] * [u 0.63] - [u 0.3]}]}] [lmap j [lrepeat 110 0] {list 1 [expr {[incr j1] * [u 0.44] - [u 0.2]}]}]]]
 set SP [u 0.52]   ;# met2 spine pitch
-set ROWW [u 150]
+set ROWW [u 180]
 set WMAX 10.0     ;# finger width cap, wider devices folded
 
 # netlist: subcircuits, their devices and instances
@@ -40,17 +40,18 @@ foreach inst [lindex $sub(nepra_core) 1] {
 # matching groups: dummies at the pair ends, replicas between their twins
 set groups {
     {dum xea_xm1 xea_xm2 dum}
-    {dum xpg_xm1 xpg_xm2 dum}
-    {dum xpg_xm1h xpg_xm2h dum}
-    {dum xpg_xm1o xpg_xm2o dum}
-    {dum xpg_xm1oh xpg_xm2oh dum}
+    {dum xpg_xm1 xpg_xm2 xpg_xm1h xpg_xm2h dum}
+    {dum xpg_xm1o xpg_xm2o xpg_xm1oh xpg_xm2oh dum}
     {xpg_xp3 xpg_xp4}
     {xpg_xp3o xpg_xp4o}
     {xboost_xmbp1 xboost_xmbp2 xboost_xmrp xboost_xmbp3 xboost_xmbp4}
     {xboost_xmbn1 xboost_xmbn2 xboost_xmrn xboost_xmbn3 xboost_xmbn4}
 }
 set names [lmap d $devs {lindex $d 0}]
-set groups [lmap g $groups {if {[lindex $g 1] in $names && [lindex $g 2] in $names} {set g} else continue}]
+set groups [lmap g $groups {
+    set g [lmap m $g {if {$m eq "dum" || $m in $names} {set m} else continue}]
+    if {[llength [lsearch -all -not $g dum]] > 1} {set g} else continue
+}]
 
 # device generation, terminals from the generated geometry
 cellname rename (UNNAMED) nepra_core
@@ -201,7 +202,7 @@ proc v3 {x y} {sq metal3 $x $y 76; sq metal4 $x $y 76; sq via3 $x $y 64}
 # x placement; down-stubs (drains, sources, bottom plates) run to a channel below the row, up-stubs above
 proc dg {d k} {if {[dict exists $d $k]} {dict get $d $k} {return 0}}
 set ports [lindex $sub(nepra_core) 0]
-set ri 0
+set ri 0; set xmax 0
 foreach row $rows {
     set x 0; set prev ""
     foreach i $row {
@@ -214,17 +215,32 @@ foreach row $rows {
         }
         incr x $w
     }
+    set xmax [expr {max($xmax, $x)}]
     incr ri
 }
-dict for {key v} $xs {dict incr nch [lindex $key 1]}
-set spines [lsort [lmap n [dict keys $nch] {if {[dict get $nch $n] > 1 || $n in $ports} {set n} else continue}]]
-set X0 [expr {([llength $spines] + 2) * $SP}]
+
+# spines: nets in several channels, and ports, on the side nearer their terminals
+dict for {key v} $xs {dict incr nch [lindex $key 1]; dict lappend all [lindex $key 1] {*}$v}
+set left {}; set right {}
+foreach n [lsort [dict keys $nch]] {
+    if {[dict get $nch $n] < 2 && $n ni $ports} continue
+    set v [dict get $all $n]
+    if {[tcl::mathfunc::double [::tcl::mathop::+ {*}$v]] / [llength $v] < $xmax / 2} {lappend left $n} {lappend right $n}
+}
+set X0 [expr {([llength $left] + 2) * $SP}]
+set i 0; foreach n $left {dict set spx $n [expr {[incr i] * $SP}]}
+set i 1; foreach n $right {dict set spx $n [expr {$X0 + $xmax + [incr i] * $SP}]}
+set spines [concat $left $right]
 
 # tracks by left edge; a net in several channels runs to its spine
 set ivs {}
 dict for {key v} $xs {
-    set si [lsearch $spines [lindex $key 1]]
-    lappend ivs [list $key [expr {$si >= 0 ? ($si + 1) * $SP - $X0 : [tcl::mathfunc::min {*}$v]}] [tcl::mathfunc::max {*}$v]]
+    set lo [tcl::mathfunc::min {*}$v]; set hi [tcl::mathfunc::max {*}$v]
+    if {[dict exists $spx [lindex $key 1]]} {
+        set sx [expr {[dict get $spx [lindex $key 1]] - $X0}]
+        set lo [expr {min($lo, $sx)}]; set hi [expr {max($hi, $sx)}]
+    }
+    lappend ivs [list $key $lo $hi]
 }
 set last {}; set ntr {}
 foreach iv [lsort -integer -index 1 $ivs] {
@@ -285,18 +301,17 @@ dict for {key pts} $stubs {
             rc metal2 [expr {$px - 20}] $py [expr {$px + 20}] $yt
             v[expr {$ly == 3 ? 2 : 1}] $px $yt; lappend xs $px
         }
-        set si [lsearch $spines $n]
-        if {$si >= 0} {
-            set sx [expr {($si + 1) * $SP}]
+        if {[dict exists $spx $n]} {
+            set sx [dict get $spx $n]
             lappend xs $sx; v[expr {$ly == 3 ? 2 : 1}] $sx $yt
             dict lappend sy $n $yt
         }
-        set hw [expr {$ly == 3 ? 30 : 23}]
+        set hw [expr {$ly == 3 ? 30 : 20}]
         rc metal$ly [tcl::mathfunc::min {*}$xs] [expr {$yt - $hw}] [tcl::mathfunc::max {*}$xs] [expr {$yt + $hw}]
     }
 }
 foreach n $spines {
-    set sx [expr {([lsearch $spines $n] + 1) * $SP}]
+    set sx [dict get $spx $n]
     set ys [dict get $sy $n]
     set ytop [expr {[tcl::mathfunc::max {*}$ys] + 100}]
     rc metal2 [expr {$sx - 20}] [expr {[tcl::mathfunc::min {*}$ys] - 100}] [expr {$sx + 20}] $ytop
