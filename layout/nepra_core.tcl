@@ -123,14 +123,14 @@ foreach c $cells {dict lappend byname [regsub {_\d+$} [lindex $c 0] ""] $ci; inc
 foreach d $devs {
     set n [lindex $d 0]
     if {$n in $seen} continue
-    set g [lsearch -inline -glob $groups "* $n *"]
-    if {$g eq ""} {set g [list $n]}
+    set g [list $n]
+    foreach gg $groups {if {$n in $gg} {set g $gg}}
     set it {}; set nd 0
     foreach m $g {
         if {$m eq "dum"} {lappend it [lindex [dict get $byname [lindex $g 1]_dum] $nd]; incr nd; continue}
         lappend seen $m; lappend it {*}[dict get $byname $m]
     }
-    if {[regexp {cap_mim|res_} [lindex $d 1]]} {lappend pas $it} {lappend items $it}
+    if {[regexp {cap_mim|res_} [lindex $d 1]] && [llength $g] == 1} {lappend pas $it} {lappend items $it}
 }
 proc kind {c} {expr {[regexp {cap|res|01v8} [lindex $c 1]] ? "x" : [dict exists [lindex $c 3] nwell] ? "p" : "n"}}
 proc gap {a b} {
@@ -139,7 +139,9 @@ proc gap {a b} {
 }
 proc ht {it} {tcl::mathfunc::max {*}[lmap i $it {lindex $::cells $i 7}]}
 set rows {{}}; set wcur 0
-foreach it [concat [lsort -command {apply {{a b} {expr {[ht $b] - [ht $a]}}}} $items] $pas] {
+proc blk {it} {lsearch {xea xboost xpg} [lindex [split [lindex $::cells [lindex $it 0] 0] _] 0]}
+set items [lsort -command {apply {{a b} {expr {[blk $a] - [blk $b]}}}} [lsort -command {apply {{a b} {expr {[ht $b] - [ht $a]}}}} $items]]
+foreach it [concat $items $pas] {
     set w [lindex $cells [lindex $it 0] 6]
     foreach i [lrange $it 1 end] p [lrange $it 0 end-1] {incr w [expr {[gap $p $i] + [lindex $cells $i 6]}]}
     set last [lindex $rows end end]
