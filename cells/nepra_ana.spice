@@ -9,17 +9,20 @@
 xls1 vin vddl vss bias_en bias_en_h nepra_lvlsh
 xls2 vin vddl vss pass_en pass_en_h nepra_lvlsh
 xls3 vin vddl vss boost_en boost_en_h nepra_lvlsh
-xcore vin vss vddl ibias vref fb pgtap vout vg bias_en_h pass_en_h boost_en_h pgc nepra_core
+xcore vin vss vddl ibias vref fb pgtap pgtap_h ovtap ovtap_h vout vg bias_en_h pass_en_h boost_en_h pgc nepra_core
 xpass vin vg vpd pass_en_h nepra_pass
-xfb vout fb pgtap vss nepra_fb
-* vg: EA and boost outputs to the gate strap across the 16 pass units, ~300 um
+xfb vout fb pgtap pgtap_h ovtap ovtap_h vss nepra_fb
+* vg: EA and boost outputs to the gate strap across the pass units, ~300 um
 cw_vg vg vss 30f
 * vpd, vout: wide strap from the pass drains to the divider, the boost's Cc and the pin, ~400 um
 cw_vpd vpd vss 100f
 cw_vout vout vss 50f
-* fb and pgtap: divider taps to the EA and the comparator, ~150 um each
+* divider taps to the EA and the comparator, ~150 um each
 cw_fb fb vss 15f
 cw_pgtap pgtap vss 15f
+cw_pgtaph pgtap_h vss 15f
+cw_ovtap ovtap vss 15f
+cw_ovtaph ovtap_h vss 15f
 * vref: pin to the EA and the comparator, ~300 um
 cw_vref vref vss 30f
 * shifted enables to the three blocks, ~200 um each
