@@ -138,18 +138,23 @@ proc gap {a b} {
     expr {[kind [lindex $cells $a]] eq "n" && [kind [lindex $cells $b]] eq "n" ? [u 0.6] : $GAP}
 }
 proc ht {it} {tcl::mathfunc::max {*}[lmap i $it {lindex $::cells $i 7}]}
-set rows {{}}; set wcur 0
 proc blk {it} {lsearch {xea xboost xpg} [lindex [split [lindex $::cells [lindex $it 0] 0] _] 0]}
 set items [lsort -command {apply {{a b} {expr {[blk $a] - [blk $b]}}}} [lsort -command {apply {{a b} {expr {[ht $b] - [ht $a]}}}} $items]]
+# first fit into the rows of the same block, tallest items first
+set rows {}; set rw {}; set rc {}
 foreach it [concat $items $pas] {
+    set c [expr {$it in $pas ? "pas" : [blk $it]}]
     set w [lindex $cells [lindex $it 0] 6]
     foreach i [lrange $it 1 end] p [lrange $it 0 end-1] {incr w [expr {[gap $p $i] + [lindex $cells $i 6]}]}
-    set last [lindex $rows end end]
-    if {$last ne ""} {incr w [gap $last [lindex $it 0]]}
-    if {$wcur + $w > $ROWW && $wcur > 0 || $it eq [lindex $pas 0]} {
-        lappend rows {}; set wcur 0; set w [expr {$w - ($last ne "" ? [gap $last [lindex $it 0]] : 0)}]
+    set k -1
+    foreach row $rows x $rw cc $rc {
+        incr k
+        if {$cc eq $c && $x + [gap [lindex $row end] [lindex $it 0]] + $w <= $ROWW} {
+            lset rows $k [concat $row $it]; lset rw $k [expr {$x + [gap [lindex $row end] [lindex $it 0]] + $w}]
+            set w ""; break
+        }
     }
-    lset rows end [concat [lindex $rows end] $it]; incr wcur $w
+    if {$w ne ""} {lappend rows $it; lappend rw $w; lappend rc $c}
 }
 
 # terminals: {net x y dir kind}, x y in the cell's own coordinates
