@@ -142,7 +142,9 @@ proc blk {it} {lsearch {xea xboost xpg} [lindex [split [lindex $::cells [lindex 
 set items [lsort -command {apply {{a b} {expr {[blk $a] - [blk $b]}}}} [lsort -command {apply {{a b} {expr {[ht $b] - [ht $a]}}}} $items]]
 # first fit into the rows of the same block, tallest items first
 set rows {}; set rw {}; set rc {}
-foreach it [concat $items $pas] {
+# passives between the boost and the comparator, next to the boost's gates
+set seq [concat [lmap it $items {if {[blk $it] < 2} {set it} else continue}] $pas [lmap it $items {if {[blk $it] == 2} {set it} else continue}]]
+foreach it $seq {
     set c [expr {$it in $pas ? "pas" : [blk $it]}]
     set w [lindex $cells [lindex $it 0] 6]
     foreach i [lrange $it 1 end] p [lrange $it 0 end-1] {incr w [expr {[gap $p $i] + [lindex $cells $i 6]}]}
