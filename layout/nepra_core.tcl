@@ -116,7 +116,7 @@ foreach g $groups {
     gen [lindex $g 1]_dum [lindex $ref 1] {vss vss vss vss} [lindex $ref 3]
 }
 
-# rows: groups kept whole, passives last
+# rows: groups kept whole
 set items {}; set seen {}; set pas {}
 set ci 0
 foreach c $cells {dict lappend byname [regsub {_\d+$} [lindex $c 0] ""] $ci; incr ci}
@@ -140,9 +140,8 @@ proc gap {a b} {
 proc ht {it} {tcl::mathfunc::max {*}[lmap i $it {lindex $::cells $i 7}]}
 proc blk {it} {lsearch {xea xboost xpg} [lindex [split [lindex $::cells [lindex $it 0] 0] _] 0]}
 set items [lsort -command {apply {{a b} {expr {[blk $a] - [blk $b]}}}} [lsort -command {apply {{a b} {expr {[ht $b] - [ht $a]}}}} $items]]
-# first fit into the rows of the same block, tallest items first
+# passives between the boost and the comparator; first fit into the rows of a block, tallest first
 set rows {}; set rw {}; set rc {}
-# passives between the boost and the comparator, next to the boost's gates
 set seq [concat [lmap it $items {if {[blk $it] < 2} {set it} else continue}] $pas [lmap it $items {if {[blk $it] == 2} {set it} else continue}]]
 foreach it $seq {
     set c [expr {$it in $pas ? "pas" : [blk $it]}]
