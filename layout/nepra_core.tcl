@@ -227,7 +227,9 @@ foreach row $rows {
     incr ri
 }
 
-# spines: nets in several channels, and ports, on the side nearer their terminals
+# spines: nets in several channels, and ports, on the side nearer their terminals;
+# the boost's gate nets keep a free spine and track on either side
+set quiet {xboost_gp xboost_gn}
 dict for {key v} $xs {dict incr nch [lindex $key 1]; dict lappend all [lindex $key 1] {*}$v}
 set left {}; set right {}
 foreach n [lsort [dict keys $nch]] {
@@ -235,9 +237,9 @@ foreach n [lsort [dict keys $nch]] {
     set v [dict get $all $n]
     if {[tcl::mathfunc::double [::tcl::mathop::+ {*}$v]] / [llength $v] < $xmax / 2} {lappend left $n} {lappend right $n}
 }
-set X0 [expr {([llength $left] + 2) * $SP}]
-set i 0; foreach n $left {dict set spx $n [expr {[incr i] * $SP}]}
-set i 1; foreach n $right {dict set spx $n [expr {$X0 + $xmax + [incr i] * $SP}]}
+set X0 [expr {([llength $left] + 2 + 2 * [llength [lmap n $left {if {$n in $quiet} {set n} else continue}]]) * $SP}]
+set i 0; foreach n $left {dict set spx $n [expr {[incr i [expr {$n in $quiet ? 2 : 1}]] * $SP}]; if {$n in $quiet} {incr i}}
+set i 1; foreach n $right {dict set spx $n [expr {$X0 + $xmax + [incr i [expr {$n in $quiet ? 2 : 1}]] * $SP}]; if {$n in $quiet} {incr i}}
 set spines [concat $left $right]
 
 # tracks by left edge; a net in several channels runs to its spine
@@ -251,10 +253,18 @@ dict for {key v} $xs {
     lappend ivs [list $key $lo $hi]
 }
 set last {}; set ntr {}
-foreach iv [lsort -integer -index 1 $ivs] {
+set ivs [concat [lmap iv $ivs {if {[lindex $iv 0 1] in $quiet} {set iv} else continue}] [lsort -integer -index 1 [lmap iv $ivs {if {[lindex $iv 0 1] ni $quiet} {set iv} else continue}]]]
+foreach iv $ivs {
     lassign $iv key lo hi
     set ch [lindex $key 0]
     set k 0
+    if {[lindex $key 1] in $quiet} {
+        # a met3 slot with its neighbours within 0.9 um left empty
+        while {[lindex $slots $k 0] != 3 || [llength [lmap j [dict keys $last $ch.*] {if {abs([lindex $slots [lindex [split $j .] end] 1] - [lindex $slots $k 1]) < [u 0.9]} {set j} else continue}]]} {incr k}
+        for {set j 0} {$j < [llength $slots]} {incr j} {
+            if {$j != $k && abs([lindex $slots $j 1] - [lindex $slots $k 1]) < [u 0.9]} {dict set last $ch.$j 1000000000}
+        }
+    }
     while {[dict exists $last $ch.$k] && [dict get $last $ch.$k] + [u 0.8] > $lo} {incr k}
     dict set last $ch.$k $hi
     dict set trk $key $k
