@@ -37,7 +37,8 @@ foreach inst [lindex $sub(nepra_core) 1] {
     }
 }
 
-# matching groups: dummies at the pair ends, replicas between their twins
+# matching groups: dummies at the pair ends, replicas between their twins;
+# the pseudo-resistors kept together, short boost gate nets
 set groups {
     {dum xea_xm1 xea_xm2 dum}
     {dum xpg_xm1 xpg_xm2 xpg_xm1h xpg_xm2h dum}
@@ -46,6 +47,8 @@ set groups {
     {xpg_xp3o xpg_xp4o}
     {xboost_xmbp1 xboost_xmbp2 xboost_xmrp xboost_xmbp3 xboost_xmbp4}
     {xboost_xmbn1 xboost_xmbn2 xboost_xmrn xboost_xmbn3 xboost_xmbn4}
+    {xboost_xqp1 xboost_xqp2 xboost_xqp3 xboost_xqp4 xboost_xsp xboost_xcl}
+    {xboost_xqn1 xboost_xqn2 xboost_xqn3 xboost_xqn4 xboost_xsn}
 }
 set names [lmap d $devs {lindex $d 0}]
 set groups [lmap g $groups {
@@ -139,8 +142,11 @@ proc gap {a b} {
 }
 proc ht {it} {tcl::mathfunc::max {*}[lmap i $it {lindex $::cells $i 7}]}
 proc blk {it} {lsearch {xea xboost xpg} [lindex [split [lindex $::cells [lindex $it 0] 0] _] 0]}
-set items [lsort -command {apply {{a b} {expr {[blk $a] - [blk $b]}}}} [lsort -command {apply {{a b} {expr {[ht $b] - [ht $a]}}}} $items]]
-# passives between the boost and the comparator; first fit into the rows of a block, tallest first
+# block by block: groups, then the rest tallest first; the boost's capacitors lead the passives
+set items [lsort -command {apply {{a b} {expr {[ht $b] - [ht $a]}}}} $items]
+set items [lsort -command {apply {{a b} {expr {[blk $a] - [blk $b]}}}} [concat [lmap it $items {if {[llength $it] > 2} {set it} else continue}] [lmap it $items {if {[llength $it] <= 2} {set it} else continue}]]]
+set pas [concat [lmap it $pas {if {[blk $it] == 1} {set it} else continue}] [lmap it $pas {if {[blk $it] != 1} {set it} else continue}]]
+# passives between the boost and the comparator; first fit into the rows of a block
 set rows {}; set rw {}; set rc {}
 set seq [concat [lmap it $items {if {[blk $it] < 2} {set it} else continue}] $pas [lmap it $items {if {[blk $it] == 2} {set it} else continue}]]
 foreach it $seq {
@@ -227,15 +233,19 @@ foreach row $rows {
     incr ri
 }
 
-# spines: nets in several channels, and ports, on the side nearer their terminals;
+# spines: nets in several channels, and ports, on the side with the shorter tracks;
 # the boost's gate nets keep a free spine and track on either side
 set quiet {xboost_gp xboost_gn}
 dict for {key v} $xs {dict incr nch [lindex $key 1]; dict lappend all [lindex $key 1] {*}$v}
 set left {}; set right {}
 foreach n [lsort [dict keys $nch]] {
     if {[dict get $nch $n] < 2 && $n ni $ports} continue
-    set v [dict get $all $n]
-    if {[tcl::mathfunc::double [::tcl::mathop::+ {*}$v]] / [llength $v] < $xmax / 2} {lappend left $n} {lappend right $n}
+    set l 0; set r 0
+    dict for {key v} $xs {
+        if {[lindex $key 1] ne $n} continue
+        incr l [tcl::mathfunc::max {*}$v]; incr r [expr {$xmax - [tcl::mathfunc::min {*}$v]}]
+    }
+    if {$l < $r} {lappend left $n} {lappend right $n}
 }
 set X0 [expr {([llength $left] + 2 + 2 * [llength [lmap n $left {if {$n in $quiet} {set n} else continue}]]) * $SP}]
 set i 0; foreach n $left {dict set spx $n [expr {[incr i [expr {$n in $quiet ? 2 : 1}]] * $SP}]; if {$n in $quiet} {incr i}}
