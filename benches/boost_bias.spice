@@ -3,7 +3,7 @@ NEPRA boost_bias: boost gates against their replicas, and the boost's net DC cur
 * rn replica diode); gate2/rep2: pull-down side (gp against the rp replica diode).
 * idc_vg: current the PMOS mirror sources into vg less what the NMOS mirror sinks
 * (device currents: this bench runs on the schematic). Figures from benches/meas/post.tcl boost_bias.
-.include cells/nepra_ana.spice
+.include $ROOT/benches/ana_sch.spice
 .include $ROOT/benches/load.spice
 .param iload=5e-3
 vvin vin 0 {vdd}
@@ -12,7 +12,7 @@ vrefs vref_s 0 1.2
 rref vref_s vref 10k
 iib 0 ib_s 2u
 rib ib_s ibias 10k
-xdut vin 0 vout vout vddl vref ibias vddl vddl vddl pgc nepra_ana
+xdut vin 0 vout vout vddl vref ibias vddl vddl vddl pgc nepra_ana_sch
 cpgc pgc 0 5f
 vsense vout isink 0
 xload vout isink iref 0 nepra_load
@@ -20,11 +20,11 @@ iref 0 iref {iload/10}
 .control
 set num_threads=1
 op
-let gate1 = v(xdut.xcore.xboost.gn)
-let rep1 = v(xdut.xcore.xboost.rn)
-let gate2 = v(xdut.xcore.xboost.gp)
-let rep2 = v(xdut.xcore.xboost.rp)
-let idc_vg = @m.xdut.xcore.xboost.xmpm2.msky130_fd_pr__pfet_g5v0d10v5[id] - @m.xdut.xcore.xboost.xmnm2.msky130_fd_pr__nfet_05v0_nvt[id]
+let gate1 = v(xdut.xboost.gn)
+let rep1 = v(xdut.xboost.rn)
+let gate2 = v(xdut.xboost.gp)
+let rep2 = v(xdut.xboost.rp)
+let idc_vg = @m.xdut.xboost.xmpm2.msky130_fd_pr__pfet_g5v0d10v5[id] - @m.xdut.xboost.xmnm2.msky130_fd_pr__nfet_05v0_nvt[id]
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

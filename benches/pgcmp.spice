@@ -18,7 +18,7 @@ cpgc pgc 0 5f
 .control
 set num_threads=1
 save v(vout) v(pgc) v(vddl)
-tran 10n 445u 0 50n
+tran 10n 445u 0 250n
 let vout = v(vout)
 let pgc = v(pgc)
 let thr = 0.5 * v(vddl)[0]
