@@ -82,17 +82,17 @@ xsn gn ben_b rn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.121
 * With vout shorted Cc would pull gp ~1.6 V down, to vx - gp > 1.8 V; gated by rn, this
 * holds gp above ~0 V and is off (Vgs <= 0.4 V) in normal swings
 xcl vx rn gp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pull-up mirror into vg, W/L 8 for bursts; 32 um2 for matching
+* pull-up mirror into vg, W 8 for its pole: at 32 um2 it cost 10 deg at 5 mA
 * mpm2 7.5% wide: offsets the pull-down side's excess at 125 C (mbp's DIBL), about
-* 0.4 uA into vg at 27 C
-xmpm1 dn dn vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpm2 vg dn vin vin sky130_fd_pr__pfet_g5v0d10v5 w=17.2 l=2 ad=4.988 as=4.988 pd=34.98 ps=34.98
+* 0.35 uA into vg at 27 C
+xmpm1 dn dn vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpm2 vg dn vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8.6 l=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
 * pull-down mirror: cascoded native
-* natives keep mbp ~1 V from vx at the peak of a burst; 128 um2 for matching. Cascodes
+* natives keep mbp ~1 V from vx at the peak of a burst; 72 um2 for matching. Cascodes
 * hold the output's drain at the diode's; L 2, as at L 1 their DIBL gave 6% more at 125 C
-xmnm1 dp dp ns1 vss sky130_fd_pr__nfet_05v0_nvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmnm1 dp dp ns1 vss sky130_fd_pr__nfet_05v0_nvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmnc1 din din dp vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnm2 dc dp ns2 vss sky130_fd_pr__nfet_05v0_nvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmnm2 dc dp ns2 vss sky130_fd_pr__nfet_05v0_nvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmnc2 vg din dc vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * A native conducts at Vgs = 0: with the bias off these switches keep it off vg.
 xsw1 ns1 ib_boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -22,9 +22,9 @@ xmvcpo vcp bias_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 
 xmp2 vcn pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmvcn vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmvcno vcn bias_en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* tail 6 uA, 3 uA a side
-xmt tl nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* native pair W 16 / L 2: gm ~75 uS at 3 uA, deep weak inversion; 32 um2 for offset
+* tail 8 uA, 4 uA a side: gm for the boost's DC error (I/gm at fb)
+xmt tl nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* native pair W 16 / L 2: gm ~100 uS at 4 uA, weak inversion; 32 um2 for offset
 xm1 f1 fb s1 vss sky130_fd_pr__nfet_05v0_nvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm2 f2 vref s2 vss sky130_fd_pr__nfet_05v0_nvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * soft start by min select: series natives, gate vin on the fb side and the ramp ss on
