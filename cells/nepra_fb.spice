@@ -78,9 +78,10 @@ xr4 n4 n3 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr3 n3 n2 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr2 n2 n1 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr1 n1 vss vss sky130_fd_pr__res_high_po w=0.35 l=6
-* bleeder ~20 uA (~90 kOhm): at no load the start-up peak decays before the boost is
-* released, which would otherwise store the excess on its gates
-xrbl vout vss vss sky130_fd_pr__res_high_po w=0.35 l=84
+* bleeder ~40 uA (~45 kOhm): at no load the start-up peak decays before the boost is
+* released, which would otherwise store the excess on its gates; the pass's gm at
+* 0.1 mA with it sets the light-load phase margin
+xrbl vout vss vss sky130_fd_pr__res_high_po w=0.35 l=42
 * cout 100 pF, 30 um units
 xcout vout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 .ends nepra_fb
