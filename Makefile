@@ -67,7 +67,7 @@ doc/nepra_core.png: build/layout/nepra_core.gds layout/png.py
 # make check  what CI runs: make test, then signoff run on each configuration, then
 #             print signoff/pending
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := dc loadstep loop psrr boost_bias pgcmp system shdn vinramp novin overload stepsys short
+TT_BENCHES := dc loadstep loop psrr boost_bias boost_gmin ilim pgcmp system shdn vinramp novin overload stepsys short
 
 .PHONY: test tt check test-meas
 test: test-meas test-rtl test-seq-spice
@@ -75,7 +75,7 @@ test: test-meas test-rtl test-seq-spice
 test-meas:
 	$(TCLSH) tests/run.tcl
 
-tt: seq
+tt: seq layout
 	@mkdir -p build/tt
 	@: > build/tt/runs.txt
 	@for b in $(TT_BENCHES); do \
@@ -96,22 +96,21 @@ CROSSINGS := ss_hot_low:slow_cold:temp=125:$(CROSS_BENCHES) \
              ss_cold_high:slow_cold:vdd=3.6:$(CROSS_BENCHES),system \
              ss_rclow:ss_rclow::$(CROSS_BENCHES) \
              ff_rchigh:ff_rchigh::$(CROSS_BENCHES)
-JOBS ?= $(shell nproc)
 
 .PHONY: crossings
-crossings: seq
+crossings: seq layout
 	@mkdir -p build/crossings
-	@: > build/crossings/runs.txt
 	@for x in $(CROSSINGS); do \
-	  name=$${x%%:*}; r=$${x#*:}; corner=$${r%%:*}; r=$${r#*:}; at=$${r%%:*}; bl=$${r#*:}; \
-	  for b in $$(echo $$bl | tr ',' ' '); do \
-	    cmd="signoff sim scripts/crossings.toml $$b --corner $$corner$${at:+ --at $$at} --samples 0"; \
-	    echo "== $$name $$b: $$cmd"; \
-	    $$cmd -j $(JOBS) --out build/crossings/$$name.$$b > build/crossings/$$name.$$b.txt 2>&1 || true; \
-	    printf '%s\t%s\n' build/crossings/$$name.$$b "$$cmd" >> build/crossings/runs.txt; \
-	    grep -E '^row ' build/crossings/$$name.$$b.txt || { cat build/crossings/$$name.$$b.txt; echo "crossings: $$name $$b gave no row"; }; \
-	  done; \
-	done
+	  ( name=$${x%%:*}; r=$${x#*:}; corner=$${r%%:*}; r=$${r#*:}; at=$${r%%:*}; bl=$${r#*:}; \
+	    : > build/crossings/$$name.runs; \
+	    for b in $$(echo $$bl | tr ',' ' '); do \
+	      cmd="signoff sim scripts/crossings.toml $$b --corner $$corner$${at:+ --at $$at} --samples 0"; \
+	      $$cmd -j 2 --out build/crossings/$$name.$$b > build/crossings/$$name.$$b.txt 2>&1 || true; \
+	      printf '%s\t%s\n' build/crossings/$$name.$$b "$$cmd" >> build/crossings/$$name.runs; \
+	      echo "== $$name $$b: $$cmd"; grep -E '^row ' build/crossings/$$name.$$b.txt || echo "crossings: $$name $$b gave no row"; \
+	    done ) & \
+	done; wait
+	@for x in $(CROSSINGS); do cat build/crossings/$${x%%:*}.runs; done > build/crossings/runs.txt
 	$(TCLSH) scripts/results.tcl crossings build/crossings/runs.txt doc/crossings-table.md
 
 check: seq layout test

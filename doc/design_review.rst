@@ -5,7 +5,7 @@ Every finding of the reviews of NEPRA: R1-R13 from the review of the plan, S1-S2
 the second reading of the plan, V0-V7 from the review of the first landing. Each row
 gives the failing case as it was found, its severity, what was done, and the run or row
 that covers it today. Figures are from the schematic (hand-written SPICE with estimated
-wire loads) unless marked; a run is ``signoff sim signoff/nepra.toml BENCH --corner C``,
+wire loads, the core extracted where a bench runs through signoff/nepra.toml) unless marked; a run is ``signoff sim signoff/nepra.toml BENCH --corner C``,
 "every corner" is the whole ``signoff run signoff/nepra.toml`` (tt, slow_cold,
 fast_hot). Rows named r*, s* and v* are the project's own in signoff/nepra.toml. Where a
 row is not met it stands in signoff/pending with its figure.
@@ -23,12 +23,12 @@ row is not met it stands in signoff/pending with its figure.
      - enable overshoots toward vin
      - serious
      - soft start by series min-select devices in the EA; vg preset in the bias window
-     - system ``vout_peak_v`` at 0.1 and 5 mA (locked startup_peak, own r1_startup_peak_tt): 1.801 / 1.793 V at tt
+     - system ``vout_peak_v`` at 0.1 and 5 mA (locked startup_peak, own r1_startup_peak_tt): at most 1.815 V (fast_hot, 0.1 mA), every corner
    * - R2
      - vin up with vddl at 0 must leave vout at 0
      - serious
      - vddl detector in each level shifter holds its output at 0
-     - vinramp, r2_vin_first (<= 0.1 V), tt
+     - vinramp, r2_vin_first (<= 0.1 V), tt: 7.4 mV
    * - R3
      - an ideal load sink drives vout into breakdown before enable
      - serious
@@ -38,57 +38,57 @@ row is not met it stands in signoff/pending with its figure.
      - after an overload the boost bias stays displaced
      - serious
      - the sequencer drops pg and boost_en after four low cycles of pgc (re-precharge); the overload is now 40 mA, past the current limit, so it does drop pg
-     - overload, r4_pg_back 7.5 us, r4_vout_back 1.797 V at tt (met); r4_peak 2.95 V against 1.9 V (unmet, pending): the release of a 40 mA overload into 0.5 mA with vg at the current limit
+     - overload, r4_pg_back 8.5 us, r4_vout_back 1.797 V at tt (met); r4_peak 2.97 V against 1.9 V (unmet, pending): the release of a 40 mA overload into 0.5 mA with vg at the current limit
    * - R5
      - false power-good with vin absent
      - serious
      - the vin-domain output crosses into vddl through a 5 V NMOS against a weak pull-up
-     - novin, r5_no_vin (pg <= 0.2 V), tt
+     - novin, r5_no_vin (pg <= 0.2 V), tt: 0.16 mV
    * - R6
      - no damping at vg; a Miller capacitor would cost the PSRR
      - serious
      - Rz-Cz from vg to vin in the pass block (now ~3.6 kOhm, 40 pF), no Miller capacitor
-     - loop ``pm_held_deg`` (r6_pm_held) at 0.1 and 5 mA, every corner
+     - loop ``pm_held_deg`` (r6_pm_held) at 0.1 and 5 mA, every corner: at least 47.6 deg (fast_hot, 0.1 mA)
    * - R7
      - PSRR needs loop gain and vg tracking vin
      - serious
      - Cz to vin; the psrr bench prints vg_track_db
-     - psrr, r7_vg_track now -3 to +1 dB (V6), every corner
+     - psrr, r7_vg_track now -3 to +1 dB (V6), every corner: 0.29-0.80 dB
    * - R8
      - the boost gate is a second DC set-point
      - serious
      - replica-biased class-AB, matched units; the boost is released only with vout inside the window (V4)
-     - boost_bias ``idc_vg_ua`` (r8_idc_vg <= 0.75 uA) at -40, 27 and 125 C, every corner
+     - boost_bias ``idc_vg_ua`` (r8_idc_vg <= 0.75 uA) at -40, 27 and 125 C, every corner: at most 0.63 uA (slow_cold, -40 C)
    * - R9
      - ngspice's gmin fakes the leakage
      - serious
      - gmin 1e-15 in signoff's [spice] options; pseudo-resistors set by the circuit (V2)
-     - boost_bias at 27 C, r9_bias_27c (<= 2 mV), every corner
+     - boost_bias at 27 C, r9_bias_27c (<= 2 mV), every corner: at most 0.044 mV
    * - R10
      - the pseudo-resistor is not a linear resistor at 125 C
      - serious
      - replaced by a set-current pseudo-resistor (V2)
-     - boost_bias at 125 C (locked boost_bias_leakage, <= 50 mV), every corner
+     - boost_bias at 125 C (locked boost_bias_leakage, <= 50 mV), every corner: at most 1.84 mV
    * - R11
      - the comparator's stack does not fit at 2.2 V, ss, -40 C
      - serious
      - weak-inversion short-L PMOS loads; the window comparator keeps the budget (0.17 V spare)
-     - pgcmp at slow_cold
+     - pgcmp at slow_cold: rise 1.700-1.721 V (3 sigma), hysteresis 25.1 mV
    * - R12
      - pg four cycles after the trip
      - serious
      - boost_en on edge 3, pg on edge 4; the boost now also needs pgc high on two synchronised samples
-     - system ``pg_edge`` = 4, ``boost_edge`` = 3 (r12_pg_edge, r12_boost_edge), tt; make test-rtl
+     - system ``pg_edge`` = 4, ``boost_edge`` = 3 (r12_pg_edge, r12_boost_edge), tt; make test-rtl (17 passed)
    * - R13
      - the light-load output pole was misstated
      - moderate
      - the Rz-Cz zero sits under the 0.1 mA crossover; a ~20 uA bleeder on vout
-     - loop at 0.1 mA, every corner (locked phase_margin)
+     - loop at 0.1 mA, every corner (locked phase_margin): at least 47.2 deg (fast_hot)
    * - S1
      - a legal load step can drop pg and the boost
      - serious
      - four synchronised low cycles before a drop (N_DROP)
-     - stepsys, s1_pg_holds and s1_boost_holds, tt
+     - stepsys, s1_pg_holds and s1_boost_holds, tt: no drop
    * - S2
      - signed errors pass max-only rows
      - moderate
@@ -98,32 +98,32 @@ row is not met it stands in signoff/pending with its figure.
      - CI red for a new user: the system bench at tt had not finished in 20 minutes under CI's load, shdn not in 10; 61 minutes in all, SIGNOFF FAIL
      - serious
      - the sequencer decks step at 20 ns with chgtol 1e-16 and trtol 1 (the flops' charges were under the default chgtol); clock receiver on the macro's clk pin; the core's lock file copied
-     - whole CI on a clean clone, timed in the README
+     - whole CI on a clean clone: every bench finished within its bound; 42 minutes on 8 cores, over the 30 minutes aimed at (the sequencer benches and the mismatch runs on the extracted core)
    * - V1
      - boost too weak at 125 C: loadstep at fast_hot 295 / 308 mV
      - serious
      - class-AB stage at 8 uA a side, four units against one replica, thin-oxide lvt pull-down at L 2, cascoded pull-up
-     - loadstep, locked undershoot and overshoot, every corner
+     - loadstep, locked undershoot and overshoot, every corner: 168 / 137 / 243 mV and 119 / 95 / 169 mV (tt / slow_cold / fast_hot); stretch 150 mV met at slow_cold only
    * - V2
      - pseudo-resistors left to the devices' zero-bias current: no operating point with the boost active at ss, -40 C
      - serious
      - nfet and pfet in series with gates from diode replicas at a set current (a floor of pA from the bias plus a junction-leakage replica); dc, loop and psrr all run with boost_en high. Resistance reached (scratch .op runs): tt 8.6 GOhm at 27 C, 0.13 at 125 C; ss 20.5 and 0.14, 12 at -40 C; ff 3.5 and 0.10. Tens of GOhm at 27 C only at ss: the floor's stacked minimum units give 6-13 pA at tt and ff; at 125 C a tenth of the plan's 1 GOhm, which holds the shift under 2 mV with the nodes' own leakage
-     - boost_gmin, v2_gmin (gates move < 1 mV with gmin and abstol 1000x lower), slow_cold: 0.028 mV
+     - boost_gmin, v2_gmin (gates move < 1 mV with gmin and abstol 1000x lower), slow_cold: 0.026 mV; dc, loop and psrr run with boost_en high at every corner; the slow_cold dc mismatch samples at vin 2.2 V still lose their .op (pending)
    * - V3
      - PSRR at 5 mA, 100 kHz, vin 2.2 V: 18.0 dB at ss 125 C, 21.9 dB at ff 125 C
      - serious
      - pass of 24 units (960 um); Rz and Cz retuned for the 5 mA margin
-     - psrr, v3_psrr_hot_low at slow_cold and fast_hot with vdd 2.2, temp 125: 26.3 / 29.7 dB
+     - psrr, v3_psrr_hot_low at slow_cold and fast_hot with vdd 2.2, temp 125: 24.4 (unmet, pending) / 28.2 dB on the extracted core (27.4 dB at ss with the core's schematic); psrr_100k at slow_cold 19.3 dB (unmet, pending: the EA's 8 uA tail at 2.2 V, -40 C)
    * - V4
      - after a 10 us output short the regulator locked at 2.75 V with pg high; the short drew 75-104 mA
      - serious
      - pgc is "inside the window" (over-voltage side at 1.849 V, release 1.833 V); the boost is released on two samples of pgc high; the soft-start ramp is held within one |Vtp| of fb; a pass current limit (sense unit and clamp on vg)
-     - short, v4_short_back (<= 25 us) and v4_short_pg (0 us) at tt and fast_hot: 1.1 / 1.7 us, 0 us; ilim, v4_ilim (>= 7 mA) and v4_ishort (<= 60 mA), every corner; pgcmp, v4_ov_trip
+     - short, v4_short_back (<= 25 us) and v4_short_pg (0 us) at tt and fast_hot: 0.80 / 0.31 us, 0 us; ilim, v4_ilim (>= 7 mA) and v4_ishort (<= 60 mA), every corner: 9.7-28.2 mA and 16.0-46.7 mA; pgcmp, v4_ov_trip: 1.830-1.832 V; make test-rtl (one-sample pgc pulse)
    * - V5
      - power-good hysteresis grows with temperature: 16.3 mV at slow_cold, 27.6 mV at fast_hot, 27.4 mV at ss 125 C
      - moderate
      - a second native pair on a half-unit divider tap takes the tail while good: the hysteresis is a resistor ratio
-     - pgcmp, v5_hyst_flat (18-28 mV, every corner) and v5_hyst_ss_hot (slow_cold at 125 C): 23.1-23.9 mV
+     - pgcmp, v5_hyst_flat (18-28 mV, every corner) and v5_hyst_ss_hot (slow_cold at 125 C): 25.1-26.5 mV on the extracted core (23.1-23.9 mV on the schematic)
    * - V6
      - r7_vg_track had no maximum; junction areas low on the boost's follower and the comparator's inner strips; cells opened with long summaries
      - minor

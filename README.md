@@ -5,81 +5,110 @@ industrial wireless sensor-node chip: 2.2-3.6 V in, -40 to 125 C, 0.1-5 mA out, 
 only 100 pF on chip. It feeds a 27 MHz FSK transmitter, its antenna driver and a
 switched-capacitor ADC. Its headline figure is load-step undershoot: at most 250 mV
 for a 0.5 to 5 mA step with 200 ns edges, won by an AC-coupled class-AB boost path
-that moves the pass gate with ~100 uA bursts from 2 uA of quiescent current a side.
+that moves the pass gate with bursts of hundreds of uA from 8 uA of quiescent current
+a side.
 
 It is hand-written SPICE on the kit's devices (5 V devices on the input rail, native
-NMOS input pairs, res_high_po and cap_mim_m3_1), one block a file under cells/, and a
+NMOS input pairs, res_high_po and cap_mim_m3_1), one block a file under cells/, a
 synthesisable SystemVerilog sequencer under rtl/ that make synthesises to
-sky130_fd_sc_hd and simulates at transistor level with the rest.
+sky130_fd_sc_hd and simulates at transistor level with the rest, and a drawn core
+(error amplifier, boost path and power-good comparator in one layout, made by one
+Magic script, layout/nepra_core.tcl).
 
 ## Block diagram
 
 ```
- vin 2.2-3.6 V ──┬─────────────────────┬──────────────────────┬──────────────────────┐
-                 │                     │                      │                      │
- ibias 2 uA ──▶ nepra_ea              nepra_boost            nepra_pass             nepra_lvlsh x3
- vref 1.2 V ──▶ folded cascode,       Cc from vout onto      16 PMOS units          vddl -> vin, each
- fb ─────────▶ native pair,          two class-AB gates,     (640 um / 0.5 um),     with a vddl detector:
-                soft start (series    pseudo-R bias from      OFF pull-up,           bias_en, pass_en,
-                min-select devices),  replicas, precharge     Rz-Cz (5 k, 31 pF)     boost_en
-                vg preset, bias out   switch                  from vg to vin
-                   │ vg                  │ vg                     │
-                   └─────────────────────┴──────▶ vg ────────────▶│── vpd ══ vout (pin, 0.1-5 mA)
-                                                                  │           │
-   nepra_pgcmp ◀── pgtap ── nepra_fb: 57 res_high_po units (fb 2/3, pgtap 40/57)
-   native pair, 20 mV hysteresis,          + 100 pF cap_mim_m3_1 on vout
-   good = high, NMOS into vddl ── pgc ──▶ nepra_seq (vddl, clk 1 MHz) ──▶ pg (pin)
+ vin 2.2-3.6 V ──┬──────────────────────┬──────────────────────┬──────────────────────┐
+                 │                      │                      │                      │
+ ibias 2 uA ──▶ nepra_ea               nepra_boost            nepra_pass             nepra_lvlsh x3
+ vref 1.2 V ──▶ folded cascode,        Cc from vout onto      24 PMOS units          vddl -> vin, each
+ fb ─────────▶ native pair (8 uA),    two class-AB gates     (960 um / 0.5 um),     with a vddl detector:
+                soft start (series     (8 uA a side), pseudo- OFF pull-up,           bias_en, pass_en,
+                min-select devices),   resistors set by a     Rz-Cz (3.3 k, 40 pF)   boost_en
+                vg preset, bias out    replica current,       from vg to vin,
+                                       precharge switch       current limit
+                   │ vg                   │ vg                     │
+                   └──────────────────────┴──────▶ vg ────────────▶│── vpd ══ vout (pin, 0.1-5 mA)
+                                                                   │           │
+   nepra_pgcmp ◀── taps ── nepra_fb: res_high_po divider (fb 38/57, pgtap 40/57, ovtap 37/57,
+   window: 1.71 V rising,            half-unit hysteresis taps), ~40 uA bleeder,
+   20 mV hysteresis, over-voltage    100 pF cap_mim_m3_1 on vout
+   at 1.849 V; NMOS into vddl ── pgc ──▶ nepra_seq (vddl, clk 1 MHz) ──▶ pg (pin)
                                           en, rst_n ──▶ bias_en / pass_en / boost_en
+   nepra_core (drawn) = nepra_ea + nepra_boost + nepra_pgcmp
 ```
 
 nepra_ana (cells/nepra_ana.spice) assembles the analog blocks with estimated wire
-loads; nepra (cells/nepra.spice) adds the sequencer. The specification and the plan
+loads for the nets outside the core; nepra (cells/nepra.spice) adds the sequencer and
+its clock receiver. The core (cells/nepra_core.spice) is simulated extracted
+(capacitance only) wherever signoff/nepra.toml runs a bench. The specification and the plan
 (blocks, ports, budgets, benches) are the project's requirement documents, kept
 outside this repository; the locked limits are copied in signoff/nepra.limits.toml.
 
-## Results at the typical corner
+## Results over the corners
 
-Every figure below comes from the schematic (hand-written SPICE with estimated wire
-loads), simulated by signoff at the typical corner (tt, vin 3.0 V, 27 C, vddl
-1.8 V), each from the run named beside it (`signoff sim signoff/nepra.toml BENCH
---corner tt`; `make tt` runs them all and writes doc/results-tt.md). Nothing here is
-extracted or from a model yet; the slow and fast corners stand in signoff/pending.
+Every figure below comes from one whole `signoff run signoff/nepra.toml` (the CI
+rehearsal on a clean clone, the commit before the last pending and document changes),
+tt / slow_cold / fast_hot. Source: the core (EA, boost, comparator) is its extracted
+layout (capacitance only) and the pass, divider and level shifters are their schematics
+with estimated wire loads, in every bench but boost_bias and boost_gmin, which read
+device currents inside the boost and so run on the core's schematic (a capacitance-only
+extraction leaves DC as it is); signoff labels every row "on the schematic" because the
+pass, divider and level shifters are not drawn. Nothing here comes from a model. The
+per-bench run is `signoff sim signoff/nepra.toml BENCH --corner C`; `make tt` runs every
+bench at tt and writes doc/results-tt.md.
 
-| figure | limit | result (schematic, tt) | run (BENCH) |
+| figure | limit | tt / slow_cold / fast_hot | bench |
 |---|---|---|---|
-| vout, whole circuit with sequencer, 5 mA | 1.746-1.854 V | 1.793 V | system |
-| vout over line (2.2, 3.6 V) and load (0.1, 5 mA) | 1.746-1.854 V | 1.793-1.797 V | dc |
-| vout, mean -/+ 3 sigma of 30 mismatch samples, worst of line and load | 1.746-1.854 V | 1.769 / 1.816 V | dc |
-| undershoot, 0.5 -> 5 mA, 200 ns | <= 250 mV (stretch 150) | 227 mV | loadstep |
-| overshoot, 5 -> 0.5 mA, 200 ns | <= 250 mV | 229 mV | loadstep |
-| settling to 1% | <= 2 us | 0.63 us | loadstep |
-| undershoot / overshoot with the boost held | (no limit: the technique's proof) | 1501 / 1131 mV | loadstep --at boost=0 |
-| phase margin, boost active, 0.1 / 5 mA | >= 45 deg | 52.0 / 51.5 deg | loop |
-| phase margin, boost held, 0.1 / 5 mA | >= 45 deg (review) | 55.0 / 71.7 deg | loop |
-| PSRR at 100 kHz, 5 mA | >= 25 dB | 37.7 dB | psrr |
-| PSRR at 1 MHz, 5 mA | >= 20 dB (stretch) | 21.1 dB | psrr |
-| enable to power-good, 5 mA | <= 25 us | 16.5 us | system |
-| output peak from enable, 0.1 / 5 mA | <= 1.9 V | 1.804 / 1.793 V | system |
-| quiescent current, no load | <= 120 uA | 39.8 uA | system |
-| shutdown current, 27 C, 3.6 V | <= 1 uA | 0.25 uA | shdn |
-| power-good rising trip (nominal; mean -/+ 3 sigma of 30 samples) | 1.69-1.73 V | 1.710 V (1.698 / 1.721 V) | pgcmp |
-| power-good hysteresis | 10-30 mV | 21.7 mV | pgcmp |
-| boost gate shift from its replica, 27 / 125 C | <= 2 mV (review) / <= 50 mV | 1.2 / 3.8 mV | boost_bias |
-| boost's net DC current into vg, 27 / 125 C | <= 0.75 uA (review) | 0.22 / 0.27 uA | boost_bias |
+| vout, whole circuit with sequencer, 5 mA | 1.746-1.854 V | 1.794 / 1.793 / 1.796 V | system |
+| vout over line (2.2, 3.6 V) and load (0.1, 5 mA) | 1.746-1.854 V | 1.794-1.799 / 1.793-1.795 / 1.794-1.817 V | dc |
+| vout, mean -/+ 3 sigma of 30 samples, worst point | 1.746-1.854 V | 1.760-1.832 / unmet: no .op in some samples at vin 2.2 V (1.761-1.827 at 3.6 V) / 1.759-1.852 V | dc |
+| undershoot, 0.5 -> 5 mA, 200 ns | <= 250 mV (stretch 150) | 168 / 137 / 243 mV | loadstep |
+| overshoot, 5 -> 0.5 mA, 200 ns | <= 250 mV | 119 / 95 / 169 mV | loadstep |
+| settling to 1% | <= 2 us | 0.47 / 0.53 / 0.43 us | loadstep |
+| phase margin, boost active, 0.1 / 5 mA | >= 45 deg | 55.3, 47.9 / 60.4, 49.1 / 47.2, 53.3 deg | loop |
+| phase margin, boost held, 0.1 / 5 mA | >= 45 deg (review) | 60.2, 66.0 / 90.6, 55.9 / 47.6, 76.3 deg | loop |
+| PSRR at 100 kHz, 5 mA | >= 25 dB | 34.3 / unmet 19.3 / 34.0 dB | psrr |
+| PSRR at 100 kHz, 5 mA, vin 2.2 V, 125 C (ss, ff) | >= 25 dB (review) | unmet 24.4 (ss) / 28.2 (ff) dB | psrr |
+| PSRR at 1 MHz, 5 mA | >= 20 dB (stretch) | 17.7 / 15.4 / 17.3 dB | psrr |
+| enable to power-good, 5 mA | <= 25 us | 14.5 / 22.5 / 13.5 us | system |
+| output peak from enable, 0.1 / 5 mA | <= 1.9 V | 1.798, 1.795 / 1.796, 1.793 / 1.815, 1.796 V | system |
+| quiescent current, no load | <= 120 uA (tt), 200 uA | 108.4 / 99.2 / 114.4 uA | system |
+| shutdown current, 27 C, 3.6 V | <= 1 uA | 0.25 / 0.24 / 0.29 uA | shdn |
+| power-good rising trip, mean -/+ 3 sigma of 30 samples | 1.69-1.73 V | 1.701-1.721 / 1.700-1.721 / 1.700-1.720 V | pgcmp |
+| power-good hysteresis | 10-30 mV (18-28 review) | 26.4 / 25.1 / 26.5 mV | pgcmp |
+| over-voltage release of pgc | 1.82-1.854 V (review) | 1.831 / 1.832 / 1.830 V | pgcmp |
+| boost gate shift from its replica at 125 C / 27 C | <= 50 mV / <= 2 mV (review) | 1.75, 0.02 / 1.84, 0.04 / 1.54, 0.01 mV | boost_bias (core schematic) |
+| boost's net DC current into vg, -40 / 27 / 125 C, worst | <= 0.75 uA (review) | 0.54 / 0.63 / 0.46 uA | boost_bias (core schematic) |
+| gate move with gmin and abstol 1000x lower | <= 1 mV (review) | - / 0.026 mV / - | boost_gmin (core schematic) |
+| current limit: load with vout still in its window | >= 7 mA (review) | 24.6 / 28.2 / 9.7 mA | ilim |
+| 1 Ohm short of vout | <= 60 mA (review) | 33.4 / 46.7 / 16.0 mA | ilim |
+| back in 1.746-1.854 V after a 10 us short; pg out of window | <= 25 us; 0 us (review) | 0.80 us, 0 / - / 0.31 us, 0 | short |
+| 40 mA overload: pg back / peak after it | <= 25 us / <= 1.9 V (review) | 8.5 us / unmet 2.97 V | overload |
+| core area (DRC clean, LVS matched) | 0.05 mm2 (plan) | 0.0478 mm2 | signoff run signoff/nepra_core.toml |
+| undershoot with the extracted core (core_undershoot) | <= 250 mV | 168 / 137 / 243 mV (held on the rest's schematic) | nepra_core.toml loadstep |
 
-At the slow and fast corners (`signoff run signoff/nepra.toml`, schematic) the whole
-circuit regulates at 1.794-1.813 V with power-good in 11.5-15.5 us and a quiescent
-current of 36-43 uA; the rows still missed there (the load step at fast_hot, the light-
-load phase margin at fast_hot, the slow_cold mismatch and AC runs) are listed with their
-figures and causes in signoff/pending.
+With the boost held (its gates on their replicas) the same load step falls by over a
+volt: the first landing read 1501 / 1131 mV at tt (`signoff sim signoff/nepra.toml
+loadstep --corner tt --at boost=0`, not rerun on this design). The rows still open
+(above marked unmet) stand in signoff/pending with their figures, causes and attempt
+records (doc/attempts/). The crossings (`make crossings`, outside CI) are recorded in
+doc/crossings.md, failures included: the load step and PSRR at 125 C with vin 2.2 V,
+the 5 mA margin at ss, -40 C with vin 3.6 V, and the boost's balance with low-resistance
+poly are still open there.
+
+The whole CI (`bash .ci/run` on a clean clone with an empty HOME and a read-only copy
+of the requirement folder beside it, 8 cores, nothing else running) took 42 minutes:
+the benches with the sequencer at transistor level and the 30-sample mismatch runs on
+the extracted core dominate. That is over the 30 minutes the plan aims at.
 
 ## Two commands
 
 On a fresh machine of the project's kind (the kit under PDK_ROOT, ngspice, Yosys,
-Icarus and signoff on the path):
+Icarus, Magic, Netgen, KLayout and signoff on the path):
 
     make tt        # builds the sequencer netlist, runs the whole circuit and every bench at tt, writes doc/results-tt.md
-    bash .ci/run   # what CI runs: installs what it uses, make check (make test, signoff run on each configuration, signoff/pending)
+    bash .ci/run   # what CI runs: installs what it uses, make check (the layout, make test, signoff run on each configuration, signoff/pending)
 
 `make test` alone runs the project's own tests: the measurement code
 (`tclsh tests/run.tcl`), the sequencer RTL test in Icarus and the sequencer netlist at
@@ -96,11 +125,22 @@ CI prints that list.
 ## Where things are
 
 - cells/: one block a file (nepra_ea, nepra_pass, nepra_fb, nepra_boost, nepra_pgcmp,
-  nepra_lvlsh), and the levels above (nepra_ana, nepra).
+  nepra_lvlsh), the drawn core's schematic (nepra_core: the EA, the boost and the
+  comparator), and the levels above (nepra_ana, nepra).
+- layout/nepra_core.tcl: the core's layout, one Magic script (`make layout` writes
+  build/layout/nepra_core.gds, never committed); layout/png.py draws doc/nepra_core.png
+  through KLayout's Python (`make layout-png`).
 - rtl/nepra_seq.sv, scripts/synth_seq.tcl, scripts/seq_spice.tcl: the sequencer and
   its netlist generator (build/seq/, not committed).
-- benches/: plain ngspice decks, the load (benches/load.spice) and the measurement
-  code (benches/meas/).
-- signoff/: the configuration, the locked limits, the pending list.
-- docs/design-notes.md (design failures, cause and fix), docs/review.md (the review
-  table), doc/design_review.rst (the second review's cases).
+- benches/: plain ngspice decks, the load (benches/load.spice), the core's schematic
+  top for the DC benches that read device currents (benches/ana_sch.spice) and the
+  measurement code (benches/meas/).
+- signoff/: the configurations (nepra.toml, kind models, every row of the
+  specification; nepra_core.toml, kind analog, the drawn core), the locked limits, the
+  pending list. scripts/crossings.toml adds the passive-against-transistor corners for
+  `make crossings` (outside CI).
+- tests/: the measurement tests, the sequencer's RTL test and netlist check,
+  tests/faults/ (planted faults, applied to a copy by signoff).
+- doc/: design-notes.md (design failures, cause and fix), design_review.rst (the review
+  table), crossings.md and crossings-table.md (the crossings), results-tt.md (make tt),
+  nepra_core.png (the core's layout).

@@ -259,23 +259,73 @@ first version of the bench). Cause: pgc rose as vout passed 1.71 V on its way up
 sequencer released the boost with vout 1 V high, and the gates stored that error.
 Fixes: pgc now means "inside the window" (an over-voltage side in the comparator trips
 at 1.849 V and releases at 1.833 V), so the boost is released and pg asserted only with
-vout near its target; the soft-start ramp is held within one |Vtp| of fb (a 5 V PMOS
-from ss to vss, gate on fb), so it restarts from where fb is after a short; and the
-pass current is limited by a sense unit over 0.7 MOhm whose drop turns on a clamp from
-vin to vg. The limit is a threshold on the pass's vsg, so it falls with temperature:
-ilim (the load at which vout leaves the window) 22.9 mA at tt, 8.6 mA at fast_hot,
-27.5 mA at slow_cold (vin 2.2 V, where the pass's own dropout sets it); the short draws
-30 / 13 / 45 mA (`signoff sim signoff/nepra.toml ilim --corner C`). A limit set by a
-current ratio would need a vss port on the pass block; not done.
+vout near its target; the sequencer releases the boost only on two consecutive
+synchronised samples of pgc high (in the first overload run the over-voltage side lagged
+a 0.8 -> 2.95 V rise, one sample of pgc read high, the boost was released at ~2 V and
+held vout at 1.850 V until pg dropped again); and the pass current is limited by a sense
+unit whose source sits on 0.3 MOhm from vin and whose drop turns on a clamp from vin to
+vg. On the short bench vout is back in its window 1.1 us (tt) and 1.7 us (fast_hot)
+after the release, peaking at 1.84 / 1.80 V, pg never high outside it (`signoff sim
+signoff/nepra.toml short --corner tt,fast_hot`, before the last pass retune).
+The limit is a threshold on the pass's vsg, so it falls with temperature: ilim (the load
+at which vout leaves the window) ~23 mA at tt and ~9 mA at fast_hot, ~27 mA at
+slow_cold where the pass's own dropout at vin 2.2 V sets it (scratch copies of the
+ilim bench). A limit by current ratio was not built.
+A first re-arm of the soft start held the ramp node within one |Vtp| of fb; the short
+recovered as well without it, and it was removed.
+
+**The current limit's sense unit closed a positive loop (crossings).** In `make
+crossings`, the loop at ss, 125 C, vin 2.2 V, 5 mA read arg T = -175 deg at 10 Hz,
+which the loop measurement refuses as a positive-feedback loop, and the load step there
+read 269 mV. Cause: the sense unit's drain sat on vpd; with the pass in triode at vsd
+0.4 V, a rise of vpd cut the sense current, raised its source node and turned the clamp
+further off, so vg fell and vpd rose further; the EA's gigaohm output made even the
+clamp's nanoamps a large gain. With the clamp disconnected the same point read 73 deg.
+Fix: a vss port on the pass block and the sense drain on vss (72 deg there); the loop
+bench also starts at 10 Hz, below the boost's pseudo-resistor corner (~0.5 kHz at
+125 C), so that the lowest point of the sweep is in the flat region.
+
+**The boost's DC current set vout's spread (mismatch).** With the 8 uA boost the dc
+bench read sigma ~19 mV over 30 samples at tt (3 sigma 1.735 V against 1.746 V).
+Scratch runs per sample (the same seeds as signoff) put the boost's net DC current into
+vg at sigma 0.73 uA, which vout follows at -24 mV/uA (correlation -0.96): the pull-down
+replica was one unit mirrored 4:1 (0.44 uA), the PMOS output mirror 0.37 uA, the class-AB
+units against their replica 0.25 uA, the native mirror 0.25 uA. Fix: the pull-down
+replica 1:1 in four units, the native mirror W 24 / L 3 and its cascodes W 8 / L 2
+(which also cut the pull-down side's excess at 125 C from 5.8% to 1.7%), and the EA
+pair W 16 with an 8 uA tail (~100 uS, 15 mV/uA). sigma 8.6-10.6 mV at the three
+corners. Quadrupling the PMOS mirror halved its share but its pole cost 10-13 deg at
+5 mA; it stayed. The stronger EA raised the loop gain, so Rz went back to ~3.3 kOhm and
+the bleeder to ~40 uA for the light-load margin (scratch copies: tt 5 mA 47.9 deg, fast_hot
+0.1 mA 47.2 deg, undershoot 243 mV at fast_hot on the extracted core).
+
+**No load, after the matching work.** With the ~40 uA bleeder the whole run measured
+the no-load system bench at every corner (pg rises, so vout is inside the window):
+Iq 108.4 / 99.2 / 114.4 uA at tt / slow_cold / fast_hot (`signoff run
+signoff/nepra.toml`, CI rehearsal), against 120 uA at tt; the bleeder is a third of it.
+
+**PSRR at slow_cold fell to 19.3 dB on the extracted core (open).** The whole run read
+19.3 dB at 100 kHz, 5 mA, slow_cold, where the core's schematic reads 26.6 dB (scratch
+copy, `--schematic`). A 6 uA EA tail in place of 8 uA gives 34.0 dB there on the
+extracted core, but 251.9 mV of undershoot at fast_hot with Rz ~3.3 kOhm, 44.98 deg at
+tt, 5 mA with Rz ~3.6 kOhm, and at Rz ~3.45 kOhm 243 mV and 46.7 deg, while the
+nominal slow_cold dc operating point at 5 mA no longer converged (0.97 V): not taken.
+Records in doc/attempts/psrr_100k.md; the row stands in signoff/pending.
+
+**Mismatch samples at slow_cold without an operating point (open).** At ss, -40 C,
+vin 2.2 V some of the 30 samples have no converged .op (gmin and source stepping fail,
+the transient fallback stops before the boost's picoamp bias chain settles) and read
+~1 V; a .nodeset on the gates did not help. The spread where every sample converges is
+sigma 9-10 mV. Records in doc/attempts/vout_mismatch.md.
 
 **No load: the start-up peak was stored on the boost's gates.** With the 8 uA boost
 and the 40 pF Cz, the system bench at no load read vout 1.853 V at the end of its 40 us
 (tt), though a bare .op there reads 1.802 V: vout peaked at 1.885 V at the end of the
 ramp, decayed at the divider's 5 uA into 120 pF, and was still 35 mV high when the
-boost was released, which the gates then held. Fix: a ~20 uA bleeder (a 90 kOhm
-res_high_po from vout to vss in the divider block), so the peak decays before the
-release: no-load vout 1.798 V, peak 1.842 V, Iq 81.3 uA (`signoff sim
-signoff/nepra.toml system --corner tt`).
+boost was released, which the gates then held. Fix: a bleeder (a res_high_po from
+vout to vss in the divider block), so the peak decays before the release: with ~20 uA,
+no-load vout 1.798 V, peak 1.842 V, Iq 81.3 uA (`signoff sim signoff/nepra.toml system
+--corner tt`); it is now ~40 uA (see the matching note).
 
 **Power-good hysteresis grew with temperature (V5).** 16.3 mV at slow_cold, 27.6 mV
 at fast_hot: n UT ln(1.4) of the switched mirror is PTAT. Fix: a second native pair on
@@ -287,3 +337,17 @@ gap in the steering let the mirror push current with no tail: a NAND latch makes
 switch close before the other opens; the idle pair's source kicked the stage-2 node:
 Schmitt triggers on both stage-2 outputs. Open: 2 of 30 fast_hot samples still show a
 68 ns pgc dip at the over-voltage release; the sequencer ignores dips under 4 us.
+
+**The core layout.** One Magic script (layout/nepra_core.tcl) reads the devices of the
+three block netlists, draws each with the kit's generator (fingers of at most 10 um,
+guard rings), places them in rows block by block with matched groups together (the
+boost's replicas among their twins, the pairs side by side with end dummies) and routes
+each terminal on metal 2 to a channel of metal 3 and metal 1 tracks, with a metal 2
+spine per net that spans channels. Met on the way: Magic named generated cells by a weak
+hash, so two sizes got one cell drawn twice (each instance now gets its own tag); `select
+cell` added to the selection, moving other devices (cleared first); Tcl divided sizes as
+integers (W 48 came out as 45; sizes are floats now); the MIM top-plate pad needs 1.34 um
+to other metal 3; 5 V n-wells need 2.0 um even on one net. The extracted core
+(capacitance only, 4.25 pF of wiring) adds ~8 mV of undershoot at fast_hot over the
+schematic, most of it on the boost's gate nodes gp and gn, which now have tracks with
+empty neighbours.
