@@ -142,5 +142,6 @@ CI prints that list.
 - tests/: the measurement tests, the sequencer's RTL test and netlist check,
   tests/faults/ (planted faults, applied to a copy by signoff).
 - doc/: design-notes.md (design failures, cause and fix), design_review.rst (the review
-  table), crossings.md and crossings-table.md (the crossings), results-tt.md (make tt),
+  table), crossings.md and crossings-table.md (the crossings), results-tt.md (written by
+  make tt, not committed),
   nepra_core.png (the core's layout).
