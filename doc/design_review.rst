@@ -2,7 +2,11 @@ NEPRA review table
 ==================
 
 Every finding of the reviews of NEPRA: R1-R13 from the review of the plan, S1-S2 from
-the second reading of the plan, V0-V7 from the review of the first landing. Each row
+the second reading of the plan, V0-V7 from the review of the first landing, W1-W7 from
+a reading of the changed design (the boost's bias, the set-current pseudo-resistors, the
+release rule and the current limit) by a reviewer with no part in them, with two runs of
+its own (overload at fast_hot, short at slow_cold); the rest of W1-W7 is by reading and
+hand arithmetic, and none of W1-W7 is fixed yet. Each row
 gives the failing case as it was found, its severity, what was done, and the run or row
 that covers it today. Figures are from the schematic (hand-written SPICE with estimated
 wire loads, the core extracted where a bench runs through signoff/nepra.toml) unless marked; a run is ``signoff sim signoff/nepra.toml BENCH --corner C``,
@@ -134,3 +138,38 @@ row is not met it stands in signoff/pending with its figure.
      - serious
      - cause found in the simulation set-up (see V0): with the flops resolved the macro reads bias_en at edge 2 and pass_en 3 edges later, as the RTL; the edge-count row of the system bench and the gate-level logic bench come with the model
      - make test-seq-spice; system pg_edge and boost_edge rows, tt
+   * - W1
+     - the over-voltage release (1.833 V nominal) sits inside the +-3% window: a part regulating near 1.84 V (about 2.5% at fast_hot by the dc mismatch spread) trips it on a load-release overshoot and never releases, so pg and boost_en drop after four cycles and the next step meets a held boost
+     - serious
+     - open; suggested: let the over-voltage side only qualify a pending boost release, never clear pg or boost_en once released, or move trip and release above 1.854 V plus the comparator's offset
+     - none yet (pending, review_w1)
+   * - W2
+     - releasing an overload into light load drives vout toward vin: overload at fast_hot peaks at 2.92 V, above 1.9 V for 1.34 us (reviewer's run); tt 2.97 V (r4_peak); pgc high for 0.68 us on the way down, 0.32 us short of a second sample
+     - serious
+     - open (r4_peak in pending); suggested: a strong vg pull-up switched by a fast over-voltage detector, or keep the boost unprecharged through a collapse; a light-load short case
+     - overload, r4_peak (tt, unmet)
+   * - W3
+     - a short shorter than the pg filter leaves the boost's gates displaced with boost_en high (clamps dump charge one way): vout can sit ~1.74 V with pg high for the pseudo-resistor's time constant
+     - moderate
+     - open; suggested: a deep-dip detector (vout below ~1.3 V) that drops boost_en at once
+     - none yet (pending, review_w3)
+   * - W4
+     - on a fast short edge at ss, -40 C the thin-oxide pull-down sees vx - gp of about 2.3 V for 0.1-0.3 us before the gp clamp (W 0.42) catches up
+     - moderate
+     - open; suggested: size the clamp for the edge current; print max(vx - gp) on the short bench
+     - none yet (pending, review_w4)
+   * - W5
+     - pg stays high for 5-6 us with vout at 0 (N_DROP = 4 plus the synchroniser); the plan says two cycles, the RTL header ~1.6 us
+     - minor
+     - open; to state the latency in the datasheet and make plan, comment and code agree
+     - make test-rtl (the four-cycle cases)
+   * - W6
+     - the precharge switches' charge at release (~1 fC each at vin 3.6 V) is stored as a DC error, ~0.3 uA into vg (~5 mV at vout) for tens of ms; dc and boost_bias start from .op and do not see it
+     - minor
+     - open; suggested: half-size dummy switches or complementary switches
+     - none yet (pending, review_w6)
+   * - W7
+     - the pseudo-resistors' gate bias (pA set current into tens of fF) takes ms at 27 C to settle after enable, so at the boost's release (~15 us) the designed resistance exists only in .op; also why the transient fallback at slow_cold does not settle
+     - minor
+     - open; suggested: preset the replica gate nodes while boost_en is low, or a start-up kick for the set-current chain
+     - none yet (pending, review_w7; related to vout_mismatch)
