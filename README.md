@@ -98,7 +98,8 @@ the 5 mA margin at ss, -40 C with vin 3.6 V, and the boost's balance with low-re
 poly are still open there.
 
 The whole CI (`bash .ci/run` on a clean clone with an empty HOME and a read-only copy
-of the requirement folder beside it, 8 cores, nothing else running) took 42 minutes:
+of the requirement folder beside it, 8 cores) took 42 minutes, and 38 minutes on the
+final commit (exit 0, SIGNOFF OPEN for both configurations, everything open on the pending list):
 the benches with the sequencer at transistor level and the 30-sample mismatch runs on
 the extracted core dominate. That is over the 30 minutes the plan aims at.
 
