@@ -47,7 +47,7 @@ xmss ss pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xcss ss vss sky130_fd_pr__cap_mim_m3_1 w=20 l=30 m=2
 xmssr ss pass_en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * vg preset in the bias window: a 12 uA sink through a clamp whose gate comes from a
-* 1/32 pass replica at 2 uA, so vg stops near the pass threshold
+* 1/48 pass replica (20 of 960 um) at 2 uA, so vg stops near the pass threshold
 xmrep r1 r1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmcld vcl vcl r1 r1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn3 vcl nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
