@@ -15,7 +15,7 @@ SEQ_BUILD := build/seq
 .PHONY: all seq test-rtl test-seq-spice clean-seq
 all: seq
 
-# --- sequencer (nepra_seq) -----------------------------------------------
+# sequencer (nepra_seq)
 seq: $(SEQ_BUILD)/nepra_seq.spice
 
 $(SEQ_BUILD)/nepra_seq.v: rtl/nepra_seq.sv scripts/synth_seq.tcl
@@ -38,7 +38,7 @@ test-seq-spice: $(SEQ_BUILD)/nepra_seq.spice tests/seq_spice.spice
 clean-seq:
 	rm -rf $(SEQ_BUILD)
 
-# --- core layout (one Magic script; GDS under build/, never committed) ------
+# core layout (one Magic script; GDS under build/, never committed)
 MAGIC      ?= magic
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -58,7 +58,7 @@ layout-png: doc/nepra_core.png
 doc/nepra_core.png: build/layout/nepra_core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
-# --- tests, main job, CI ---------------------------------------------------
+# tests, main job, CI
 # make test   the project's own tests: measurement code, sequencer RTL, sequencer netlist
 # make tt     the main job: build, run every bench at the typical corner through
 #             signoff sim, write doc/results-tt.md (generated; see scripts/results.tcl).

@@ -13,7 +13,7 @@ xls2 vin vddl vss pass_en pass_en_h nepra_lvlsh
 xls3 vin vddl vss boost_en boost_en_h nepra_lvlsh
 xea vin vss ibias vref fb vg bias_en_h pass_en_h ib_boost ib_cmp nepra_ea
 xboost vin vss vout vg ib_boost boost_en_h nepra_boost
-xpg vin vss vddl vref pgtap pgtap_h ovtap ovtap_h ib_cmp bias_en_h pgc nepra_pgcmp
+xpg vin vss vddl vref pgtap pgtap_h ovtap ovtap_h ib_cmp bias_en_h boost_en_h pgc nepra_pgcmp
 xpass vin vss vg vpd pass_en_h nepra_pass
 xfb vout fb pgtap pgtap_h ovtap ovtap_h vss nepra_fb
 .ends nepra_ana_sch

@@ -1,11 +1,8 @@
 NEPRA boost_bias: boost gates against their replicas, and the boost's net DC current into vg
-* nepra_ana enabled, boost_en high, DC at 5 mA. gate1/rep1: pull-up side (gn against the
-* rn replica diode); gate2/rep2: pull-down side (gp against the rp replica diode).
-* idc_vg: current the PMOS mirror sources into vg less what the NMOS mirror sinks
-* (device currents: this bench runs on the schematic). Figures from benches/meas/post.tcl boost_bias.
 .include $ROOT/benches/ana_sch.spice
 .include $ROOT/benches/load.spice
 .param iload=5e-3
+* gate1/rep1 gn against rn, gate2/rep2 gp against rp
 vvin vin 0 {vdd}
 vvddl vddl 0 {vddl}
 vrefs vref_s 0 1.2

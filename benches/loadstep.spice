@@ -1,11 +1,4 @@
 NEPRA loadstep: 0.5 -> 5 -> 0.5 mA with 200 ns edges, boost active (boost = 1) or held (boost = 0)
-* nepra_ana enabled (bias_en and pass_en at vddl), vpd tied to vout. boost_en starts
-* low (the boost's gates precharged to their replicas, as at enable) and rises to
-* boost*vddl at 1 us, as the sequencer releases it: the rows use the default boost = 1
-* (active), and
-* 'signoff sim signoff/nepra.toml loadstep --corner tt --at boost=0' gives the same step
-* with the boost held (its gates shorted to their replicas). The load mirror's reference
-* steps 50 -> 500 -> 50 uA (1:10). Figures from benches/meas/post.tcl loadstep.
 .include cells/nepra_ana.spice
 .include $ROOT/benches/load.spice
 .param boost=1
@@ -15,11 +8,13 @@ vrefs vref_s 0 1.2
 rref vref_s vref 10k
 iib 0 ib_s 2u
 rib ib_s ibias 10k
+* released at 1 us; boost = 0 holds it
 vboost boost_en 0 pwl(0 0 1u 0 1.005u {boost*vddl})
 xdut vin 0 vout vout vddl vref ibias vddl vddl boost_en pgc nepra_ana
 cpgc pgc 0 5f
 vsense vout isink 0
 xload vout isink iref 0 nepra_load
+* 1:10 mirror reference
 iref 0 iref pwl(0 50u 10u 50u 10.2u 500u 20u 500u 20.2u 50u)
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ NEPRA novin: vin absent, vddl up, en high; pg must stay low
 .include $ROOT/build/seq/nepra_seq.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/load.spice
-.option method=gear trtol=1 chgtol=1e-16
+.option method=gear trtol=1 chgtol=1e-16 klu
 vvin vin 0 0
 vvddl vddl 0 {vddl}
 rref vref 0 10k

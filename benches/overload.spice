@@ -5,7 +5,7 @@ NEPRA overload: 40 mA for 20 us, then 0.5 mA; pg must come back and vout recover
 .include $ROOT/build/seq/nepra_seq.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/load.spice
-.option method=gear trtol=1 chgtol=1e-16
+.option method=gear trtol=1 chgtol=1e-16 klu
 vvin vin 0 {vdd}
 vvddl vddl 0 {vddl}
 vrefs vref_s 0 1.2

@@ -5,7 +5,7 @@ NEPRA shdn: shutdown current, en low, clock running, load off
 .include $ROOT/build/seq/nepra_seq.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/load.spice
-.option method=gear trtol=1 chgtol=1e-16
+.option method=gear trtol=1 chgtol=1e-16 klu
 vvin vin_s 0 {vdd}
 vmvin vin_s vin 0
 vvddl vddl_s 0 {vddl}

@@ -5,7 +5,7 @@ NEPRA short: vout shorted to ground through 1 Ohm for 10 us after power-good, th
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/load.spice
 .param iload=5e-3
-.option method=gear trtol=1 chgtol=1e-16
+.option method=gear trtol=1 chgtol=1e-16 klu
 vvin vin 0 {vdd}
 vvddl vddl 0 {vddl}
 vrefs vref_s 0 1.2

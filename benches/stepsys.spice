@@ -1,15 +1,8 @@
 NEPRA stepsys: legal load steps after power-good must leave pg and boost_en high
-* nepra with its sequencer, enabled from reset as in the system bench at 0.5 mA; after
-* pg (~16.5 us) four 0.5 -> 5 -> 0.5 mA step pairs (200 ns edges, 3 us at 5 mA) whose
-* rising edges start 0, 0.25, 0.5 and 0.75 us after a clock edge (edges at k + 0.5 us).
-* A dip under the power-good trip that lasts under four synchronised cycles must not
-* drop pg or boost_en (if boost_en fell, a step back to 0.5 mA would meet a held boost).
-* Figures from benches/meas/post.tcl holdhigh: pg_drops, boost_drops (0), and
-* vout_max_after_v. Second review of the plan, case 1.
 .include cells/nepra.spice
 .include $ROOT/build/seq/nepra_seq.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.option method=gear trtol=1 chgtol=1e-16
+.option method=gear trtol=1 chgtol=1e-16 klu
 vvin vin_s 0 {vdd}
 vmvin vin_s vin 0
 vvddl vddl_s 0 {vddl}
@@ -28,6 +21,7 @@ xdut vin 0 vout vddl vref ibias clk rst_n en pg nepra
 cpg pg 0 50f
 vsense vout isink 0
 xload vout isink iref 0 nepra_load
+* four 0.5 -> 5 mA pairs, 0-0.75 us after a clock edge
 iref 0 iref pwl(0 50u 22.5u 50u 22.7u 500u 25.5u 500u 25.7u 50u 28.75u 50u 28.95u 500u 31.75u 500u 31.95u 50u 35u 50u 35.2u 500u 38u 500u 38.2u 50u 41.25u 50u 41.45u 500u 44.25u 500u 44.45u 50u)
 .include $ROOT/benches/load.spice
 .control

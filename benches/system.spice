@@ -1,10 +1,4 @@
 NEPRA system: the macro with its sequencer, enabled from reset, at {iload}
-* nepra (nepra_ana with vpd tied to vout, and the synthesised sequencer of kit cells at
-* transistor level). rst_n releases at 1 us, en rises at 2 us; clk 1 MHz with 5 ns edges
-* through 200 Ohm; vref and ibias through 10 kOhm; logic inputs through 1 kOhm. The load
-* mirror carries iload from the start (it carries nothing while vout is at 0 V).
-* 0 V sources read the currents into the vin and vddl pins. Figures from
-* benches/meas/post.tcl system.
 * Hazard: the kit's cell netlists have no junction areas, so a flip-flop's inner nodes
 * hold charges under ngspice's default chgtol (1e-14 C); step control then ignores them
 * and the flops race through on coarse steps. chgtol 1e-16 and trtol 1 keep them resolved.
@@ -12,8 +6,9 @@ NEPRA system: the macro with its sequencer, enabled from reset, at {iload}
 .include $ROOT/build/seq/nepra_seq.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param iload=5e-3
-.option method=gear trtol=1 chgtol=1e-16
+.option method=gear trtol=1 chgtol=1e-16 klu
 vvin vin_s 0 {vdd}
+* pin currents
 vmvin vin_s vin 0
 vvddl vddl_s 0 {vddl}
 vmvddl vddl_s vddl 0
@@ -21,6 +16,7 @@ vrefs vref_s 0 1.2
 rref vref_s vref 10k
 iib 0 ib_s 2u
 rib ib_s ibias 10k
+* real edges and source impedances
 vclk clk_s 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
 rclk clk_s clk 200
 vrst rst_s 0 pwl(0 0 1u 0 1.005u {vddl})

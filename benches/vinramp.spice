@@ -6,7 +6,7 @@ NEPRA vinramp: vin rises with vddl at 0 (chip power-up order); vout must stay ne
 .include $ROOT/build/seq/nepra_seq.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/load.spice
-.option method=gear trtol=1 chgtol=1e-16
+.option method=gear trtol=1 chgtol=1e-16 klu
 vvin vin 0 pwl(0 0 10u {vdd})
 vvddl vddl 0 0
 vrefs vref_s 0 0

@@ -25,8 +25,11 @@ xmvcno vcn bias_en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 
 * tail 8 uA, 4 uA a side: gm for the boost's DC error (I/gm at fb)
 xmt tl nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * native pair W 16 / L 2: gm ~100 uS at 4 uA, weak inversion; 32 um2 for offset
-xm1 f1 fb s1 vss sky130_fd_pr__nfet_05v0_nvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2 f2 vref s2 vss sky130_fd_pr__nfet_05v0_nvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* halves a and b: drawn ABBA, common centroid
+xm1a f1 fb s1 vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2a f2 vref s2 vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b f2 vref s2 vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1b f1 fb s1 vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * soft start by min select: series natives, gate vin on the fb side and the ramp ss on
 * the vref side; < 2 kOhm in triode once ss passes vref by 0.3 V (< 5 mV at fb)
 xm1s s1 vin tl vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -1,4 +1,4 @@
-.subckt nepra_pgcmp vin vss vddl vref pgtap pgtap_h ovtap ovtap_h ib_cmp bias_en_h pgc
+.subckt nepra_pgcmp vin vss vddl vref pgtap pgtap_h ovtap ovtap_h ib_cmp bias_en_h boost_en_h pgc
 * bias: 1 uA in, tails 1 and 0.5 uA
 xmnb ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xmt tail ib_cmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
@@ -15,11 +15,15 @@ xmnbd ib_cmp enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=
 * (40.5/57, 21 mV at vout); no switch on a gate, no kick
 xsa ta ga tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xsb tb gb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* native pairs, weak inversion, 160 um2 each
-xm1 x pgtap ta vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
-xm2 y vref ta vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
-xm1h x pgtap_h tb vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
-xm2h y vref tb vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
+* native pairs, weak inversion, 160 um2 each; halves drawn ABBA
+xm1a x pgtap ta vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm2a y vref ta vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm2b y vref ta vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm1b x pgtap ta vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm1ha x pgtap_h tb vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm2ha y vref tb vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm2hb y vref tb vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm1hb x pgtap_h tb vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 * mirror, W/L 200: |Vgs| <= 1.1 V at ss, -40 C
 xp3 x x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=4 ad=58 as=58 pd=202.32 ps=302.32 nrd=0.0058 nrs=0.0058
 xp4 y x vin vin sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=4 ad=58 as=58 pd=202.32 ps=302.32 nrd=0.0058 nrs=0.0058
@@ -67,10 +71,14 @@ xngbb gb1 ga vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29
 xsoa toa gao tailo vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xsob tob gbo tailo vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 * over-voltage pairs and mirror as above
-xm1o xo ovtap toa vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
-xm2o yo vref toa vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
-xm1oh xo ovtap_h tob vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
-xm2oh yo vref tob vss sky130_fd_pr__nfet_05v0_nvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 nrd=0.029 nrs=0.029
+xm1oa xo ovtap toa vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm2oa yo vref toa vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm2ob yo vref toa vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm1ob xo ovtap toa vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm1oha xo ovtap_h tob vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm2oha yo vref tob vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm2ohb yo vref tob vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm1ohb xo ovtap_h tob vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 xp3o xo xo vin vin sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=4 ad=58 as=58 pd=202.32 ps=302.32 nrd=0.0058 nrs=0.0058
 xp4o yo xo vin vin sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=4 ad=58 as=58 pd=202.32 ps=302.32 nrd=0.0058 nrs=0.0058
 * bias off: xo, yo, tailo to vin, ov1 low
@@ -99,9 +107,12 @@ xpgboa gbo ov3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.
 xpgbob gbo gao vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xngboa gbo ov3 gbo1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xngbob gbo1 gao vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* crossing: pgn low only when o2 and ov3 are high
+* crossing: pgn low when o2 and (ov3 or boost_en_h)
 xnx pgn o2 nx vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xnov nx ov3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* Over-voltage only holds a pending boost release: once the boost runs, an overshoot
+* above the trip must not drop pgc, as a part regulating near the release would stay out.
+xnob nx boost_en_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * ~50 nA pull-up; L 15, as L 20 has no model bin at ss, -40 C
 xpu1 u1 vss vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
 xpu2 u2 vss u1 vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476

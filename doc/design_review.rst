@@ -122,7 +122,7 @@ row is not met it stands in signoff/pending with its figure.
      - after a 10 us output short the regulator locked at 2.75 V with pg high; the short drew 75-104 mA
      - serious
      - pgc is "inside the window" (over-voltage side at 1.849 V, release 1.833 V); the boost is released on two samples of pgc high; the soft-start ramp is held within one |Vtp| of fb; a pass current limit (sense unit and clamp on vg)
-     - short, v4_short_back (<= 25 us) and v4_short_pg (0 us) at tt and fast_hot: 0.80 / 0.31 us, 0 us; ilim, v4_ilim (>= 7 mA) and v4_ishort (<= 60 mA), every corner: 9.7-28.2 mA and 16.0-46.7 mA; pgcmp, v4_ov_trip: 1.830-1.832 V; make test-rtl (one-sample pgc pulse)
+     - short, v4_short_back (<= 25 us) and v4_short_pg (0 us) at tt and fast_hot: 0.80 / 0.31 us, 0 us; ilim, v4_ilim (>= 7 mA) and v4_ishort (<= 60 mA), every corner: 9.7-28.2 mA and 16.0-46.7 mA; pgov (then pgcmp), v4_ov_trip: 1.830-1.832 V; make test-rtl (one-sample pgc pulse)
    * - V5
      - power-good hysteresis grows with temperature: 16.3 mV at slow_cold, 27.6 mV at fast_hot, 27.4 mV at ss 125 C
      - moderate
@@ -141,8 +141,8 @@ row is not met it stands in signoff/pending with its figure.
    * - W1
      - the over-voltage release (1.833 V nominal) sits inside the +-3% window: a part regulating near 1.84 V (about 2.5% at fast_hot by the dc mismatch spread) trips it on a load-release overshoot and never releases, so pg and boost_en drop after four cycles and the next step meets a held boost
      - serious
-     - open; suggested: let the over-voltage side only qualify a pending boost release, never clear pg or boost_en once released, or move trip and release above 1.854 V plus the comparator's offset
-     - none yet (pending, review_w1)
+     - fixed: the over-voltage side only holds a pending boost release; once boost_en_h is high a parallel NMOS (xnob) ties the crossing's over-voltage leg, so vout above the trip no longer drops pgc (the under-voltage side still does)
+     - pgov (a bench of its own, split from pgcmp): w1_ov_running (pgc stays above 0.9 vddl through 1.88 V with the boost running), v4_ov_trip with the boost held; tt: 1.000, 1.831 V (`signoff sim signoff/nepra.toml pgov --corner tt`, extracted core)
    * - W2
      - releasing an overload into light load drives vout toward vin: overload at fast_hot peaks at 2.92 V, above 1.9 V for 1.34 us (reviewer's run); tt 2.97 V (r4_peak); pgc high for 0.68 us on the way down, 0.32 us short of a second sample
      - serious

@@ -37,12 +37,12 @@ foreach inst [lindex $sub(nepra_core) 1] {
     }
 }
 
-# matching groups: dummies at the pair ends, replicas between their twins;
+# matching groups: pairs ABBA with dummies at the ends, replicas between their twins;
 # the pseudo-resistors kept together, short boost gate nets
 set groups {
-    {dum xea_xm1 xea_xm2 dum}
-    {dum xpg_xm1 xpg_xm2 xpg_xm1h xpg_xm2h dum}
-    {dum xpg_xm1o xpg_xm2o xpg_xm1oh xpg_xm2oh dum}
+    {dum xea_xm1a xea_xm2a xea_xm2b xea_xm1b dum}
+    {dum xpg_xm1a xpg_xm2a xpg_xm2b xpg_xm1b xpg_xm1ha xpg_xm2ha xpg_xm2hb xpg_xm1hb dum}
+    {dum xpg_xm1oa xpg_xm2oa xpg_xm2ob xpg_xm1ob xpg_xm1oha xpg_xm2oha xpg_xm2ohb xpg_xm1ohb dum}
     {xpg_xp3 xpg_xp4}
     {xpg_xp3o xpg_xp4o}
     {xboost_xmbp1 xboost_xmbp2 xboost_xmrp xboost_xmbp3 xboost_xmbp4}

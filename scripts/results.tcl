@@ -1,9 +1,3 @@
-# Writes a results table from the tables that 'signoff sim' leaves.
-#     tclsh scripts/results.tcl KIND RUNS OUT.md
-# KIND is tt (make tt) or crossings (make crossings). RUNS holds one run a line:
-# the run's --out folder, a tab, and the command that made it. Each run's
-# spec/table.md rows are copied under one header with that command beside them.
-# A missing table, an unreadable line or a run with no row fails.
 if {[llength $argv] != 3 || [lindex $argv 0] ni {tt crossings}} {
     puts stderr "usage: tclsh scripts/results.tcl tt|crossings RUNS OUT.md"
     exit 2

@@ -1,13 +1,5 @@
 #!/usr/bin/env tclsh
-# seq_spice.tcl -- turn the Yosys gate netlist of nepra_seq (sky130_fd_sc_hd cells)
-# into a SPICE subcircuit for transistor-level simulation.
-#
-#   tclsh scripts/seq_spice.tcl build/seq/nepra_seq.v build/seq/nepra_seq.spice
-#
-# Instance pins follow each cell's .subckt port order in the kit's
-# sky130_fd_sc_hd.spice (which differs from the Verilog order). Cell power pins:
-# VPWR, VPB -> vddl; VGND, VNB -> vss. The cell library itself is not copied in;
-# the simulation setup includes it.
+# Hazard: the kit's .subckt port order differs from the cells' Verilog order.
 
 package require Tcl 8.6
 
@@ -28,7 +20,7 @@ proc slurp {f} {
     set t [read $fh]; close $fh; return $t
 }
 
-# ---- kit cell port order: .subckt lines with '+' continuations ---------------
+# kit cell port order: .subckt lines with '+' continuations
 set cellports [dict create]
 set lines [split [slurp $celllib] \n]
 for {set i 0} {$i < [llength $lines]} {incr i} {
@@ -46,7 +38,7 @@ for {set i 0} {$i < [llength $lines]} {incr i} {
     dict set cellports [lindex $words 0] $ports
 }
 
-# ---- Verilog gate netlist ----------------------------------------------------
+# Verilog gate netlist
 set src [slurp $vfile]
 regsub -all {/\*.*?\*/} $src { } src
 regsub -all {//[^\n]*} $src { } src
@@ -116,7 +108,7 @@ while {$pos < $ntok} {
 }
 if {![llength $modports]} { die "module $top not found in $vfile" }
 
-# ---- net naming: assign aliases (union-find), SPICE-safe names ---------------
+# net naming: assign aliases (union-find), SPICE-safe names
 array set parent {}
 proc find {n} {
     global parent
@@ -150,7 +142,7 @@ proc spnet {n} {
     return $s
 }
 
-# ---- write the subcircuit ----------------------------------------------------
+# write the subcircuit
 set body {}
 set ncells 0
 foreach it $insts {

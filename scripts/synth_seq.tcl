@@ -1,5 +1,3 @@
-# Yosys script: nepra_seq RTL -> sky130_fd_sc_hd gate netlist (typical corner Liberty).
-# Run from the repo root: yosys -c scripts/synth_seq.tcl
 yosys -import
 
 set pdk   [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]

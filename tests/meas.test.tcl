@@ -1,9 +1,3 @@
-# Tests of benches/meas/meas.tcl and benches/meas/post.tcl, run by tests/run.tcl
-# from the repo root. Every measurement gets synthetic records with known
-# answers (written here, in ngspice's wrdata format, into a scratch folder) and
-# broken records that must fail. The loop-gain measurement is also checked
-# against ngspice on tests/cases/loop_fixture.cir.
-
 source benches/meas/meas.tcl
 
 set ::base [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
@@ -12,7 +6,7 @@ file delete -force $::base
 file mkdir $::base
 set ::pi [expr {acos(-1)}]
 
-# ---------------------------------------------------------------- helpers
+# helpers
 
 # A fresh scratch folder.
 proc scratch {name} {
@@ -133,7 +127,7 @@ proc post_fails {bench dir {pattern *}} {
 # Figures as a dict, from a measurement proc's flat list (last value wins).
 proc figs {result} { return [dict create {*}$result] }
 
-# ---------------------------------------------------------------- generators
+# generators
 
 # loadstep.dat: iload 0.5 mA, rise 3.0-3.2 us to 5 mA, fall 10.0-10.2 us back;
 # edge starts (1% of the swing) at 3.002 and 10.002 us. vout 1.8 V, dips by
@@ -349,7 +343,7 @@ proc gen_pgstay {dir} {
         {apply {{t} {list [expr {0.3 * exp(-pow(($t - 2) / 0.3, 2))}] [ramp $t 0 1 0 1.8]}}}
 }
 
-# ---------------------------------------------------------------- reading
+# reading
 
 test read_header_and_numbers {
     set d [scratch read]
@@ -381,7 +375,7 @@ test read_rejects_nan_inf_and_ragged_rows {
     fails {meas::read_table $p} {*not a header*}
 }
 
-# ---------------------------------------------------------------- loadstep
+# loadstep
 
 test loadstep_known_dip_peak_settle {
     set d [scratch ls1]
@@ -469,7 +463,7 @@ test loadstep_too_few_rows_fails {
     post_fails loadstep $d {*rows*}
 }
 
-# ---------------------------------------------------------------- loop
+# loop
 
 test loop_synthetic_margins_act_and_held {
     set d [scratch lp1]
@@ -648,7 +642,7 @@ test loop_tian_matches_ngspice_fixture {
     post_prints loop $d {pm_deg fc_khz gm_db gm_bounded loop_gain_db pm_held_deg fc_held_khz}
 }
 
-# ---------------------------------------------------------------- psrr
+# psrr
 
 test psrr_known_ratios {
     set d [scratch ps1]
@@ -675,7 +669,7 @@ test psrr_freq_column_accepted {
     near [dict get [figs [meas::psrr $d]] psrr_100k_db] 40 1e-6 psrr_100k_db
 }
 
-# ---------------------------------------------------------------- system
+# system
 
 test system_known_events_and_currents {
     set d [scratch sy1]
@@ -704,7 +698,7 @@ test system_pg_never_rising_fails {
     post_fails system $d {*pg never rises*}
 }
 
-# ---------------------------------------------------------------- shdn
+# shdn
 
 test shdn_known_current_magnitude {
     set d [scratch sh1]
@@ -719,7 +713,7 @@ test shdn_no_clock_cycle_fails {
     post_fails shdn $d {*clk*}
 }
 
-# ---------------------------------------------------------------- pgcmp
+# pgcmp
 
 test pgcmp_known_thresholds {
     set d [scratch pc1]
@@ -747,7 +741,7 @@ test pgcmp_missing_crossings_fail {
     post_fails pgcmp $d {*pgc never goes high*}
 }
 
-# ---------------------------------------------------------------- boost_bias
+# boost_bias
 
 test boost_bias_largest_shift_either_order {
     set d [scratch bb1]
@@ -773,7 +767,7 @@ test boost_bias_two_rows_fail {
     post_fails boost_bias $d {*rep2*}
 }
 
-# ---------------------------------------------------------------- err_pct
+# err_pct
 
 test err_pct_is_a_magnitude {
     near [meas::err_pct 90 100] 10 1e-12 "pessimistic model"
@@ -783,7 +777,7 @@ test err_pct_is_a_magnitude {
     fails {meas::err_pct 1 0} {*0*}
 }
 
-# ---------------------------------------------------------------- review runs
+# review runs
 
 test run_vmax_known_peak {
     set d [scratch rv1]
@@ -829,7 +823,7 @@ test pgstay_known_peak {
     post_prints pgstay $d {pg_max_v}
 }
 
-# ---------------------------------------------------------------- broken records, every bench
+# broken records, every bench
 
 # holdhigh.dat: pg rises at 2 us; pg falls at pgoff (us, Inf: never), boost_en at
 # boff; vout 1.8 V with a 1.95 V spike at 3 us (after pg's rise) and a 2.5 V one at

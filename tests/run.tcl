@@ -1,11 +1,4 @@
-# Test runner: tclsh tests/run.tcl (from the repo root).
-# Sources every tests/*.test.tcl; each file declares cases with
-#     test NAME { body }
-# A case passes when its body returns without error. One line is printed a
-# case (ok NAME / FAIL NAME: reason / known miss NAME: reason), then a closing
-# line "N passed, N failed". Cases named in tests/known_misses (one name a line,
-# # comments) that fail are known misses: counted neither passed nor failed.
-# Exits 1 if any case failed.
+# Cases named in tests/known_misses that fail are counted as known misses, not failures.
 
 set tests_dir [file dirname [file normalize [info script]]]
 set repo_root [file dirname $tests_dir]
@@ -43,7 +36,7 @@ proc test {name body} {
     }
 }
 
-# ---- assertions shared by the test files
+# assertions shared by the test files
 
 # Fail unless |actual - expected| <= tol.
 proc near {actual expected tol {what value}} {

@@ -104,7 +104,7 @@ module seq_tb;
   endtask
 
   initial begin
-    // ---- reset: all zeros, no X ------------------------------------------------
+    // reset: all zeros, no X
     $timeformat(-9, 1, " ns", 0);
     begin_case();
     #0.2 rst_n = 1'b0;
@@ -117,7 +117,7 @@ module seq_tb;
     seen_reset = 1'b1;
     end_case("reset: outputs 0, no X (en, pgc high while rst_n low)");
 
-    // ---- rst_n release with en already high: synchronous release ---------------
+    // rst_n release with en already high: synchronous release
     begin_case();
     pgc = 1'b0;
     at_phase(271.0);
@@ -128,7 +128,7 @@ module seq_tb;
     end
     end_case("rst_n release with en high: bias_en edge 2, pass_en edge 5");
 
-    // ---- en fall clears at once ------------------------------------------------
+    // en fall clears at once
     begin_case();
     at_phase(433.0);
     en = 1'b0;
@@ -138,19 +138,19 @@ module seq_tb;
     expect_outs(4'b0000, "edge after en fall");
     end_case("en fall (bias, pass on): all outputs 0 before the next edge");
 
-    // ---- en rise -----------------------------------------------------------------
+    // en rise
     begin_case();
     repeat (3) edge_();
     check_enable(617.0);
     end_case("en rise: bias_en edge 2, pass_en edge 5");
 
-    // ---- pgc rise ------------------------------------------------------------------
+    // pgc rise
     begin_case();
     repeat (6) edge_();  // soft-start ramp
     check_pgc_rise(389.0);
     end_case("pgc rise: boost_en edge 3, pg edge 4");
 
-    // ---- short dips leave pg and boost_en alone ------------------------------------
+    // short dips leave pg and boost_en alone
     for (int c = 1; c <= 3; c++) begin
       begin_case();
       fork
@@ -166,7 +166,7 @@ module seq_tb;
       end_case($sformatf("pgc dip of %0d cycle(s): pg, boost_en stay 1", c));
     end
 
-    // ---- 4-cycle dip drops both, the rise repeats edges 2-4 -------------------------
+    // 4-cycle dip drops both, the rise repeats edges 2-4
     // Fall seen on edge 2, four low synchronised cycles -> drop on edge 6; the
     // rise comes between edges 4 and 5, so it is seen on edge 6, boost_en on
     // edge 7, pg on edge 8.
@@ -184,7 +184,7 @@ module seq_tb;
     join
     end_case("pgc dip of 4 cycles: drop on edge 6, boost_en edge 7, pg edge 8");
 
-    // ---- long dip: drop, then a clean rise repeats edges 2-4 ----------------------
+    // long dip: drop, then a clean rise repeats edges 2-4
     begin_case();
     at_phase(59.0);
     pgc = 1'b0;
@@ -194,7 +194,7 @@ module seq_tb;
     end
     end_case("pgc low 12 cycles: drop on edge 6");
 
-    // ---- a pgc pulse seen on one edge only does not release the boost --------------
+    // a pgc pulse seen on one edge only does not release the boost
     begin_case();
     at_phase(700.0);
     pgc = 1'b1;
@@ -210,7 +210,7 @@ module seq_tb;
     check_pgc_rise(901.0);
     end_case("new pgc rise: boost_en edge 3, pg edge 4");
 
-    // ---- repeated short dips (load steps) with one cycle high between ------------
+    // repeated short dips (load steps) with one cycle high between
     begin_case();
     fork
       begin
@@ -230,7 +230,7 @@ module seq_tb;
     join
     end_case("two 3-cycle dips 1 cycle apart: pg, boost_en stay 1");
 
-    // ---- en fall with everything on --------------------------------------------------
+    // en fall with everything on
     begin_case();
     at_phase(777.0);
     en = 1'b0;
@@ -240,7 +240,7 @@ module seq_tb;
     expect_outs(4'b0000, "3 edges after en fall");
     end_case("en fall (all on): all outputs 0 before the next edge");
 
-    // ---- pgc already high at enable: boost waits for pass_en ------------------------
+    // pgc already high at enable: boost waits for pass_en
     begin_case();
     at_phase(150.0);
     en = 1'b1;  // pgc is still 1
@@ -250,7 +250,7 @@ module seq_tb;
     end
     end_case("pgc high at en rise: boost_en edge after pass_en, pg next");
 
-    // ---- rst_n fall with everything on ------------------------------------------------
+    // rst_n fall with everything on
     begin_case();
     at_phase(333.0);
     rst_n = 1'b0;
@@ -260,7 +260,7 @@ module seq_tb;
     expect_outs(4'b0000, "2 edges after rst_n fall");
     end_case("rst_n fall (all on): all outputs 0 before the next edge");
 
-    // ---- en pulse shorter than the synchroniser: nothing turns on ---------------------
+    // en pulse shorter than the synchroniser: nothing turns on
     begin_case();
     rst_n = 1'b1;
     pgc   = 1'b0;

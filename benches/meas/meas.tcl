@@ -1,24 +1,9 @@
-# NEPRA bench measurements.
-#
-# Each bench deck writes its vectors with
-#     set wr_singlescale
-#     set wr_vecnames
-#     set numdgt=15
-#     wrdata BENCH.dat name1 name2 ...
-# that is one header line of column names (the scale first: time, frequency,
-# or for an operating point the first node of the plot), then one row of
-# numbers per point. Every vector is written real: an AC deck writes the scale
-# (frequency, written real by ngspice) and real()/imag() parts it made with let.
-#
-# Every measurement proc takes the run folder and returns a flat list
-# {name value name value ...}; it raises an error (never a partial result)
-# when a file, a column, a number, an event or a window is missing.
-# Times are in seconds and currents in amperes inside; figures carry their unit
-# in their name.
+# Procs raise an error, never a partial result, on a missing file, column, number,
+# event or window: a figure that can't be measured is no figure.
 
 namespace eval meas {}
 
-# ---------------------------------------------------------------- reading
+# reading
 
 # One number as ngspice writes it: plain decimal or exponent form, finite.
 proc meas::number {text} {
@@ -103,7 +88,7 @@ proc meas::check_scale {tab name} {
     return $x
 }
 
-# ---------------------------------------------------------------- sampled signals
+# sampled signals
 
 # Linear interpolation of v(t) at time x; fails outside the record.
 proc meas::value_at {t v x} {
@@ -233,7 +218,7 @@ proc meas::logic_threshold {v name} {
     return [expr {0.5 * $top}]
 }
 
-# ---------------------------------------------------------------- load step
+# load step
 
 # The rising and falling load edges of iload (low, high, low). An edge starts
 # where iload first moves 1% of its swing away from the old level (on a 200 ns
@@ -302,7 +287,7 @@ proc meas::loadstep {dir} {
                 settle_rise_us $srise settle_fall_us $sfall]
 }
 
-# ---------------------------------------------------------------- complex numbers
+# complex numbers
 # A complex number is a list {re im}.
 
 proc meas::cadd {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
@@ -345,7 +330,7 @@ proc meas::interp_logf {f y f0} {
     return [meas::value_at [lmap x $f {expr {log10($x)}}] $y [expr {log10($f0)}]]
 }
 
-# ---------------------------------------------------------------- loop gain (Tian)
+# loop gain (Tian)
 
 # Loop gain T(f) from a Tian probe at the break between node a (driver side:
 # the pass device's drain) and node b (load side: the output):
@@ -485,7 +470,7 @@ proc meas::loop {dir} {
                 pm_held_deg [dict get $held pm] fc_held_khz [expr {[dict get $held fc] / 1e3}]]
 }
 
-# ---------------------------------------------------------------- supply rejection
+# supply rejection
 
 # 20 log10 |num/den| at f0, interpolated in log frequency.
 proc meas::ratio_db_at {f num den f0} {
@@ -510,7 +495,7 @@ proc meas::psrr {dir} {
                 vg_track_db [meas::ratio_db_at $f $vg $vin 1e5]]
 }
 
-# ---------------------------------------------------------------- whole circuit
+# whole circuit
 
 # Rising clk edges in (tfrom, tto].
 proc meas::count_edges {t clk thr tfrom tto} {
@@ -613,7 +598,7 @@ proc meas::err_pct {model tran} {
     return [expr {100.0 * abs($model - $tran) / abs($tran)}]
 }
 
-# ---------------------------------------------------------------- review runs
+# review runs
 
 # run_vmax.dat (time, vout): vout_max_v = max vout over the record.
 proc meas::run_vmax {dir} {

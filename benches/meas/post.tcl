@@ -1,9 +1,3 @@
-# Post-processing entry point of the NEPRA benches, run by the sign-off tool:
-#     tclsh benches/meas/post.tcl BENCH
-# with SIGNOFF_DIR naming the run folder that holds the bench's data files.
-# Prints one line "name = number" a figure on stdout. On any problem it prints
-# the reason on stderr, prints no figure, and exits 1.
-
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
 
 proc fail {msg} {

@@ -341,7 +341,8 @@ Schmitt triggers on both stage-2 outputs. Open: 2 of 30 fast_hot samples still s
 **The core layout.** One Magic script (layout/nepra_core.tcl) reads the devices of the
 three block netlists, draws each with the kit's generator (fingers of at most 10 um,
 guard rings), places them in rows block by block with matched groups together (the
-boost's replicas among their twins, the pairs side by side with end dummies) and routes
+boost's replicas among their twins, each native pair split into halves and drawn
+ABBA between end dummies) and routes
 each terminal on metal 2 to a channel of metal 3 and metal 1 tracks, with a metal 2
 spine per net that spans channels. Met on the way: Magic named generated cells by a weak
 hash, so two sizes got one cell drawn twice (each instance now gets its own tag); `select
@@ -351,3 +352,40 @@ to other metal 3; 5 V n-wells need 2.0 um even on one net. The extracted core
 (capacitance only, 4.25 pF of wiring) adds ~8 mV of undershoot at fast_hot over the
 schematic, most of it on the boost's gate nodes gp and gn, which now have tracks with
 empty neighbours.
+
+## Third round: the over-voltage side, CI time, the model and the logic
+
+**The over-voltage release could hold a part out of power-good (W1).** pgc meant
+"inside the window", so an overshoot above 1.849 V on a load release dropped pgc, and a
+part regulating above the 1.833 V release (within the spread at fast_hot) never
+released it: pg and boost_en dropped after four cycles and stayed down. The
+over-voltage side exists for one job, to hold a pending boost release while vout is
+high (V4). Fix: an NMOS (xnob) parallel to the over-voltage leg of the comparator's
+crossing, gated by boost_en_h, so once the boost runs only the under-voltage side moves
+pgc. The over-voltage trips moved to a bench of their own (pgov), which also raises
+vout to 1.88 V with the boost running: pgc stays at 1.000 of vddl at tt (`signoff sim
+signoff/nepra.toml pgov --corner tt`, extracted core).
+
+**The pgcmp bench was 44 min of CI's simulation time.** Its 91 runs (30 mismatch
+samples a corner) each ramped through the under- and over-voltage trips, 445 us at
+0.5 mV/us. The over-voltage trips need no samples, so they went to pgov (three runs),
+and the under-voltage ramps now span only the trips' spread (1.693-1.733 V up,
+1.705-1.665 V down): 190 us. A 1 mV/us ramp was tried first and read the comparator's
+delay as 4 mV more hysteresis (30.7 mV at tt against 26.4 mV), so the rate stayed.
+
+**The core's native pairs were side by side, not common-centroid.** Each pair was one
+device a side in the schematic, so the layout could only place them A B. The EA pair
+(xm1, xm2, W 16) and the comparator's four pairs (W 20, two fingers) are now two
+halves a side (W 8 and W 10), drawn A B B A between end dummies; the mismatch of the
+average of two halves equals that of the whole device. DRC clean, LVS matched, the
+LVS fault (the EA's gates swapped on both halves) caught, area 45,789 um2, and
+core_undershoot 171.2 / 145.7 / 244.6 mV at tt / slow_cold / fast_hot (`signoff run
+signoff/nepra_core.toml`, extracted core in the schematic rest).
+
+**The sequencer benches spend their time on the clock's edges.** The system run at tt
+takes 12k time points over 40 us, about 100 around each clock edge (steps down to 10 ps
+where the flops switch, which chgtol 1e-16 needs); a 50 ns step limit in place of 20 ns
+changed neither the count nor the time (7.3 against 7.5 min). KLU in place of ngspice's
+default sparse solver gave the same figures in 6.0 min (`signoff sim signoff/nepra.toml
+system --corner tt --at iload=5e-3`, scratch copies of the deck): the transient benches
+of the whole macro and of the comparator now use it. .noise is not run with KLU.
