@@ -12,7 +12,7 @@ NGSPICE  ?= ngspice
 
 SEQ_BUILD := build/seq
 
-.PHONY: all seq test-rtl test-seq-spice clean-seq
+.PHONY: all seq test-rtl test-gl test-reset test-seq-spice clean-seq
 all: seq
 
 # --- sequencer (nepra_seq) -----------------------------------------------
@@ -30,6 +30,20 @@ test-rtl: tests/seq_tb.sv rtl/nepra_seq.sv
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(SEQ_BUILD)/seq_tb.vvp tests/seq_tb.sv rtl/nepra_seq.sv
 	$(VVP) -n $(SEQ_BUILD)/seq_tb.vvp
 
+# the kit's Verilog cell models, functional, 1 ns a cell
+HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+GL_CELLS   := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+
+test-gl: tests/seq_tb.sv $(SEQ_BUILD)/nepra_seq.v
+	$(IVERILOG) -g2012 -Wno-timescale -o $(SEQ_BUILD)/seq_tb_gl.vvp tests/seq_tb.sv $(SEQ_BUILD)/nepra_seq.v $(GL_CELLS)
+	$(VVP) -n $(SEQ_BUILD)/seq_tb_gl.vvp
+
+test-reset: tests/seq_reset_tb.sv rtl/nepra_seq.sv $(SEQ_BUILD)/nepra_seq.v
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(SEQ_BUILD)/reset_rtl.vvp tests/seq_reset_tb.sv rtl/nepra_seq.sv
+	$(VVP) -n $(SEQ_BUILD)/reset_rtl.vvp
+	$(IVERILOG) -g2012 -Wno-timescale -o $(SEQ_BUILD)/reset_gl.vvp tests/seq_reset_tb.sv $(SEQ_BUILD)/nepra_seq.v $(GL_CELLS)
+	$(VVP) -n $(SEQ_BUILD)/reset_gl.vvp
+
 test-seq-spice: $(SEQ_BUILD)/nepra_seq.spice tests/seq_spice.spice
 	$(NGSPICE) -b tests/seq_spice.spice -o $(SEQ_BUILD)/seq_spice.log
 	@grep -E '^[a-z_]+ = ' $(SEQ_BUILD)/seq_spice.log
@@ -37,6 +51,20 @@ test-seq-spice: $(SEQ_BUILD)/nepra_seq.spice tests/seq_spice.spice
 
 clean-seq:
 	rm -rf $(SEQ_BUILD)
+
+# make logic  the logic bench: the RTL and the netlist around the model (Verilator),
+#             seq_tb and the reset test (Icarus, RTL and netlist); build/logic
+# make flow   nepra_seq through the stock OpenROAD flow, slow and fast, 5% derate;
+#             build/flow (ORFS under FLOW_HOME)
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+
+.PHONY: logic flow
+logic: $(SEQ_BUILD)/nepra_seq.v
+	$(TCLSH) scripts/logic_bench.tcl
+
+flow:
+	$(TCLSH) flow/flow.tcl
 
 # --- core layout (one Magic script; GDS under build/, never committed) ------
 MAGIC      ?= magic
@@ -59,7 +87,8 @@ doc/nepra_core.png: build/layout/nepra_core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
 # --- tests, main job, CI ---------------------------------------------------
-# make test   the project's own tests: measurement code, sequencer RTL, sequencer netlist
+# make test   the project's own tests: measurement code, sequencer RTL and gate netlist,
+#             its reset test, sequencer netlist at transistor level
 # make tt     the main job: build, run every bench at the typical corner through
 #             signoff sim, write doc/results-tt.md (generated; see scripts/results.tcl).
 #             A missed row is a result (its status is in the table); a bench that
@@ -70,7 +99,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := dc loadstep loop psrr boost_bias boost_gmin ilim pgcmp system shdn vinramp novin overload stepsys short
 
 .PHONY: test tt check test-meas
-test: test-meas test-rtl test-seq-spice
+test: test-meas test-rtl test-gl test-reset test-seq-spice
 
 test-meas:
 	$(TCLSH) tests/run.tcl

@@ -136,8 +136,8 @@ row is not met it stands in signoff/pending with its figure.
    * - V7
      - the synthesised sequencer disagreed with its RTL in the macro (pass_en 7, 5, 3 edges after bias_en)
      - serious
-     - cause found in the simulation set-up (see V0): with the flops resolved the macro reads bias_en at edge 2 and pass_en 3 edges later, as the RTL; the edge-count row of the system bench and the gate-level logic bench come with the model
-     - make test-seq-spice; system pg_edge and boost_edge rows, tt
+     - cause found in the simulation set-up (see V0): with the flops resolved the macro reads bias_en at edge 2 and pass_en 3 edges later, as the RTL. The gate netlist (build/seq/nepra_seq.v) in Icarus with the kit's functional cell models gives the RTL's counts from every history tried: a normal start, and second starts after en was high 3 us, 8 us, and 8 us with pg on (bias_en edge 2, pass_en edge 5 each time); no RTL change was needed
+     - make test-seq-spice; make test-gl (tests/seq_tb.sv on the netlist); the logic bench (logic_bench row); system pg_edge and boost_edge rows, tt
    * - W1
      - the over-voltage release (1.833 V nominal) sits inside the +-3% window: a part regulating near 1.84 V (about 2.5% at fast_hot by the dc mismatch spread) trips it on a load-release overshoot and never releases, so pg and boost_en drop after four cycles and the next step meets a held boost
      - serious

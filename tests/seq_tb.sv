@@ -1,4 +1,4 @@
-// seq_tb -- self-checking RTL test of nepra_seq (Icarus, -g2012).
+// seq_tb -- self-checking test of nepra_seq, RTL or its gate netlist (Icarus, -g2012).
 // Clock 1 MHz; asynchronous inputs change at odd times between clock edges.
 // Edge n = the n-th rising clock edge after an input event.
 `timescale 1ns / 1ps
@@ -17,7 +17,7 @@ module seq_tb;
 
   int n_pass = 0, n_fail = 0;
   int errs;                     // errors within the running case
-  string why;
+  string why, why_h;
 
   task automatic fail(input string msg);
     if (errs == 0) why = msg;
@@ -274,6 +274,28 @@ module seq_tb;
       expect_outs(4'b0000, "after short en pulse");
     end
     end_case("en pulse of one edge: outputs stay 0");
+
+    // second starts after en was high 3 us, 8 us, and 8 us with pg on
+    for (int h = 0; h < 3; h++) begin
+      begin_case();
+      repeat (2) edge_();
+      at_phase(617.0);
+      en = 1'b1;
+      #(((h == 0) ? 3 : 8) * T - 617.0);
+      if (h == 2) begin
+        pgc = 1'b1;  // boost_en and pg on before en falls
+        repeat (6) edge_();
+        expect_outs(4'b1111, "first start, pgc high");
+      end
+      at_phase(433.0);
+      en = 1'b0;
+      pgc = 1'b0;
+      repeat (2) edge_();
+      check_enable(291.0);
+      why_h = (h == 2) ? " with pg on" : "";
+      end_case($sformatf("second start after en high %0d us%s: bias_en edge 2, pass_en edge 5",
+                         (h == 0) ? 3 : 8, why_h));
+    end
 
     $display("%0d passed, %0d failed", n_pass, n_fail);
     if (n_fail != 0) $fatal(1, "nepra_seq RTL test failed");

@@ -105,15 +105,17 @@ the extracted core dominate. That is over the 30 minutes the plan aims at.
 
 ## Two commands
 
-On a fresh machine of the project's kind (the kit under PDK_ROOT, ngspice, Yosys,
-Icarus, Magic, Netgen, KLayout and signoff on the path):
+On a fresh machine of the project's kind (the kit under PDK_ROOT, the OpenROAD flow
+under FLOW_HOME, ngspice, Yosys, Verilator, Icarus, OpenROAD, Magic, Netgen, KLayout and
+signoff on the path):
 
     make tt        # builds the sequencer netlist, runs the whole circuit and every bench at tt, writes doc/results-tt.md
     bash .ci/run   # what CI runs: installs what it uses, make check (the layout, make test, signoff run on each configuration, signoff/pending)
 
-`make test` alone runs the project's own tests: the measurement code
-(`tclsh tests/run.tcl`), the sequencer RTL test in Icarus and the sequencer netlist at
-transistor level.
+`make test` alone runs the project's own tests: the measurement code and the flow's
+and logic bench's report reading (`tclsh tests/run.tcl`), the sequencer test in Icarus
+on the RTL and on the gate netlist, the reset test on both, and the sequencer netlist
+at transistor level.
 
 ## Sign-off
 
@@ -133,6 +135,18 @@ CI prints that list.
   through KLayout's Python (`make layout-png`).
 - rtl/nepra_seq.sv, scripts/synth_seq.tcl, scripts/seq_spice.tcl: the sequencer and
   its netlist generator (build/seq/, not committed).
+- The sequencer's views and benches: the RTL (rtl/nepra_seq.sv); its gate netlist
+  (`make seq`, Yosys on sky130_fd_sc_hd, tt Liberty), simulated at transistor level in
+  the system benches; its routed block (`make flow`: flow/flow.tcl runs the kit's stock
+  OpenROAD flow on the RTL at 1 MHz with the slow and fast Liberty corners and a 5%
+  derate, build/flow/, and prints route violations and the worst setup and hold slack,
+  rows flow_*); and its logic bench (`make logic`: scripts/logic_bench.tcl builds
+  benches/logic/logic_tb.sv with the RTL and again with the gate netlist around the
+  regulator's real-number model, model/nepra.sv, in Verilator, and runs tests/seq_tb.sv
+  and the reset test tests/seq_reset_tb.sv in Icarus on the RTL and on the netlist with
+  the kit's cell models, rows logic_bench and logic_reset). The gate-level run in
+  Verilator takes each cell's function from its Liberty (through Yosys), because
+  Verilator races the kit's Verilog flop primitives; Icarus runs the kit's Verilog.
 - benches/: plain ngspice decks, the load (benches/load.spice), the core's schematic
   top for the DC benches that read device currents (benches/ana_sch.spice) and the
   measurement code (benches/meas/).

@@ -351,3 +351,18 @@ to other metal 3; 5 V n-wells need 2.0 um even on one net. The extracted core
 (capacitance only, 4.25 pF of wiring) adds ~8 mV of undershoot at fast_hot over the
 schematic, most of it on the boost's gate nodes gp and gn, which now have tracks with
 empty neighbours.
+
+**The sequencer's routed block and gate-level runs.** The stock flow's first run put
+40 hold buffers (delay cells of up to 1.2 ns each) into a block of about 30 cells: the SDC's 1 ns
+clock uncertainty applied to hold as well as setup. Fix: 1 ns for setup, 50 ps for
+hold (flow/nepra_seq.sdc); the routed block now has 8 repair buffers, 0 route
+violations, setup slack 996.4 ns at ss_n40C_1v60 and hold slack 0.158 ns at
+ff_n40C_1v95, both with the 5% derate (`signoff sim signoff/nepra.toml flow --corner
+tt`). Met on the way: the flow's report step failed on `report_worst_slack -corner`
+(this OpenSTA takes the corner only in `worst_slack`), and the stock Makefile then took
+the failed step's log for a finished step, so flow/flow.tcl always starts from an empty
+build/flow. The netlist in Verilator with the kit's Verilog cell models gave bias_en on
+edge 1 and pass_en on edge 4: Verilator passes a flop primitive's new output to the
+next flop on the same clock edge. Icarus runs the same models correctly (make test-gl),
+and the logic bench's gate-level run in Verilator takes each cell's function from the
+kit's Liberty through Yosys instead.
