@@ -221,7 +221,6 @@ module logic_tb;
     wait_pgc(1'b1, 60e3, ok);
     if (!ok) fail($sformatf("first start: the model's pgc never rose (vout %.3f V)", vout));
     else begin
-      trips++;
       if (vout < 1.69) fail($sformatf("first start: pgc high with vout %.3f V", vout));
       e0 = pgc_rise_edges;
       for (int k = 1; k <= 6; k++) begin
@@ -230,6 +229,7 @@ module logic_tb;
         if (pgc !== 1'b1) break;
         expect_outs({2'b11, edges - e0 >= 3, edges - e0 >= 4},
                     $sformatf("comparator trip, edge %0d", edges - e0));
+        if (edges - e0 == 4) trips++;
       end
     end
     repeat (10) edge_();
@@ -415,7 +415,7 @@ module logic_tb;
     end
 
     repeat (3) edge_();
-    if (trips == 0) fail("the model's comparator never tripped");
+    if (trips == 0) fail("no comparator trip with pgc steady through edge 4");
     if (reruns == 0) fail("no drop and re-run through the model");
     for (int w = 0; w < 2; w++)
       for (int st = 0; st < 16; st++)

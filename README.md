@@ -147,6 +147,11 @@ CI prints that list.
   the kit's cell models, rows logic_bench and logic_reset). The gate-level run in
   Verilator takes each cell's function from its Liberty (through Yosys), because
   Verilator races the kit's Verilog flop primitives; Icarus runs the kit's Verilog.
+  Last runs, on this branch before its merge: `signoff sim signoff/nepra.toml logic
+  --corner tt` read failures 0 and reset_unknown_outputs 0 (the RTL and the netlist,
+  the model at its design values); `signoff sim signoff/nepra.toml flow --corner tt`
+  read 0 route violations, setup slack 996.4 ns (ss_n40C_1v60) and hold slack 0.158 ns
+  (ff_n40C_1v95), both with the 5% derate.
 - benches/: plain ngspice decks, the load (benches/load.spice), the core's schematic
   top for the DC benches that read device currents (benches/ana_sch.spice) and the
   measurement code (benches/meas/).
