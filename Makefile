@@ -113,7 +113,7 @@ crossings: seq layout
 	@for x in $(CROSSINGS); do cat build/crossings/$${x%%:*}.runs; done > build/crossings/runs.txt
 	$(TCLSH) scripts/results.tcl crossings build/crossings/runs.txt doc/crossings-table.md
 
-check: seq layout test
+check: seq layout model test
 	@status=0; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
@@ -121,3 +121,18 @@ check: seq layout test
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# --- real-number model (Verilator): the step bench, build/model/nepra_step ---
+VERILATOR ?= verilator
+MODEL_BUILD := build/model
+
+.PHONY: model
+model: $(MODEL_BUILD)/nepra_step
+
+$(MODEL_BUILD)/nepra_step: model/nepra.sv model/nepra_step_tb.sv
+	@mkdir -p $(MODEL_BUILD)
+	$(VERILATOR) --binary --timing -O2 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-ASSIGNEQEXPR -Wno-VARHIDDEN -Wno-BLKSEQ \
+	  --top-module nepra_step_tb -Mdir $(MODEL_BUILD)/obj -o nepra_step \
+	  model/nepra_step_tb.sv model/nepra.sv > $(MODEL_BUILD)/verilator.log 2>&1 \
+	  || { tail -30 $(MODEL_BUILD)/verilator.log; exit 1; }
+	cp $(MODEL_BUILD)/obj/nepra_step $@
