@@ -5,10 +5,10 @@ module nepra_model #(parameter real DT = 1e-9) (
   output real  vout, vg,
   output logic pgc);
 
-  localparam int NB = 64;             // boost curve points
-  localparam int NSG = 48;            // pass table, vsg points
-  localparam int NSD = 16;            // pass table, vsd points
-  localparam int NE = 64;             // EA curve points
+  localparam int NB = 256;            // boost curve points
+  localparam int NSG = 192;           // pass table, vsg points
+  localparam int NSD = 48;            // pass table, vsd points
+  localparam int NE = 256;            // EA curve points
 
   // output node
   real cout    = 120e-12;             // 100 pF cap_mim_m3_1 and the chip's 20 pF
@@ -24,14 +24,16 @@ module nepra_model #(parameter real DT = 1e-9) (
   real pass_vsd[NSD];
   real pass_i[NSG][NSD];
 
-  // current limit: clamp current into vg above the trip vsg
+  // current limit: clamp current into vg against vsg (on the pass's vsg points)
   real vsg_lim = 1.9;                 // about two PMOS thresholds
   real g_lim   = 2e-3;
+  real lim_i[NSG];
 
   // vg node and compensation
   real cvg  = 2.0e-12;                // pass gates, clamp and sense units, strap
   real rz   = 3.3e3;
   real cz   = 40e-12;
+  real cgd  = 0.3e-12;                // pass overlap, vout to vg
 
   // EA: transconductor into vg
   real gm     = 100e-6;               // native pair, 4 uA a side
@@ -140,6 +142,8 @@ module nepra_model #(parameter real DT = 1e-9) (
     for (int b = 0; b < NSD; b++) pass_vsd[b] = 3.0 * b / (NSD - 1);
     for (int a = 0; a < NSG; a++)
       for (int b = 0; b < NSD; b++) pass_i[a][b] = i_square(pass_vsg[a], pass_vsd[b]);
+    for (int a = 0; a < NSG; a++)
+      lim_i[a] = (pass_vsg[a] > vsg_lim) ? g_lim * (pass_vsg[a] - vsg_lim) : 0.0;
     boost_n = 41;
     for (int k = 0; k < boost_n; k++) begin
       boost_dv[k] = -0.4 + 0.02 * k;
@@ -180,11 +184,10 @@ module nepra_model #(parameter real DT = 1e-9) (
       "cout":     cout = v;
       "rdiv":     rdiv = v;
       "kfb":      kfb = v;
-      "vsg_lim":  vsg_lim = v;
-      "g_lim":    g_lim = v;
       "cvg":      cvg = v;
       "rz":       rz = v;
       "cz":       cz = v;
+      "cgd":      cgd = v;
       "gm":       gm = v;
       "itail":    itail = v;
       "ro":       ro = v;
@@ -211,6 +214,7 @@ module nepra_model #(parameter real DT = 1e-9) (
         else if ((k = index1(name, "ea_dv_")) >= 0) begin out_of_range(k, NE, name, line); ea_dv[k] = v; end
         else if ((k = index1(name, "ea_i_")) >= 0) begin out_of_range(k, NE, name, line); ea_i[k] = v; end
         else if ((k = index1(name, "pass_vsg_")) >= 0) begin out_of_range(k, NSG, name, line); pass_vsg[k] = v; end
+        else if ((k = index1(name, "lim_i_")) >= 0) begin out_of_range(k, NSG, name, line); lim_i[k] = v; end
         else if ((k = index1(name, "pass_vsd_")) >= 0) begin out_of_range(k, NSD, name, line); pass_vsd[k] = v; end
         else if (name.len() > 7 && name.substr(0, 6) == "pass_i_") begin
           rest = name.substr(7, name.len() - 1);
@@ -237,9 +241,35 @@ module nepra_model #(parameter real DT = 1e-9) (
         $fatal(1, "nepra_model: %s is not rising at point %0d", what, k);
   endtask
 
+  // a plain decimal or exponent number, nothing else
+  function automatic bit is_number(input string s);
+    int k, nd;
+    k = 0;
+    nd = 0;
+    if (k < s.len() && (s[k] == "+" || s[k] == "-")) k++;
+    while (k < s.len() && s[k] >= "0" && s[k] <= "9") begin k++; nd++; end
+    if (k < s.len() && s[k] == ".") begin
+      k++;
+      while (k < s.len() && s[k] >= "0" && s[k] <= "9") begin k++; nd++; end
+    end
+    if (nd == 0) return 0;
+    if (k < s.len() && (s[k] == "e" || s[k] == "E")) begin
+      k++;
+      if (k < s.len() && (s[k] == "+" || s[k] == "-")) k++;
+      nd = 0;
+      while (k < s.len() && s[k] >= "0" && s[k] <= "9") begin k++; nd++; end
+      if (nd == 0) return 0;
+    end
+    return k == s.len();
+  endfunction
+
+  function automatic bit blank(input byte c);
+    return c == " " || c == "\t" || c == "\n" || c == "\r";
+  endfunction
+
   task automatic read_params();
-    string path, line, name, extra;
-    int fd, n, count;
+    string path, line, tok[$];
+    int fd, count, k, j;
     real v;
     if (!$value$plusargs("nepra_params=%s", path)) return;
     fd = $fopen(path, "r");
@@ -247,13 +277,18 @@ module nepra_model #(parameter real DT = 1e-9) (
     count = 0;
     while ($fgets(line, fd) > 0) begin
       count++;
-      name = "";
-      extra = "";
-      n = $sscanf(line, "%s %f %s", name, v, extra);
-      if (name.len() == 0 || name[0] == "#") continue;
-      if (n != 2)
+      tok.delete();
+      k = 0;
+      while (k < line.len()) begin
+        while (k < line.len() && blank(line[k])) k++;
+        j = k;
+        while (k < line.len() && !blank(line[k])) k++;
+        if (k > j) tok.push_back(line.substr(j, k - 1));
+      end
+      if (tok.size() == 0 || tok[0][0] == "#") continue;
+      if (tok.size() != 2 || !is_number(tok[1]) || $sscanf(tok[1], "%f", v) != 1)
         $fatal(1, "nepra_model: parameter file line %0d not parsed: %s", count, line);
-      set_param(name, v, count);
+      set_param(tok[0], v, count);
     end
     $fclose(fd);
     check_table("boost curve", boost_n, NB, boost_dv);
@@ -314,7 +349,7 @@ module nepra_model #(parameter real DT = 1e-9) (
     end
 
     // current limit clamp onto vg
-    i_lim = (vin - vgn > vsg_lim) ? g_lim * (vin - vgn - vsg_lim) : 0.0;
+    i_lim = interp1(vin - vgn, pass_nsg, pass_vsg, lim_i);
 
     // Rz-Cz from vg to vin
     i_z = (vgn - vz) / rz;
@@ -329,7 +364,8 @@ module nepra_model #(parameter real DT = 1e-9) (
     if (bias_en && boost_en) dvg_b = dvg_b + alpha * dvo - dvg_b / tau_pr * DT;
     else dvg_b = 0.0;
 
-    vgn = vgn + (i_ea + i_b + i_off + i_lim - i_z) / cvg * DT;
+    // vg node: Cvg dvg/dt = i_ea + i_boost + i_off + i_lim - i_z, and Cgd from vout
+    vgn = vgn + (i_ea + i_b + i_off + i_lim - i_z) / cvg * DT + cgd / cvg * dvo;
     if (vgn > vin) vgn = vin;
     if (vgn < 0.0) vgn = 0.0;
     vz = vz + i_z / cz * DT;
