@@ -59,7 +59,7 @@ doc/nepra_core.png: build/layout/nepra_core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
 # --- tests, main job, CI ---------------------------------------------------
-# make test   the project's own tests: measurement code, sequencer RTL, sequencer netlist
+# make test   the project's own tests: measurement code, sequencer RTL, sequencer netlist, model parameter file
 # make tt     the main job: build, run every bench at the typical corner through
 #             signoff sim, write doc/results-tt.md (generated; see scripts/results.tcl).
 #             A missed row is a result (its status is in the table); a bench that
@@ -70,7 +70,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := dc loadstep loop psrr boost_bias boost_gmin ilim pgcmp system shdn vinramp novin overload stepsys short
 
 .PHONY: test tt check test-meas
-test: test-meas test-rtl test-seq-spice
+test: test-meas test-rtl test-seq-spice test-model
 
 test-meas:
 	$(TCLSH) tests/run.tcl
@@ -136,3 +136,16 @@ $(MODEL_BUILD)/nepra_step: model/nepra.sv model/nepra_step_tb.sv
 	  model/nepra_step_tb.sv model/nepra.sv > $(MODEL_BUILD)/verilator.log 2>&1 \
 	  || { tail -30 $(MODEL_BUILD)/verilator.log; exit 1; }
 	cp $(MODEL_BUILD)/obj/nepra_step $@
+
+# the parameter file: a good one runs, an unknown name, a garbled value or a bad index stops the model
+.PHONY: test-model
+test-model: $(MODEL_BUILD)/nepra_step
+	$(MODEL_BUILD)/nepra_step +nepra_params=tests/cases/model_params_ok.txt +out=$(MODEL_BUILD)/ok.dat > $(MODEL_BUILD)/ok.log 2>&1
+	@test -s $(MODEL_BUILD)/ok.dat
+	@for c in unknown garbled badindex; do \
+	  if $(MODEL_BUILD)/nepra_step +nepra_params=tests/cases/model_params_$$c.txt +out=$(MODEL_BUILD)/$$c.dat > $(MODEL_BUILD)/$$c.log 2>&1; then \
+	    echo "test-model: the model ran on tests/cases/model_params_$$c.txt"; exit 1; \
+	  fi; \
+	  grep -q 'nepra_model: parameter file line 2' $(MODEL_BUILD)/$$c.log || { cat $(MODEL_BUILD)/$$c.log; exit 1; }; \
+	  echo "test-model: $$c stops the model"; \
+	done

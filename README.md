@@ -112,8 +112,32 @@ Icarus, Magic, Netgen, KLayout and signoff on the path):
     bash .ci/run   # what CI runs: installs what it uses, make check (the layout, make test, signoff run on each configuration, signoff/pending)
 
 `make test` alone runs the project's own tests: the measurement code
-(`tclsh tests/run.tcl`), the sequencer RTL test in Icarus and the sequencer netlist at
-transistor level.
+(`tclsh tests/run.tcl`), the sequencer RTL test in Icarus, the sequencer netlist at
+transistor level and the model's parameter-file checks (`make test-model`).
+
+## The model
+
+model/nepra.sv (module nepra_model) is NEPRA's real-number SystemVerilog view for the
+chip's simulations, written as its equations and advanced one fixed 1 ns step on each
+rising edge of its `step` input: the output node's charge balance (Cout dvout/dt =
+i_pass - iload - vout/Rdiv), the pass current as a table of vsg and vsd with the
+current-limit clamp onto vg, the EA's measured current into vg against fb - vref with its
+output resistance, the vg node's capacitance with Cgd from vout and the Rz-Cz branch to
+vin, the boost's measured current into vg against the gate swing that Cc couples from
+vout (decaying through the pseudo-resistors, held at zero while boost_en is low), the
+soft-start ramp, the pass pull-up and vg preset, and the power-good window (1.71 V
+rising, 20 mV hysteresis, 1.849 / 1.833 V over-voltage) giving pgc. It starts from
+design values (the cells' sizes and hand analysis); the plusarg `+nepra_params=PATH`
+names a file of "name value" lines that overrides them, and an unknown name or an
+unparsed line stops it. `make model` builds its load-step bench
+(model/nepra_step_tb.sv) with Verilator into build/model/nepra_step. The bench `model`
+in signoff/nepra.toml (scripts/model_bench.tcl, decks in benches/model/, fits in
+benches/meas/model.tcl) simulates the extracted core, the pass and the divider at each
+corner to take the parameters, writes the parameter file in its run folder, builds and
+runs the model there, runs the same 0.5 -> 5 -> 0.5 mA step on the transistors, and
+prints undershoot_model_mv, undershoot_tran_mv and undershoot_err_pct (row
+model_agreement, at most 20%). Its figures at the three corners are in
+doc/design-notes.md (The real-number model).
 
 ## Sign-off
 
@@ -140,6 +164,8 @@ CI prints that list.
   specification; nepra_core.toml, kind analog, the drawn core), the locked limits, the
   pending list. scripts/crossings.toml adds the passive-against-transistor corners for
   `make crossings` (outside CI).
+- model/: the real-number model (nepra.sv) and its load-step bench (nepra_step_tb.sv);
+  benches/model/ and scripts/model_bench.tcl: the model bench.
 - tests/: the measurement tests, the sequencer's RTL test and netlist check,
   tests/faults/ (planted faults, applied to a copy by signoff).
 - doc/: design-notes.md (design failures, cause and fix), design_review.rst (the review

@@ -351,3 +351,48 @@ to other metal 3; 5 V n-wells need 2.0 um even on one net. The extracted core
 (capacitance only, 4.25 pF of wiring) adds ~8 mV of undershoot at fast_hot over the
 schematic, most of it on the boost's gate nodes gp and gn, which now have tracks with
 empty neighbours.
+
+## The real-number model
+
+model/nepra.sv (nepra_model) is the regulator's behavioural view for the chip's
+simulations: the output node's charge balance, the pass current as a table of vsg and
+vsd with its limit clamp, the EA as its measured current into vg against fb - vref with
+ro, the vg node with Cgd from vout and the Rz-Cz branch, and the boost as its measured
+current into vg against the coupled gate swing (alpha times vout's step, decaying
+through the pseudo-resistors), with a 1 ns step. The model bench (`signoff sim
+signoff/nepra.toml model --corner C`, scripts/model_bench.tcl) takes every parameter
+from block runs of the extracted core, the pass and the divider at the corner and runs
+the 0.5 -> 5 -> 0.5 mA step on the model and on the transistors (extracted core, the
+rest schematic):
+
+| corner | undershoot, model | undershoot, transistors | error | alpha | boost at the least swing | run |
+|---|---|---|---|---|---|---|
+| tt | 177.5 mV | 168.3 mV | 5.5% | 0.894 | -57 uA at -0.30 V | build/m1 (bench, then the model rerun by hand on its parameter file; see below) |
+| slow_cold | 152.1 mV | 136.7 mV | 11.3% | 0.912 | -69 uA | `signoff sim signoff/nepra.toml model --corner slow_cold` |
+| fast_hot | 232.6 mV | 243.3 mV | 4.4% | 0.875 | -46 uA | `signoff sim signoff/nepra.toml model --corner fast_hot` |
+
+The measured boost curve (vg held at its 0.5 mA value, vout ramped at 0.18 V/us) is
+not symmetric: -57 uA for the gate 0.3 V down, +149 uA for 0.27 V up (tt). At the
+step's own swing (~0.16 V on gp at tt) it gives ~28 uA, which the model's agreement
+with the transistors supports.
+
+**A DC sweep of the EA's input took over ten minutes.** The first block deck swept fb
+by .dc with both cores in it; ngspice needed dynamic gmin stepping at every point (the
+boost's pA gate nodes), and the run was stopped after 10 minutes in that sweep. Fix:
+fb is ramped slowly in the block deck's transient (10 mV/us from 1.0 to 1.4 V, vg
+held), the curve binned from it, and ro taken from vg's admittance at 10 Hz; the
+block deck now takes about 2.5 minutes.
+
+**Verilator's $sscanf returned -1 on every parameter line.** The first reader used
+`$sscanf(line, "%s %f %s", ...)` and required a count of 2, to reject trailing text;
+Verilator returns -1 when the input ends before the conversions do, so every line was
+refused (the tt bench failed in the model's run). Fix: the reader splits the line into
+tokens itself, requires exactly two and checks the value's characters as a number
+before converting it; an unknown name, a garbled value or an index out of range stops
+the model (make test-model, tests/cases/model_params_*.txt).
+
+**Planted fault (tests/faults/cc_tenth.patch).** The boost's coupling capacitors at a
+tenth of their area, the core redrawn (`make layout`): the model bench reads alpha
+0.468 for 0.894 and the model's undershoot 341.3 mV (transistors 326.7 mV) at tt
+(scratch copy with the patch, `signoff sim signoff/nepra.toml model --corner tt`),
+over the row model_undershoot's 250 mV.
