@@ -35,12 +35,11 @@ module nepra_model #(parameter real DT = 1e-9) (
   real cz   = 40e-12;
   real cgd  = 0.3e-12;                // pass overlap, vout to vg
 
-  // EA: transconductor into vg
+  // EA: transconductor into vg, design curve itail tanh(gm dv / itail)
   real gm     = 100e-6;               // native pair, 4 uA a side
   real itail  = 8e-6;                 // output current bound
   real ro     = 20e6;
   real vg_ea0 = 2.0;                  // vg where ro's current is zero
-  real ea_off = 0.0;                  // EA output current at fb = vref
   int  ea_n = 0;
   real ea_dv[NE];                     // fb - vref
   real ea_i[NE];                      // current into vg
@@ -72,7 +71,7 @@ module nepra_model #(parameter real DT = 1e-9) (
   real vo, vgn, vz, dvg_b, ss;
   logic pg_lo, ov_hi, first;
 
-  // ---------------------------------------------------------------- tables
+  // tables
 
   function automatic real interp1(input real x, input int n,
                                   input real xs[], input real ys[]);
@@ -133,7 +132,7 @@ module nepra_model #(parameter real DT = 1e-9) (
     return ($exp(x) - $exp(-x)) / ($exp(x) + $exp(-x));
   endfunction
 
-  // ---------------------------------------------------------------- parameters
+  // parameters
 
   task automatic design_tables();
     pass_nsg = NSG;
@@ -163,7 +162,7 @@ module nepra_model #(parameter real DT = 1e-9) (
     return 1;
   endfunction
 
-  // name_K or name_J_K: returns the indices, or -1
+  // name_K: returns K, or -1
   function automatic int index1(input string name, input string stem);
     string rest;
     if (name.len() <= stem.len() || name.substr(0, stem.len() - 1) != stem) return -1;
@@ -188,11 +187,8 @@ module nepra_model #(parameter real DT = 1e-9) (
       "rz":       rz = v;
       "cz":       cz = v;
       "cgd":      cgd = v;
-      "gm":       gm = v;
-      "itail":    itail = v;
       "ro":       ro = v;
       "vg_ea0":   vg_ea0 = v;
-      "ea_off":   ea_off = v;
       "vref":     vref = v;
       "ss_rate":  ss_rate = v;
       "alpha":    alpha = v;
@@ -315,7 +311,7 @@ module nepra_model #(parameter real DT = 1e-9) (
     first = 1'b1;
   end
 
-  // ---------------------------------------------------------------- equations
+  // equations
 
   real fb, vref_eff, i_ea, i_b, i_out, i_z, i_lim, i_off, dvo;
 

@@ -124,7 +124,7 @@ spit [file join $dir verilator.log] $vlog
 
 set params [list cout $cout rdiv $rdiv kfb $kfb cvg $cvg cgd $cgd \
                 rz [dict get $gate rz] cz [dict get $gate cz] \
-                ro $ro vg_ea0 $vghi gm [dict get $ea gm] \
+                ro $ro vg_ea0 $vghi \
                 alpha [dict get $cpl alpha] tau_pr [dict get $cpl tau]]
 lappend params pass_nsg [llength [dict get $pt vsg]] pass_nsd [llength [dict get $pt vsd]]
 set a 0

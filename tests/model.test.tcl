@@ -42,7 +42,7 @@ proc step_record {path du {bump 0.1} {swap 0}} {
     mwrite $path {time vout iload} $rows
 }
 
-# ---------------------------------------------------------------- undershoot
+# undershoot
 
 test model_undershoot_known {
     step_record [mpath us150.dat] 0.150
@@ -83,7 +83,7 @@ test model_err_both_orders {
     near [meas::err_pct $ut $um] 16.67 0.5 "model 150 under tran 180"
 }
 
-# ---------------------------------------------------------------- fits
+# fits
 
 # AC table of the pass's gate node, Cg + (Rz + 1/(jw Cz)), with the other columns zero.
 proc gate_table {path cg rz cz} {

@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] meas.tcl]
 
 namespace eval mfit {}
 
-# ---------------------------------------------------------------- load step
+# load step
 
 # A record with time, vout and iload (one rise, then one fall of iload):
 # mean vout over the 1 us before the rise - min vout from the rise to the fall,
@@ -24,7 +24,7 @@ proc mfit::undershoot {path} {
     return [expr {1e3 * ($before - [meas::window_min $t $v $trise $tfall])}]
 }
 
-# ---------------------------------------------------------------- pass
+# pass
 
 # pass_dc.dat: nested DC sweep, vg inner (first column), vpd outer (vpds), with
 # ipass (into vpd) and ivg (into vg). Returns a dict: vsg (rising), vsd (rising),
@@ -123,7 +123,7 @@ proc mfit::vsg_for {pt vsd i} {
     return [expr {0.5 * ($lo + $hi)}]
 }
 
-# ---------------------------------------------------------------- EA
+# EA
 
 # blocks_tran.dat (time, fb, iea): fb ramped slowly up from tfrom to tto with vg
 # held; the EA's current into vg against fb - vref, binned to npts, and gm at 0.
@@ -186,7 +186,7 @@ proc mfit::slope_at {xs ys x0} {
     return [expr {([lindex $ys $k1] - [lindex $ys $k]) / ([lindex $xs $k1] - [lindex $xs $k])}]
 }
 
-# ---------------------------------------------------------------- boost
+# boost
 
 # blocks_tran.dat (time, vo, gp, ib): vout held, ramped down to its minimum, then
 # up until tmax. The current into vg against the p gate's swing: the falling ramp
@@ -222,7 +222,7 @@ proc mfit::boost {path tmax {npts 61}} {
     return [dict create dv $dv i $cur]
 }
 
-# ---------------------------------------------------------------- small signal
+# small signal
 
 # One row of blocks_ac.dat nearest to f (a dict of column -> value).
 proc mfit::ac_row {tab f} {
@@ -297,7 +297,7 @@ proc mfit::coupling {tab {fmax 1e6}} {
     error "coupling: the ratio does not fall to 1/sqrt(2) of $alpha within the sweep"
 }
 
-# ---------------------------------------------------------------- parameter file
+# parameter file
 
 # Write "name value" lines; every value must be a finite number.
 proc mfit::write_params {path pairs} {

@@ -367,7 +367,7 @@ rest schematic):
 
 | corner | undershoot, model | undershoot, transistors | error | alpha | boost at the least swing | run |
 |---|---|---|---|---|---|---|
-| tt | 177.5 mV | 168.3 mV | 5.5% | 0.894 | -57 uA at -0.30 V | build/m1 (bench, then the model rerun by hand on its parameter file; see below) |
+| tt | 177.5 mV | 168.3 mV | 5.5% | 0.894 | -57 uA at -0.30 V | `signoff sim signoff/nepra.toml model --corner tt` |
 | slow_cold | 152.1 mV | 136.7 mV | 11.3% | 0.912 | -69 uA | `signoff sim signoff/nepra.toml model --corner slow_cold` |
 | fast_hot | 232.6 mV | 243.3 mV | 4.4% | 0.875 | -46 uA | `signoff sim signoff/nepra.toml model --corner fast_hot` |
 
@@ -395,4 +395,5 @@ the model (make test-model, tests/cases/model_params_*.txt).
 tenth of their area, the core redrawn (`make layout`): the model bench reads alpha
 0.468 for 0.894 and the model's undershoot 341.3 mV (transistors 326.7 mV) at tt
 (scratch copy with the patch, `signoff sim signoff/nepra.toml model --corner tt`),
-over the row model_undershoot's 250 mV.
+497.3 mV (transistors 501.5 mV) at fast_hot and 261.0 mV (transistors 257.1 mV) at
+slow_cold, each over the row model_undershoot's 250 mV.
