@@ -7,7 +7,7 @@ module nepra_model #(parameter real DT = 1e-9) (
 
   localparam int NB = 256;            // boost curve points
   localparam int NSG = 192;           // pass table, vsg points
-  localparam int NSD = 48;            // pass table, vsd points
+  localparam int NSD = 80;            // pass table, vsd points
   localparam int NE = 256;            // EA curve points
 
   // output node
@@ -59,7 +59,7 @@ module nepra_model #(parameter real DT = 1e-9) (
   // pass off and preset
   real g_pu     = 1e-6;               // weak pull-up, pass_en low
   real i_pre    = 12e-6;              // vg preset sink
-  real vsg_pre  = 1.0;                // preset stops vg near the pass threshold
+  real vsg_pre  = 0.8;                // preset stops vg near the pass threshold
 
   // power-good window
   real pg_rise  = 1.710;
@@ -313,7 +313,7 @@ module nepra_model #(parameter real DT = 1e-9) (
 
   // equations
 
-  real fb, vref_eff, i_ea, i_b, i_out, i_z, i_lim, i_off, dvo;
+  real fb, vref_eff, i_ea, i_b, i_out, i_z, i_lim, i_off, x_pre, dvo;
 
   always @(posedge step) begin
     // gate and Cz start at vin, the pass off
@@ -337,11 +337,15 @@ module nepra_model #(parameter real DT = 1e-9) (
     if (bias_en && boost_en) i_b = interp1(dvg_b, boost_n, boost_dv, boost_i);
     else i_b = 0.0;
 
-    // pass off: weak pull-up; with the bias on, the preset sinks toward the threshold
+    // pass off: weak pull-up; with the bias on, the preset sinks vg down to vsg_pre
+    // (over a 50 mV band, so that the 1 ns step does not chatter on it)
     i_off = 0.0;
     if (!pass_en) begin
       i_off = g_pu * (vin - vgn);
-      if (bias_en && vin - vgn < vsg_pre) i_off = i_off - i_pre;
+      if (bias_en) begin
+        x_pre = (vsg_pre - (vin - vgn)) / 0.05;
+        i_off = i_off - i_pre * ((x_pre > 1.0) ? 1.0 : (x_pre < 0.0) ? 0.0 : x_pre);
+      end
     end
 
     // current limit clamp onto vg

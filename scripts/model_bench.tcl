@@ -83,6 +83,12 @@ if {[catch {
     set vgop [expr {$vin - [mfit::vsg_for $pt $vsd 0.5e-3]}]
     set vghi [expr {$vin - [mfit::vsg_for $pt $vsd 5e-3]}]
 
+    # the preset's vg with the bias on and the pass off
+    run_deck preset {}
+    set pre [meas::read_table [file join $dir preset.dat] 1]
+    set vsg_pre [expr {$vin - [lindex [meas::col $pre vgpre] 0]}]
+    if {!($vsg_pre > 0 && $vsg_pre < $vin)} { error "preset: vsg $vsg_pre V outside 0 .. vin" }
+
     # core (EA, boost), pass gate node, output node
     run_deck blocks [list VGOP [format %.6f $vgop] VGHI [format %.6f $vghi]]
     set op [meas::read_table [file join $dir blocks_op.dat] 1]
@@ -125,7 +131,7 @@ spit [file join $dir verilator.log] $vlog
 set params [list cout $cout rdiv $rdiv kfb $kfb cvg $cvg cgd $cgd \
                 rz [dict get $gate rz] cz [dict get $gate cz] \
                 ro $ro vg_ea0 $vghi \
-                alpha [dict get $cpl alpha] tau_pr [dict get $cpl tau]]
+                alpha [dict get $cpl alpha] tau_pr [dict get $cpl tau] vsg_pre $vsg_pre]
 lappend params pass_nsg [llength [dict get $pt vsg]] pass_nsd [llength [dict get $pt vsd]]
 set a 0
 foreach x [dict get $pt vsg] row [dict get $pt i] lim [dict get $pt lim] {
@@ -166,4 +172,5 @@ puts [format "cout_pf = %.6g" [expr {1e12 * $cout}]]
 puts [format "cvg_pf = %.6g" [expr {1e12 * $cvg}]]
 puts [format "rz_kohm = %.6g" [expr {1e-3 * [dict get $gate rz]}]]
 puts [format "cz_pf = %.6g" [expr {1e12 * [dict get $gate cz]}]]
+puts [format "vsg_pre_v = %.6g" $vsg_pre]
 exit 0

@@ -10,7 +10,7 @@ vvpd vpd 0 {vdd}
 xpass vin 0 vg vpd pen nepra_pass
 .control
 set num_threads=1
-dc vvg 0 @VIN@ 0.025 vvpd 0 @VIN@ 0.1
+dc vvg 0 @VIN@ 0.025 vvpd 0 @VIN@ 0.05
 let vgs = v(vg)
 let vpds = v(vpd)
 let ipass = i(vvpd)

@@ -132,11 +132,14 @@ names a file of "name value" lines that overrides them, and an unknown name or a
 unparsed line stops it. `make model` builds its load-step bench
 (model/nepra_step_tb.sv) with Verilator into build/model/nepra_step. The bench `model`
 in signoff/nepra.toml (scripts/model_bench.tcl, decks in benches/model/, fits in
-benches/meas/model.tcl) simulates the extracted core, the pass and the divider at each
-corner to take the parameters, writes the parameter file in its run folder, builds and
-runs the model there, runs the same 0.5 -> 5 -> 0.5 mA step on the transistors, and
-prints undershoot_model_mv, undershoot_tran_mv and undershoot_err_pct (row
-model_agreement, at most 20%). Its figures at the three corners are in
+benches/meas/model.tcl) simulates the extracted core, the pass, the divider and the
+load at each corner to take the parameters (the pass's current table and clamp, the EA's
+curve and ro, the boost's curve against gate swing, Cc's coupling ratio and its decay,
+the capacitances on vg and vout, Rz and Cz, the preset's vg), writes the parameter file
+in its run folder, builds and runs the model there, runs the same 0.5 -> 5 -> 0.5 mA
+step on the transistors, and prints undershoot_model_mv, undershoot_tran_mv and
+undershoot_err_pct (row model_agreement, at most 20%; the row model_undershoot holds
+the model's own undershoot to 250 mV). Its figures at the three corners are in
 doc/design-notes.md (The real-number model).
 
 ## Sign-off
