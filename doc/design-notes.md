@@ -361,15 +361,20 @@ ro, the vg node with Cgd from vout and the Rz-Cz branch, and the boost as its me
 current into vg against the coupled gate swing (alpha times vout's step, decaying
 through the pseudo-resistors), with a 1 ns step. The model bench (`signoff sim
 signoff/nepra.toml model --corner C`, scripts/model_bench.tcl) takes every parameter
-from block runs of the extracted core, the pass and the divider at the corner and runs
-the 0.5 -> 5 -> 0.5 mA step on the model and on the transistors (extracted core, the
-rest schematic):
+from block runs of the extracted core, the pass, the divider and the load at the corner
+and runs the 0.5 -> 5 -> 0.5 mA step on the model and on the transistors (extracted
+core, the rest schematic):
 
 | corner | undershoot, model | undershoot, transistors | error | alpha | boost at the least swing | run |
 |---|---|---|---|---|---|---|
 | tt | 177.5 mV | 168.3 mV | 5.5% | 0.894 | -57 uA at -0.30 V | `signoff sim signoff/nepra.toml model --corner tt` |
-| slow_cold | 152.1 mV | 136.7 mV | 11.3% | 0.912 | -69 uA | `signoff sim signoff/nepra.toml model --corner slow_cold` |
+| slow_cold | 152.1 mV | 136.7 mV | 11.2% | 0.912 | -69 uA | `signoff sim signoff/nepra.toml model --corner slow_cold` |
 | fast_hot | 232.6 mV | 243.3 mV | 4.4% | 0.875 | -46 uA | `signoff sim signoff/nepra.toml model --corner fast_hot` |
+
+At slow_cold the model falls deeper from 100 to 250 ns after the edge (-152 against
+-137 mV at 200 ns) while the transistors fall faster in the first 50 ns (-92 against
+-74 mV). A likely cause, not checked yet: the boost is taken as a quasi-static curve
+(vout ramped at 0.18 V/us), while the edge drives vout at ~1.5 V/us.
 
 The measured boost curve (vg held at its 0.5 mA value, vout ramped at 0.18 V/us) is
 not symmetric: -57 uA for the gate 0.3 V down, +149 uA for 0.27 V up (tt). At the
