@@ -1,8 +1,4 @@
-# The model bench, run by signoff once a corner from the repo root:
-#     tclsh scripts/model_bench.tcl
-# Block runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST give the model's parameters,
-# the parameter file goes to $SIGNOFF_DIR, the model (built there by Verilator) and the
-# transistors run the same load step, and their undershoots are compared.
+# model bench, one corner: the model against the transistors
 
 set root [pwd]
 source [file join $root benches meas model.tcl]

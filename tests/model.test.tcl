@@ -1,6 +1,4 @@
-# Tests of benches/meas/model.tcl (the model bench's measurements and fits), run by
-# tests/run.tcl from the repo root. Records are synthetic with known answers, written
-# into a scratch folder; broken records must fail.
+# tests of benches/meas/model.tcl: known answers, broken records
 
 source benches/meas/model.tcl
 

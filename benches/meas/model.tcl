@@ -1,7 +1,4 @@
-# NEPRA model bench measurements: the model's parameters from the block runs
-# (benches/model/*.spice) and the undershoot of a load-step record. Run by
-# scripts/model_bench.tcl. Every proc raises an error (never a partial result)
-# on a missing file, column, point or an unphysical fit.
+# model bench: fits and the load step's undershoot
 
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
 
