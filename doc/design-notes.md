@@ -373,8 +373,9 @@ core, the rest schematic):
 
 At slow_cold the model falls deeper from 100 to 250 ns after the edge (-152 against
 -137 mV at 200 ns) while the transistors fall faster in the first 50 ns (-92 against
--74 mV). A likely cause, not checked yet: the boost is taken as a quasi-static curve
-(vout ramped at 0.18 V/us), while the edge drives vout at ~1.5 V/us.
+-74 mV). Not the boost's speed: with vout ramped down at 1.4 V/us in the block deck
+for 0.18 V/us, the curve and the figure stay (152.5 against 136.7 mV, scratch copy,
+`signoff sim signoff/nepra.toml model --corner slow_cold`). Cause not found yet.
 
 The measured boost curve (vg held at its 0.5 mA value, vout ramped at 0.18 V/us) is
 not symmetric: -57 uA for the gate 0.3 V down, +149 uA for 0.27 V up (tt). At the
