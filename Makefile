@@ -88,7 +88,7 @@ doc/nepra_core.png: build/layout/nepra_core.gds layout/png.py
 
 # tests, main job, CI
 # make test   the project's own tests: measurement code, sequencer RTL and gate netlist,
-#             its reset test, sequencer netlist at transistor level
+#             its reset test, sequencer netlist at transistor level, model parameter file
 # make tt     the main job: build, run every bench at the typical corner through
 #             signoff sim, write doc/results-tt.md (generated; see scripts/results.tcl).
 #             A missed row is a result (its status is in the table); a bench that
@@ -99,7 +99,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := dc loadstep loop psrr boost_bias boost_gmin ilim pgcmp system shdn vinramp novin overload stepsys short
 
 .PHONY: test tt check test-meas
-test: test-meas test-rtl test-gl test-reset test-seq-spice
+test: test-meas test-rtl test-gl test-reset test-seq-spice test-model
 
 test-meas:
 	$(TCLSH) tests/run.tcl
@@ -142,7 +142,7 @@ crossings: seq layout
 	@for x in $(CROSSINGS); do cat build/crossings/$${x%%:*}.runs; done > build/crossings/runs.txt
 	$(TCLSH) scripts/results.tcl crossings build/crossings/runs.txt doc/crossings-table.md
 
-check: seq layout test
+check: seq layout model test
 	@status=0; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
@@ -150,3 +150,31 @@ check: seq layout test
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# --- real-number model (Verilator): the step bench, build/model/nepra_step ---
+VERILATOR ?= verilator
+MODEL_BUILD := build/model
+
+.PHONY: model
+model: $(MODEL_BUILD)/nepra_step
+
+$(MODEL_BUILD)/nepra_step: model/nepra.sv model/nepra_step_tb.sv
+	@mkdir -p $(MODEL_BUILD)
+	$(VERILATOR) --binary --timing -O2 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-ASSIGNEQEXPR -Wno-VARHIDDEN -Wno-BLKSEQ \
+	  --top-module nepra_step_tb -Mdir $(MODEL_BUILD)/obj -o nepra_step \
+	  model/nepra_step_tb.sv model/nepra.sv > $(MODEL_BUILD)/verilator.log 2>&1 \
+	  || { tail -30 $(MODEL_BUILD)/verilator.log; exit 1; }
+	cp $(MODEL_BUILD)/obj/nepra_step $@
+
+# the parameter file: a good one runs, an unknown name, a garbled value or a bad index stops the model
+.PHONY: test-model
+test-model: $(MODEL_BUILD)/nepra_step
+	$(MODEL_BUILD)/nepra_step +nepra_params=tests/cases/model_params_ok.txt +out=$(MODEL_BUILD)/ok.dat > $(MODEL_BUILD)/ok.log 2>&1
+	@test -s $(MODEL_BUILD)/ok.dat
+	@for c in unknown garbled badindex; do \
+	  if $(MODEL_BUILD)/nepra_step +nepra_params=tests/cases/model_params_$$c.txt +out=$(MODEL_BUILD)/$$c.dat > $(MODEL_BUILD)/$$c.log 2>&1; then \
+	    echo "test-model: the model ran on tests/cases/model_params_$$c.txt"; exit 1; \
+	  fi; \
+	  grep -q 'nepra_model: parameter file line 2' $(MODEL_BUILD)/$$c.log || { cat $(MODEL_BUILD)/$$c.log; exit 1; }; \
+	  echo "test-model: $$c stops the model"; \
+	done

@@ -7,7 +7,7 @@ module nepra_model #(parameter real DT = 1e-9) (
 
   localparam int NB = 256;            // boost curve points
   localparam int NSG = 192;           // pass table, vsg points
-  localparam int NSD = 48;            // pass table, vsd points
+  localparam int NSD = 80;            // pass table, vsd points
   localparam int NE = 256;            // EA curve points
 
   // output node
@@ -35,12 +35,11 @@ module nepra_model #(parameter real DT = 1e-9) (
   real cz   = 40e-12;
   real cgd  = 0.3e-12;                // pass overlap, vout to vg
 
-  // EA: transconductor into vg
+  // EA: transconductor into vg, design curve itail tanh(gm dv / itail)
   real gm     = 100e-6;               // native pair, 4 uA a side
   real itail  = 8e-6;                 // output current bound
   real ro     = 20e6;
   real vg_ea0 = 2.0;                  // vg where ro's current is zero
-  real ea_off = 0.0;                  // EA output current at fb = vref
   int  ea_n = 0;
   real ea_dv[NE];                     // fb - vref
   real ea_i[NE];                      // current into vg
@@ -60,7 +59,7 @@ module nepra_model #(parameter real DT = 1e-9) (
   // pass off and preset
   real g_pu     = 1e-6;               // weak pull-up, pass_en low
   real i_pre    = 12e-6;              // vg preset sink
-  real vsg_pre  = 1.0;                // preset stops vg near the pass threshold
+  real vsg_pre  = 0.8;                // preset stops vg near the pass threshold
 
   // power-good window
   real pg_rise  = 1.710;
@@ -72,7 +71,7 @@ module nepra_model #(parameter real DT = 1e-9) (
   real vo, vgn, vz, dvg_b, ss;
   logic pg_lo, ov_hi, first;
 
-  // ---------------------------------------------------------------- tables
+  // tables
 
   function automatic real interp1(input real x, input int n,
                                   input real xs[], input real ys[]);
@@ -133,7 +132,7 @@ module nepra_model #(parameter real DT = 1e-9) (
     return ($exp(x) - $exp(-x)) / ($exp(x) + $exp(-x));
   endfunction
 
-  // ---------------------------------------------------------------- parameters
+  // parameters
 
   task automatic design_tables();
     pass_nsg = NSG;
@@ -163,7 +162,7 @@ module nepra_model #(parameter real DT = 1e-9) (
     return 1;
   endfunction
 
-  // name_K or name_J_K: returns the indices, or -1
+  // name_K: returns K, or -1
   function automatic int index1(input string name, input string stem);
     string rest;
     if (name.len() <= stem.len() || name.substr(0, stem.len() - 1) != stem) return -1;
@@ -188,11 +187,8 @@ module nepra_model #(parameter real DT = 1e-9) (
       "rz":       rz = v;
       "cz":       cz = v;
       "cgd":      cgd = v;
-      "gm":       gm = v;
-      "itail":    itail = v;
       "ro":       ro = v;
       "vg_ea0":   vg_ea0 = v;
-      "ea_off":   ea_off = v;
       "vref":     vref = v;
       "ss_rate":  ss_rate = v;
       "alpha":    alpha = v;
@@ -315,9 +311,9 @@ module nepra_model #(parameter real DT = 1e-9) (
     first = 1'b1;
   end
 
-  // ---------------------------------------------------------------- equations
+  // equations
 
-  real fb, vref_eff, i_ea, i_b, i_out, i_z, i_lim, i_off, dvo;
+  real fb, vref_eff, i_ea, i_b, i_out, i_z, i_lim, i_off, x_pre, dvo;
 
   always @(posedge step) begin
     // gate and Cz start at vin, the pass off
@@ -341,11 +337,15 @@ module nepra_model #(parameter real DT = 1e-9) (
     if (bias_en && boost_en) i_b = interp1(dvg_b, boost_n, boost_dv, boost_i);
     else i_b = 0.0;
 
-    // pass off: weak pull-up; with the bias on, the preset sinks toward the threshold
+    // pass off: weak pull-up; with the bias on, the preset sinks vg down to vsg_pre
+    // (over a 50 mV band, so that the 1 ns step does not chatter on it)
     i_off = 0.0;
     if (!pass_en) begin
       i_off = g_pu * (vin - vgn);
-      if (bias_en && vin - vgn < vsg_pre) i_off = i_off - i_pre;
+      if (bias_en) begin
+        x_pre = (vsg_pre - (vin - vgn)) / 0.05;
+        i_off = i_off - i_pre * ((x_pre > 1.0) ? 1.0 : (x_pre < 0.0) ? 0.0 : x_pre);
+      end
     end
 
     // current limit clamp onto vg
