@@ -121,3 +121,58 @@ check: seq layout test
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# make datasheet  outside CI: the datasheet's own benches (scripts/datasheet.toml) at
+#                 tt, slow_cold and fast_hot, the plot runs at tt (PSRR at all three),
+#                 the plots (doc/*.png, gnuplot) and the tables of doc/datasheet.md
+#                 (scripts/datasheet.tcl), from those runs and from the report of the
+#                 last whole signoff run of signoff/nepra.toml (make check; DS_REPORT
+#                 names another). Two lanes of one simulation each. A run that reports a
+#                 failure, a missing figure or a missing report fails the target (a
+#                 missed row is a result).
+DS_REPORT ?= build/signoff/nepra/report.json
+DS_LABEL  ?= $(DS_REPORT)
+DS        := build/datasheet
+DS_SIM    := signoff sim scripts/datasheet.toml
+DS_LANE_A := system:system:--corner tt --at iload=5e-3;loop:loop:--corner tt --at iload=1e-4,5e-3;psrr:psrr:--corner tt,slow_cold,fast_hot --at iload=5e-3
+DS_LANE_B := benches:reg dropout noise zout:--corner tt,slow_cold,fast_hot;loadstep:loadstep:--corner tt;loadstep_held:loadstep:--corner tt --at boost=0
+DS_BAD    := not measured|exited with|found nothing|ngspice:|timed out|[Ee]rror
+
+.PHONY: datasheet datasheet-tools datasheet-runs datasheet-plots
+datasheet: datasheet-plots
+	$(TCLSH) scripts/datasheet.tcl $(DS_REPORT) "$(DS_LABEL)" $(DS) doc/datasheet.md
+
+datasheet-tools:
+	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	@echo 'package require json' | $(TCLSH) >/dev/null 2>&1 || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcllib; }
+	@command -v gnuplot >/dev/null 2>&1 || { echo "datasheet: gnuplot is missing"; exit 1; }
+
+# one lane: entries name:benches:options (; between entries), one after another, one core
+define ds_lane
+	echo '$(1)' | tr ';' '\n' | while IFS=: read -r name benches opts; do \
+	  cmd="$(DS_SIM) $$benches $$opts -j 1 --out $(DS)/$$name"; \
+	  echo "== $$cmd"; \
+	  $$cmd > $(DS)/$$name.txt 2>&1; \
+	  echo "$$cmd" > $(DS)/$$name/command.txt; \
+	  if grep -E '$(DS_BAD)' $(DS)/$$name.txt; then echo "datasheet: $$name failed (see $(DS)/$$name.txt)"; exit 1; fi; \
+	done
+endef
+
+datasheet-runs: seq layout datasheet-tools
+	@mkdir -p $(DS)
+	@( $(call ds_lane,$(DS_LANE_A)) ) & a=$$!; \
+	 ( $(call ds_lane,$(DS_LANE_B)) ); b=$$?; wait $$a; a=$$?; \
+	 [ $$a -eq 0 ] && [ $$b -eq 0 ] || { echo "datasheet: a run failed"; exit 1; }
+
+datasheet-plots: datasheet-runs
+	$(TCLSH) scripts/plotdata.tcl loop $(DS)/loop/spec/loop/tt_iload_0.0001 $(DS)/loop_01ma.dat
+	$(TCLSH) scripts/plotdata.tcl loop $(DS)/loop/spec/loop/tt_iload_0.005 $(DS)/loop_5ma.dat
+	for c in tt slow_cold fast_hot; do \
+	  $(TCLSH) scripts/plotdata.tcl psrr $(DS)/psrr/spec/psrr/$${c}_iload_0.005 $(DS)/psrr_$$c.dat || exit 1; \
+	done
+	gnuplot -e "act='$(DS)/loadstep/spec/loadstep/tt/loadstep.dat'; held='$(DS)/loadstep_held/spec/loadstep/tt_boost_0.0/loadstep.dat'; out='doc/loadstep.png'" scripts/plot/loadstep.gp
+	gnuplot -e "light='$(DS)/loop_01ma.dat'; heavy='$(DS)/loop_5ma.dat'; out='doc/loop.png'" scripts/plot/loop.gp
+	gnuplot -e "tt='$(DS)/psrr_tt.dat'; sc='$(DS)/psrr_slow_cold.dat'; fh='$(DS)/psrr_fast_hot.dat'; out='doc/psrr.png'" scripts/plot/psrr.gp
+	gnuplot -e "sys='$(DS)/system/spec/system/tt_iload_0.005/system.dat'; out='doc/startup.png'" scripts/plot/startup.gp
+	gnuplot -e "z='$(DS)/benches/spec/zout/tt/zout.dat'; out='doc/zout.png'" scripts/plot/zout.gp
+	gnuplot -e "n='$(DS)/benches/spec/noise/tt/noise.dat'; out='doc/noise.png'" scripts/plot/noise.gp

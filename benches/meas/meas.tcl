@@ -747,7 +747,125 @@ proc meas::holdhigh {dir} {
                 vout_max_after_v [meas::window_max $t $vout $ton [lindex $t end]]]
 }
 
+# ---------------------------------------------------------------- noise
+
+# Each device's share of a .noise run's integrated output noise, as ngspice's
+# "print all" writes the noise2 plot with sqrnoise set (V^2): lines
+# "name = value". Returns a dict: total (onoise_total) and shares (device ->
+# V^2). A device's share is an onoise_total entry that is not one of its
+# components (a MOS's .id, .1overf, .rbpb ...; a resistor's _thermal, _1overf).
+# Fails on a missing file, a line that is not "name = number", no onoise_total,
+# no share, or shares that do not add up to the total (to 1e-6 of it).
+proc meas::noise_shares {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: file missing or unreadable"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set total ""
+    set shares [dict create]
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name val] || ![meas::number $val]} {
+            error "$path: line $n is not 'name = number': '$line'"
+        }
+        if {![string match onoise_total* $name]} continue
+        if {$name eq "onoise_total"} {
+            set total [expr {double($val)}]
+            continue
+        }
+        if {[regexp {(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_(1overf|thermal))$} $name]} continue
+        if {[dict exists $shares $name]} { error "$path: share '$name' appears twice" }
+        dict set shares $name [expr {double($val)}]
+    }
+    if {$total eq ""} { error "$path: no onoise_total" }
+    if {!($total > 0)} { error "$path: onoise_total is $total, not positive (set sqrnoise)" }
+    if {[dict size $shares] == 0} { error "$path: no device's share" }
+    set sum 0.0
+    dict for {name v} $shares { set sum [expr {$sum + $v}] }
+    if {abs($sum - $total) > 1e-6 * $total} {
+        error "$path: the shares add up to $sum V^2, onoise_total is $total V^2"
+    }
+    return [dict create total $total shares $shares]
+}
+
+# noise_shares.txt of benches/noise.spice (10 Hz to 100 kHz at vout, V^2):
+# (the total itself is the deck's noise_uv)
+#  noise_neg_uv     = sqrt of the magnitude of the negative shares (the kit's
+#                     fully-on switches), uV; noise_neg_devices = how many;
+#  noise_nonneg_uv  = the total with those shares taken as zero, uV;
+#  noise_poly_uv    = the share of the resistors inside the circuit (r. in a
+#                     subcircuit: the res_high_po divider, Rz, the bleeder), uV;
+#                     fails if they make none;
+#  noise_bench_r_uv = the share of the bench's own resistors (vref and ibias
+#                     behind 10 kOhm), uV.
+proc meas::noise {dir} {
+    set path [file join $dir noise_shares.txt]
+    set d [meas::noise_shares $path]
+    set neg 0.0
+    set pos 0.0
+    set nneg 0
+    set poly 0.0
+    set bench 0.0
+    dict for {name v} [dict get $d shares] {
+        if {$v < 0} {
+            set neg [expr {$neg - $v}]
+            incr nneg
+        } else {
+            set pos [expr {$pos + $v}]
+        }
+        if {[string match onoise_total_r.* $name]} {
+            set poly [expr {$poly + $v}]
+        } elseif {[string match onoise_total_r* $name]} {
+            set bench [expr {$bench + $v}]
+        }
+    }
+    if {!($poly > 0)} {
+        error "$path: the circuit's resistors make no noise (a silent resistor model reads low)"
+    }
+    return [list noise_neg_uv [expr {1e6 * sqrt($neg)}] noise_neg_devices $nneg \
+                noise_nonneg_uv [expr {1e6 * sqrt($pos)}] \
+                noise_poly_uv [expr {1e6 * sqrt($poly)}] \
+                noise_bench_r_uv [expr {1e6 * sqrt(max($bench, 0.0))}]]
+}
+
+# ---------------------------------------------------------------- curves for the plots
+
+# A list of phases in degrees, unwrapped: each step to the next is taken as the
+# one of size at most 180 deg. The first value stays as it is.
+proc meas::unwrap_deg {ph} {
+    set out {}
+    set prev ""
+    foreach p $ph {
+        if {![string is double -strict $p]} { error "phase '$p' is not a number" }
+        if {$prev ne ""} {
+            while {$p - $prev > 180} { set p [expr {$p - 360}] }
+            while {$p - $prev <= -180} { set p [expr {$p + 360}] }
+        }
+        lappend out $p
+        set prev $p
+    }
+    return $out
+}
+
+# Bode rows of a complex response H over the sweep f: {f |H| in dB, arg H in
+# deg unwrapped}. Fails where |H| = 0.
+proc meas::bode {f H} {
+    if {[llength $f] != [llength $H] || [llength $f] == 0} {
+        error "bode: [llength $f] frequencies for [llength $H] values"
+    }
+    set db [lmap z $H {
+        if {[meas::cabs $z] == 0} { error "bode: zero response" }
+        expr {20 * log10([meas::cabs $z])}
+    }]
+    set ph [meas::unwrap_deg [lmap z $H {meas::cdeg $z}]]
+    return [lmap x $f d $db p $ph {list $x $d $p}]
+}
+
 # Bench names post.tcl accepts.
 proc meas::benches {} {
-    return {loadstep loop psrr system shdn pgcmp boost_bias run_vmax recover pgstay holdhigh short}
+    return {loadstep loop psrr system shdn pgcmp boost_bias run_vmax recover pgstay holdhigh short noise}
 }

@@ -103,12 +103,13 @@ final commit (exit 0, SIGNOFF OPEN for both configurations, everything open on t
 the benches with the sequencer at transistor level and the 30-sample mismatch runs on
 the extracted core dominate. That is over the 30 minutes the plan aims at.
 
-## Two commands
+## Commands
 
 On a fresh machine of the project's kind (the kit under PDK_ROOT, ngspice, Yosys,
 Icarus, Magic, Netgen, KLayout and signoff on the path):
 
     make tt        # builds the sequencer netlist, runs the whole circuit and every bench at tt, writes doc/results-tt.md
+    make datasheet # the datasheet's benches and curves (outside CI), fills doc/datasheet.md's tables
     bash .ci/run   # what CI runs: installs what it uses, make check (the layout, make test, signoff run on each configuration, signoff/pending)
 
 `make test` alone runs the project's own tests: the measurement code
@@ -142,7 +143,13 @@ CI prints that list.
   `make crossings` (outside CI).
 - tests/: the measurement tests, the sequencer's RTL test and netlist check,
   tests/faults/ (planted faults, applied to a copy by signoff).
-- doc/: design-notes.md (design failures, cause and fix), design_review.rst (the review
-  table), crossings.md and crossings-table.md (the crossings), results-tt.md (written by
-  make tt, not committed),
+- doc/: datasheet.md (the reference manual: pins, conditions, every figure with its
+  source and run, curves, sequencer, layout, what is open; its tables filled by
+  scripts/datasheet.tcl), design-notes.md (design failures, cause and fix),
+  design_review.rst (the review table), crossings.md and crossings-table.md (the
+  crossings), results-tt.md (written by make tt, not committed), the curves
+  (loadstep, loop, psrr, startup, zout, noise .png, made by make datasheet) and
   nepra_core.png (the core's layout).
+- scripts/datasheet.toml: signoff/nepra.toml with the datasheet's own benches
+  (benches/reg, dropout, noise, zout), outside CI; scripts/plot/*.gp and
+  scripts/plotdata.tcl draw the curves.

@@ -1,0 +1,326 @@
+# NEPRA datasheet
+
+Capacitor-less 1.8 V linear regulator, hard macro on SKY130
+
+## Description
+
+NEPRA regulates a 1.8 V rail for 0.1 to 5 mA from a 2.2 to 3.6 V input over -40 to
+125 C with only on-chip capacitance (100 pF inside, 20 pF of the chip's load). It feeds
+a 27 MHz FSK transmitter, its antenna driver and a switched-capacitor ADC on an
+industrial wireless sensor-node chip. Its headline is load-step undershoot: an
+AC-coupled class-AB boost path moves the pass gate with bursts of hundreds of uA on a
+0.5 to 5 mA step with 200 ns edges, from 8 uA of quiescent current a side. A sequencer
+on the always-on 1.8 V rail brings the regulator up from shutdown and reports
+power-good; in shutdown it draws leakage.
+
+The regulator is hand-written SPICE on the kit's devices: 5 V devices on the input
+rail, native NMOS input pairs, res_high_po and cap_mim_m3_1. The error amplifier, the
+boost path and the power-good comparator are drawn as one core (nepra_core); the pass
+array, the divider with its capacitor and the level shifters are schematics with
+estimated wire loads, not drawn yet. The sequencer is synthesisable SystemVerilog,
+synthesised to sky130_fd_sc_hd and simulated at transistor level with the rest.
+
+## Block diagram
+
+```
+ vin 2.2-3.6 V ──┬──────────────────────┬──────────────────────┬──────────────────────┐
+                 │                      │                      │                      │
+ ibias 2 uA ──▶ nepra_ea               nepra_boost            nepra_pass             nepra_lvlsh x3
+ vref 1.2 V ──▶ folded cascode,        Cc from vout onto      24 PMOS units          vddl -> vin, each
+ fb ─────────▶ native pair (8 uA),    two class-AB gates     (960 um / 0.5 um),     with a vddl detector:
+                soft start, vg preset, (8 uA a side), pseudo- OFF pull-up,           bias_en, pass_en,
+                bias out               resistors set by a     Rz-Cz (3.3 k, 40 pF)   boost_en
+                                       replica current,       from vg to vin,
+                                       precharge switch       current limit
+                   │ vg                   │ vg                     │
+                   └──────────────────────┴──────▶ vg ────────────▶│── vpd ══ vout (pin, 0.1-5 mA)
+                                                                   │           │
+   nepra_pgcmp ◀── taps ── nepra_fb: res_high_po divider (fb 38/57, pgtap 40/57, ovtap 37/57,
+   window: 1.71 V rising,            half-unit hysteresis taps), ~40 uA bleeder,
+   20 mV hysteresis, over-voltage    100 pF cap_mim_m3_1 on vout
+   side; NMOS into vddl ── pgc ──▶ nepra_seq (vddl, clk 1 MHz) ──▶ pg (pin)
+                                    en, rst_n ──▶ bias_en / pass_en / boost_en
+   nepra_core (drawn) = nepra_ea + nepra_boost + nepra_pgcmp
+```
+
+## Pins
+
+| pin | direction | level | notes |
+|---|---|---|---|
+| vin | supply | 2.2-3.6 V | input rail of every analog block |
+| vss | ground | 0 V | one substrate ground |
+| vout | output | 1.8 V | 0.1-5 mA; 100 pF inside; the chip adds 20 pF |
+| vddl | supply | 1.60-1.95 V | always-on logic rail (sequencer, shifter inputs) |
+| vref | input | 1.2 V | gates only, no DC current; simulated behind 10 kOhm |
+| ibias | input | 2 uA | sunk to vss by a diode-connected 5 V NMOS; simulated behind 10 kOhm |
+| clk | input | vddl | 1 MHz, 5 ns edges; simulated through 200 Ohm |
+| rst_n | input | vddl | asynchronous reset of the sequencer, active low |
+| en | input | vddl | asynchronous enable |
+| pg | output | vddl | power-good, high when vout is in regulation |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| input voltage vin | 2.2 | 3.0 | 3.6 | V |
+| logic rail vddl | 1.60 | 1.80 | 1.95 | V |
+| temperature | -40 | 27 | 125 | C |
+| load current | 0.1 | | 5 | mA |
+| load capacitance outside the macro | | 20 | | pF |
+| reference vref | | 1.2 | | V |
+| bias current into ibias | | 2 | | uA |
+| clock | | 1 | | MHz |
+
+The corners that every figure below is simulated at are tt (tt devices, vin 3.0 V,
+27 C, vddl 1.80 V), slow_cold (ss, res and cap high, vin 2.2 V, -40 C, vddl 1.60 V) and
+fast_hot (ff, res and cap low, vin 3.6 V, 125 C, vddl 1.95 V).
+
+## Where the figures come from
+
+Every figure is a transistor-level ngspice simulation; none comes from a model (the
+real-number model is not built yet). In every bench of signoff/nepra.toml but
+boost_bias and boost_gmin, nepra_core is its extracted layout (capacitance only, from
+build/layout/nepra_core.gds), and the pass, divider, level shifters and the
+sequencer's kit cells are schematics (the level shifters and pass with estimated wire
+loads); boost_bias and boost_gmin read device currents inside the boost and so run on
+the core's schematic. The datasheet's own benches (reg, dropout, noise, zout, in
+scripts/datasheet.toml) run the same way as the extracted-core benches. signoff labels
+every row "on the schematic", because the pass, divider and level shifters are not drawn.
+Each table row names its source; the specification rows come from one whole sign-off
+run, the datasheet rows and the curves from `make datasheet`, each with its command.
+The table says in which files that run's inputs differ from this tree's; a GDS rebuilt
+by `make layout` differs in its records' timestamps alone (compared record by record on
+the present one).
+
+The benches drive the IP through real source impedances (vref and ibias behind
+10 kOhm, the clock through 200 Ohm, logic inputs through 1 kOhm) into the chip's load,
+a 5 V NMOS mirror sink (1:10) with 20 pF. Where a bench stands for the settled
+sequencer it ties nepra_ana's enables to vddl.
+
+## Electrical characteristics: specification rows
+
+Every row of the locked specification (signoff/nepra.limits.toml) and the project's
+own review rows (signoff/nepra.toml). Rows that are not met, or not built, stand in
+signoff/pending; see "Unmet and open" below.
+
+<!-- generated:spec -->
+Generated by scripts/datasheet.tcl (`make datasheet`) from build/signoff/nepra/report.json of the CI rehearsal (bash .ci/run on a clean clone), the report
+of the last whole `signoff run signoff/nepra.toml` (written 2026-12-23 08:06 UTC, verdict OPEN),
+and its spec/values.csv; do not edit by hand. Typ is the tt corner (vin 3.0 V, 27 C);
+min and max are over tt, slow_cold (ss, 2.2 V, -40 C) and fast_hot (ff, 3.6 V, 125 C),
+with the corner in brackets; a 3-sigma row gives both ends of mean -/+ 3 sigma of
+30 samples. Status is signoff's.
+That run's inputs differ from this tree's files in: build/layout/nepra_core.gds, cells/nepra_ea.spice.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Whole circuit regulates after enable, typical corner | iload=0.005 |  | 1.794 |  | V | >= 1.746, <= 1.854 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| Whole circuit regulates after enable | iload=0.005 | 1.793 (slow_cold) | 1.794 | 1.796 (fast_hot) | V | >= 1.746, <= 1.854 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| Output voltage over line and load | iload=0.0001 vdd=2.2 | 1.795 (slow_cold) | 1.798 | 1.815 (fast_hot) | V | >= 1.746, <= 1.854 | met | core extracted (C); pass, divider, shifters schematic |
+| Output voltage over line and load | iload=0.0001 vdd=3.6 | 1.795 (slow_cold) | 1.799 | 1.817 (fast_hot) | V | >= 1.746, <= 1.854 | met | core extracted (C); pass, divider, shifters schematic |
+| Output voltage over line and load | iload=0.005 vdd=2.2 | 1.793 (slow_cold) | 1.794 | 1.794 (tt) | V | >= 1.746, <= 1.854 | met | core extracted (C); pass, divider, shifters schematic |
+| Output voltage over line and load | iload=0.005 vdd=3.6 | 1.793 (slow_cold) | 1.795 | 1.802 (fast_hot) | V | >= 1.746, <= 1.854 | met | core extracted (C); pass, divider, shifters schematic |
+| Output voltage over line, load and 3-sigma mismatch, untrimmed | iload=0.0001 vdd=2.2, 3sigma of 30 samples | 0.9521 (slow_cold) | 1.765 / 1.831 | 2.472 (slow_cold) | V | >= 1.746, <= 1.854 | unmet (pending) | core extracted (C); pass, divider, shifters schematic |
+| Output voltage over line, load and 3-sigma mismatch, untrimmed | iload=0.0001 vdd=3.6, 3sigma of 30 samples | 1.764 (slow_cold) | 1.765 / 1.832 | 1.852 (fast_hot) | V | >= 1.746, <= 1.854 | unmet (pending) | core extracted (C); pass, divider, shifters schematic |
+| Output voltage over line, load and 3-sigma mismatch, untrimmed | iload=0.005 vdd=2.2, 3sigma of 30 samples | 1.105 (slow_cold) | 1.76 / 1.828 | 2.371 (slow_cold) | V | >= 1.746, <= 1.854 | unmet (pending) | core extracted (C); pass, divider, shifters schematic |
+| Output voltage over line, load and 3-sigma mismatch, untrimmed | iload=0.005 vdd=3.6, 3sigma of 30 samples | 1.76 (tt) | 1.76 / 1.829 | 1.838 (fast_hot) | V | >= 1.746, <= 1.854 | unmet (pending) | core extracted (C); pass, divider, shifters schematic |
+| Undershoot, 0.5 to 5 mA step, 200 ns edge |  | 136.7 (slow_cold) | 168.3 | 243.3 (fast_hot) | mV | <= 250 | met | core extracted (C); pass, divider, shifters schematic |
+| Overshoot, 5 to 0.5 mA step, 200 ns edge |  | 95.16 (slow_cold) | 119.3 | 169.5 (fast_hot) | mV | <= 250 | met | core extracted (C); pass, divider, shifters schematic |
+| Settling to within 1% after either edge |  | 0.4223 (fast_hot) | 0.474 / 0.4597 | 0.5272 (slow_cold) | us | <= 2 | met | core extracted (C); pass, divider, shifters schematic |
+| Undershoot, stretch goal |  | 136.7 (slow_cold) | 168.3 | 243.3 (fast_hot) | mV | <= 150 | stretch, missed on the schematic | core extracted (C); pass, divider, shifters schematic |
+| Loop phase margin at 0.1 and 5 mA, boost path active | iload=0.0001 | 47.17 (fast_hot) | 55.3 | 60.38 (slow_cold) | deg | >= 45 | met | core extracted (C); pass, divider, shifters schematic |
+| Loop phase margin at 0.1 and 5 mA, boost path active | iload=0.005 | 47.95 (tt) | 47.95 | 53.33 (fast_hot) | deg | >= 45 | met | core extracted (C); pass, divider, shifters schematic |
+| PSRR at 100 kHz, 5 mA | iload=0.005 | 19.33 (slow_cold) | 34.35 | 34.35 (tt) | dB | >= 25 | unmet (pending) | core extracted (C); pass, divider, shifters schematic |
+| PSRR at 1 MHz, 5 mA, stretch goal | iload=0.005 | 15.36 (slow_cold) | 17.72 | 17.72 (tt) | dB | >= 20 | stretch, missed on the schematic | core extracted (C); pass, divider, shifters schematic |
+| Enable to power-good at 5 mA | iload=0.005 | 13.5 (fast_hot) | 14.5 | 22.5 (slow_cold) | us | <= 25 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| Output peak from enable on, never above 1.9 V | iload=0.0001 | 1.796 (slow_cold) | 1.798 | 1.815 (fast_hot) | V | <= 1.9 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| Output peak from enable on, never above 1.9 V | iload=0.005 | 1.793 (slow_cold) | 1.795 | 1.796 (fast_hot) | V | <= 1.9 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| Quiescent current, no load, typical | iload=0 |  | 108.4 |  | uA | <= 120 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| Quiescent current, no load, any corner | iload=0 | 99.19 (slow_cold) | 108.4 | 114.4 (fast_hot) | uA | <= 200 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| Shutdown current at 27 C | temp=27 vdd=3.6 | 0.2425 (slow_cold) | 0.247 | 0.2933 (fast_hot) | uA | <= 1 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| Power-good rising threshold, over 3-sigma mismatch | 3sigma of 30 samples | 1.7 (slow_cold) | 1.701 / 1.721 | 1.721 (tt) | V | >= 1.69, <= 1.73 | met | core extracted (C); pass, divider, shifters schematic |
+| Power-good hysteresis |  | 25.09 (slow_cold) | 26.42 | 26.54 (fast_hot) | mV | >= 10, <= 30 | met | core extracted (C); pass, divider, shifters schematic |
+| Boost bias shift from leakage at 125 C | temp=125 | 1.539 (fast_hot) | 1.751 | 1.836 (slow_cold) | mV | <= 50 | met | core schematic; pass, divider, shifters schematic |
+| Model undershoot against the transistors | | | | | % | <= 20 | not built (pending) | model |
+| Sequencer bench failures | | | | |  | <= 0 | not built (pending) | logic |
+| Sequencer outputs unknown after reset | | | | |  | <= 0 | not built (pending) | logic |
+| Routed sequencer, design-rule violations | | | | |  | <= 0 | not built (pending) | logic |
+| Sequencer setup slack, slow and fast, 5% derate | | | | | ns | >= 0 | not built (pending) | logic |
+| Sequencer hold slack, slow and fast, 5% derate | | | | | ns | >= 0 | not built (pending) | logic |
+| R1: no overshoot toward vin at enable | iload=0.0001 |  | 1.798 |  | V | <= 1.9 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| R1: no overshoot toward vin at enable | iload=0.005 |  | 1.795 |  | V | <= 1.9 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| R2: vin up with vddl at 0 leaves vout at 0 |  |  | 0.007416 |  | V | <= 0.1 | met | core extracted (C); pass, divider, shifters schematic |
+| R4: pg back within 25 us after a 40 mA overload |  |  | 8.483 |  | us | <= 25 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| R4: vout back within 3% after a 40 mA overload |  |  | 1.797 |  | V | >= 1.746, <= 1.854 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| R4: no peak above 1.9 V on the recovery |  |  | 2.974 |  | V | <= 1.9 | unmet (pending) | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| R5: pg stays low with vin absent |  |  | 0.0001551 |  | V | <= 0.2 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| R6: phase margin with the boost held | iload=0.0001 | 47.57 (fast_hot) | 60.19 | 90.62 (slow_cold) | deg | >= 45 | met | core extracted (C); pass, divider, shifters schematic |
+| R6: phase margin with the boost held | iload=0.005 | 55.87 (slow_cold) | 65.99 | 76.26 (fast_hot) | deg | >= 45 | met | core extracted (C); pass, divider, shifters schematic |
+| R7: vg follows vin at 100 kHz (within -3 to +1 dB) | iload=0.005 | 0.2867 (fast_hot) | 0.329 | 0.7977 (slow_cold) | dB | >= -3, <= 1 | met | core extracted (C); pass, divider, shifters schematic |
+| V3: PSRR at 100 kHz, 5 mA, vin 2.2 V, 125 C | iload=0.005 temp=125 vdd=2.2 | 24.42 (slow_cold) |  | 28.23 (fast_hot) | dB | >= 25 | unmet (pending) | core extracted (C); pass, divider, shifters schematic |
+| R8: the boost's net DC current into vg (at -40, 27 and 125 C) | temp=-40 | 0.4553 (fast_hot) | 0.5418 | 0.6325 (slow_cold) | uA | <= 0.75 | met | core schematic; pass, divider, shifters schematic |
+| R8: the boost's net DC current into vg (at -40, 27 and 125 C) | temp=27 | 0.2824 (fast_hot) | 0.3667 | 0.453 (slow_cold) | uA | <= 0.75 | met | core schematic; pass, divider, shifters schematic |
+| R8: the boost's net DC current into vg (at -40, 27 and 125 C) | temp=125 | 0.05491 (slow_cold) | 0.1966 | 0.3573 (fast_hot) | uA | <= 0.75 | met | core schematic; pass, divider, shifters schematic |
+| R9: boost gate shift at 27 C with gmin 1e-15 | temp=27 | 0.007622 (fast_hot) | 0.01903 | 0.044 (slow_cold) | mV | <= 2 | met | core schematic; pass, divider, shifters schematic |
+| V2: boost gates move under 1 mV with gmin and abstol 1000x lower |  | 0.02572 (slow_cold) |  | 0.02572 (slow_cold) | mV | <= 1 | met | core schematic; pass, divider, shifters schematic |
+| V5: power-good hysteresis nearly flat over the corners (20 mV by divider taps) |  | 25.09 (slow_cold) | 26.42 | 26.54 (fast_hot) | mV | >= 18, <= 28 | met | core extracted (C); pass, divider, shifters schematic |
+| V5: power-good hysteresis at ss, 125 C, vin 2.2 V | temp=125 | 26.53 (slow_cold) |  | 26.53 (slow_cold) | mV | >= 18, <= 28 | met | core extracted (C); pass, divider, shifters schematic |
+| V4: the over-voltage side releases pgc between the regulated output and the window's top |  | 1.83 (fast_hot) | 1.831 | 1.832 (slow_cold) | V | >= 1.82, <= 1.854 | met | core extracted (C); pass, divider, shifters schematic |
+| R12: pg on the fourth clock edge after pgc rises | iload=0.005 |  | 4 |  |  | >= 4, <= 4 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| R12: boost_en on the third clock edge after pgc rises | iload=0.005 |  | 3 |  |  | >= 3, <= 3 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| V4: the pass current limit leaves at least 7 mA (5 mA and 40%) with vout in its window |  | 9.689 (fast_hot) | 24.62 | 28.22 (slow_cold) | mA | >= 7 | met | core extracted (C); pass, divider, shifters schematic |
+| V4: a 1 Ohm short of vout draws at most 60 mA |  | 16 (fast_hot) | 33.44 | 46.67 (slow_cold) | mA | <= 60 | met | core extracted (C); pass, divider, shifters schematic |
+| V4: vout back within 1.746-1.854 V within 25 us after a 10 us output short |  | 0.3145 (fast_hot) | 0.7959 | 0.7959 (tt) | us | <= 25 | met | core extracted (C); pass, divider, shifters schematic |
+| V4: pg never high while vout is outside 1.746-1.854 V after the short |  | 0 (tt) | 0 | 0 (tt) | us | <= 0 | met | core extracted (C); pass, divider, shifters schematic |
+| Legal load steps at four clock phases leave pg high |  |  | 0 |  |  | <= 0 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+| Legal load steps at four clock phases leave boost_en high |  |  | 0 |  |  | <= 0 | met | core extracted (C); pass, divider, shifters schematic; sequencer of kit cells |
+<!-- end:spec -->
+
+## Electrical characteristics: datasheet rows
+
+Rows an LDO datasheet carries beyond the specification, from the benches of
+scripts/datasheet.toml (outside CI) and from the plot runs:
+
+- line regulation: one operating point each at vin 2.2 and 3.6 V, at 5 mA and at 0.1 mA,
+  at the corner's process, temperature and vddl (benches/reg.spice);
+- load regulation: 0.1 and 5 mA at the corner's vin, the load current read at the sink;
+- dropout at 5 mA: vin - vout where vout is 18 mV (1%) below its value at vin 3.0 V, vin
+  found by bisection of operating points (benches/dropout.spice);
+- output noise from .noise, 10 Hz to 100 kHz at 5 mA, with the sequencer's outputs held
+  at vddl as after start-up. ngspice has no periodic noise analysis, and the clock is
+  not in this bench: the figure is the continuous-time estimate from .noise and leaves
+  the clock's feedthrough out. It includes the thermal noise of the 10 kOhm in series
+  with vref (listed apart). The kit gives its fully-on switches negative channel noise;
+  the bench prints the magnitude of those shares (they read negligible here) and that
+  the poly resistors do make noise (benches/noise.spice, benches/meas/meas.tcl
+  meas::noise);
+- output impedance: an AC current into vout at 5 mA and at 0.1 mA (benches/zout.spice);
+- the load step with the boost held, crossover, gain margin and loop gain from the
+  loadstep and loop runs at tt.
+
+The model's undershoot (bench model) joins these rows once the model is built.
+
+<!-- generated:runs -->
+Generated by scripts/datasheet.tcl from the runs of `make datasheet`
+(scripts/datasheet.tcl, outside CI), each row with its command; do not edit by hand.
+The spec/ folder of each run holds its deck and log.
+
+| Parameter | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|
+| Line regulation, vin 2.2 to 3.6 V, 5 mA | 0.2071 (slow_cold) | 0.3643 | 5.057 (fast_hot) | mV/V | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| Line regulation, vin 2.2 to 3.6 V, 0.1 mA | 0.1786 (slow_cold) | 0.3071 | 1.079 (fast_hot) | mV/V | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| Load regulation, 0.1 to 5 mA, corner's vin | 0.4507 (slow_cold) | 0.7547 | 3.067 (fast_hot) | mV/mA | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| Dropout at 5 mA: vin - vout where vout is 18 mV below its value at vin 3.0 V | 87.47 (slow_cold) | 98.7 | 251.9 (fast_hot) | mV | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| Output noise, 10 Hz to 100 kHz, 5 mA (vref behind 10 kOhm) | 81.13 (tt) | 81.13 | 112 (fast_hot) | uV rms | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| Output noise density at 1 kHz, 5 mA | 710.2 (slow_cold) | 755.1 | 1274 (fast_hot) | nV/rtHz | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| Output noise density at 10 kHz, 5 mA | 286.8 (tt) | 286.8 | 335.3 (slow_cold) | nV/rtHz | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| of which the circuit's poly resistors | 6.297 (slow_cold) | 7.448 | 8.831 (fast_hot) | uV rms | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| of which the bench's 10 kOhm source resistors | 1.392 (slow_cold) | 1.473 | 1.66 (fast_hot) | uV rms | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| negative shares (the kit's fully-on switches), magnitude | 0.04534 (slow_cold) | 0.1693 | 0.1693 (tt) | uV rms | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| Output impedance at 10 kHz, 5 mA | 0.3212 (slow_cold) | 0.3413 | 0.9388 (fast_hot) | Ohm | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| Output impedance at 100 kHz, 5 mA | 3.14 (slow_cold) | 3.29 | 4.083 (fast_hot) | Ohm | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| Output impedance at 1 MHz, 5 mA | 21.51 (slow_cold) | 25.44 | 33.52 (fast_hot) | Ohm | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| Output impedance at 10 kHz, 0.1 mA | 2.996 (slow_cold) | 3.932 | 6.437 (fast_hot) | Ohm | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| Output impedance at 100 kHz, 0.1 mA | 29.09 (slow_cold) | 37.25 | 52 (fast_hot) | Ohm | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| Output impedance at 1 MHz, 0.1 mA | 228.5 (slow_cold) | 340.3 | 564.1 (fast_hot) | Ohm | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml reg dropout noise zout --corner tt,slow_cold,fast_hot -j 1 --out build/datasheet/benches` |
+| Undershoot with the boost held, 0.5 to 5 mA, 200 ns |  | 1150 |  | mV | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml loadstep --corner tt --at boost=0 -j 1 --out build/datasheet/loadstep_held` |
+| Overshoot with the boost held, 5 to 0.5 mA, 200 ns |  | 738.8 |  | mV | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml loadstep --corner tt --at boost=0 -j 1 --out build/datasheet/loadstep_held` |
+| Loop crossover, boost active, 0.1 mA |  | 2855 |  | kHz | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml loop --corner tt --at iload=1e-4,5e-3 -j 1 --out build/datasheet/loop` |
+| Loop crossover, boost active, 5 mA |  | 19107 |  | kHz | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml loop --corner tt --at iload=1e-4,5e-3 -j 1 --out build/datasheet/loop` |
+| Gain margin, boost active, 0.1 mA |  | 31.68 |  | dB | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml loop --corner tt --at iload=1e-4,5e-3 -j 1 --out build/datasheet/loop` |
+| Gain margin, boost active, 5 mA |  | 12.45 |  | dB | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml loop --corner tt --at iload=1e-4,5e-3 -j 1 --out build/datasheet/loop` |
+| Loop gain at 10 Hz, boost active, 5 mA |  | 76.76 |  | dB | core extracted (C); pass, divider, shifters schematic | `signoff sim scripts/datasheet.toml loop --corner tt --at iload=1e-4,5e-3 -j 1 --out build/datasheet/loop` |
+| Undershoot from the model, 0.5 to 5 mA, 200 ns | | | | mV | model | not built yet (bench model) |
+<!-- end:runs -->
+
+## Typical curves
+
+Each curve is a run of `make datasheet` at tt unless it says otherwise, made into a
+plot by scripts/plot/*.gp (gnuplot) from the run folder's data (scripts/plotdata.tcl
+computes the loop gain by Tian's method and the PSRR). Source: the core extracted
+(capacitance only), the rest schematic.
+
+Load step, 0.5 -> 5 -> 0.5 mA with 200 ns edges, boost active and held
+(`signoff sim scripts/datasheet.toml loadstep --corner tt` and the same with
+`--at boost=0`):
+
+![load step](loadstep.png)
+
+Loop gain and phase by Tian's method at the pass drain, at 0.1 and 5 mA, boost active
+and held (`signoff sim scripts/datasheet.toml loop --corner tt --at iload=1e-4,5e-3`):
+
+![loop gain](loop.png)
+
+PSRR at 5 mA at the three corners (`signoff sim scripts/datasheet.toml psrr --corner
+tt,slow_cold,fast_hot --at iload=5e-3`):
+
+![PSRR](psrr.png)
+
+Start-up of the whole macro with its sequencer at transistor level, 5 mA: rst_n
+released at 1 us, en at 2 us (`signoff sim scripts/datasheet.toml system --corner tt
+--at iload=5e-3`):
+
+![start-up](startup.png)
+
+Output impedance at 5 and 0.1 mA (benches/zout.spice, from the tt run of the
+datasheet benches) and output noise density at 5 mA (benches/noise.spice, .noise):
+
+![output impedance](zout.png)
+
+![output noise](noise.png)
+
+## Sequencer
+
+nepra_seq (rtl/nepra_seq.sv) runs from clk on vddl; edges count from the first rising
+clock edge after the event.
+
+| event | edge | action |
+|---|---|---|
+| rst_n low or en low | at once (asynchronous) | bias_en, pass_en, boost_en, pg low; boost gates precharged to their replicas |
+| en rises | 2 (synchroniser) | bias_en high: bias, EA and comparator on, vg preset |
+| | 5 (N_BIAS = 3 later) | pass_en high: soft-start ramp, vout rises |
+| pgc rises (vout at the 1.71 V trip) | 2 | seen by the synchroniser |
+| | 3 | boost_en high (two synchronised samples high, pass on) |
+| | 4 | pg high |
+| pgc low for 4 synchronised cycles | | boost_en and pg low (boost re-precharged); shorter dips, load steps included, leave them |
+
+The system run checks edges 3 and 4 (rows r12_boost_edge, r12_pg_edge); the
+start-up figure above shows the order.
+
+## Layout
+
+| part | state | size |
+|---|---|---|
+| nepra_core (EA, boost path, power-good comparator) | drawn in one Magic script (layout/nepra_core.tcl), DRC clean and LVS matched in `signoff run signoff/nepra_core.toml` | 221.9 x 215.5 um, 0.0478 mm2 (plan: 0.05 mm2) |
+| nepra_pass, nepra_fb (with the 100 pF MIM), Cz, nepra_lvlsh, nepra_seq | not drawn | plan: macro ~0.12 mm2 with the MIMs over the pass array |
+
+The core's floorplan: 13 rows of devices with the pseudo-resistors grouped and placed
+first, the boost's gate nets on met3 tracks, and 74 spines (`make layout`
+prints the count and size). The input pairs are side by side with end dummies, not
+common-centroid (open, below).
+
+![core layout](nepra_core.png)
+
+## Unmet and open
+
+As signoff/pending lists them; the figures there are the whole run's.
+
+- **vout over 3-sigma mismatch** (vout_mismatch): met at tt, fast_hot and at slow_cold
+  with vin 3.6 V; at slow_cold with vin 2.2 V some samples' operating point fails and the
+  3-sigma ends read 0.95 / 2.47 V. Records: doc/attempts/vout_mismatch.md.
+- **PSRR at 100 kHz** (psrr_100k): 19.3 dB at slow_cold against 25 dB (met at tt and
+  fast_hot). Records: doc/attempts/psrr_100k.md.
+- **PSRR at 100 kHz, vin 2.2 V, 125 C** (review V3): 24.4 dB at ss against 25 dB.
+- **Peak after a 40 mA overload** (review R4): 2.97 V against 1.9 V at tt.
+- **Stretch rows**: undershoot up to 243 mV against 150 mV; PSRR at 1 MHz 15.4-17.7 dB
+  against 20 dB. They gate nothing.
+- **Not built**: the real-number model (row model_agreement, and the model's
+  undershoot above), the logic bench and reset test, the OpenROAD flow for the
+  sequencer, their planted faults.
+- **Core undershoot as drawn** (nepra_core.toml core_undershoot): held on the rest's
+  schematic, since only the core is drawn.
+- **Common-centroid input pairs** (core_pairs): drawn side by side, not ABBA.
+- **Crossings** (`make crossings`, doc/crossings.md): undershoot over 250 mV at 125 C
+  with vin 2.2 V, PSRR under 25 dB there, vg over-tracking, phase margin under 45 deg at
+  ss, -40 C, vin 3.6 V, and the boost's DC balance with low-resistance poly.
+- **Review findings not fixed** (doc/design_review.rst): W1, W3, W4, W6, W7.
