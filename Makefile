@@ -159,6 +159,7 @@ define ds_lane
 endef
 
 datasheet-runs: seq layout datasheet-tools
+	@test -f $(DS_REPORT) || { echo "datasheet: $(DS_REPORT) is missing: run the whole signoff run of signoff/nepra.toml (make check) first"; exit 1; }
 	@mkdir -p $(DS)
 	@( $(call ds_lane,$(DS_LANE_A)) ) & a=$$!; \
 	 ( $(call ds_lane,$(DS_LANE_B)) ); b=$$?; wait $$a; a=$$?; \
