@@ -44,7 +44,7 @@ proc ds_run {args} {
     return [list $rc $out]
 }
 
-# ---------------------------------------------------------------- noise shares
+# noise shares
 
 test noise_known_shares {
     set f [dict create {*}[meas::noise [ds_noise_case known]]]
@@ -111,7 +111,7 @@ test noise_post_prints_figures {
         {noise_neg_uv noise_neg_devices noise_nonneg_uv noise_poly_uv noise_bench_r_uv} figures
 }
 
-# ---------------------------------------------------------------- plot curves
+# plot curves
 
 test unwrap_both_directions {
     same [meas::unwrap_deg {170 -170 -150}] {170 190 210} "upward wrap"
@@ -146,7 +146,7 @@ test plotdata_psrr_known_and_missing {
     if {$rc == 0} { error "plotdata psrr succeeded on an empty folder" }
 }
 
-# ---------------------------------------------------------------- corner columns
+# corner columns
 
 test columns_pick_least_and_greatest_either_order {
     set a [ds::columns {{tt 1.0} {slow_cold 0.5} {fast_hot 2.0}}]

@@ -747,7 +747,7 @@ proc meas::holdhigh {dir} {
                 vout_max_after_v [meas::window_max $t $vout $ton [lindex $t end]]]
 }
 
-# ---------------------------------------------------------------- noise
+# noise
 
 # Each device's share of a .noise run's integrated output noise, as ngspice's
 # "print all" writes the noise2 plot with sqrnoise set (V^2): lines
@@ -832,7 +832,7 @@ proc meas::noise {dir} {
                 noise_bench_r_uv [expr {1e6 * sqrt(max($bench, 0.0))}]]
 }
 
-# ---------------------------------------------------------------- curves for the plots
+# curves for the plots
 
 # A list of phases in degrees, unwrapped: each step to the next is taken as the
 # one of size at most 180 deg. The first value stays as it is.
