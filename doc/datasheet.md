@@ -71,9 +71,10 @@ synthesised to sky130_fd_sc_hd and simulated at transistor level with the rest.
 | bias current into ibias | | 2 | | uA |
 | clock | | 1 | | MHz |
 
-The corners that every figure below is simulated at are tt (tt devices, vin 3.0 V,
-27 C, vddl 1.80 V), slow_cold (ss, res and cap high, vin 2.2 V, -40 C, vddl 1.60 V) and
-fast_hot (ff, res and cap low, vin 3.6 V, 125 C, vddl 1.95 V).
+The simulated corners are tt (tt devices, vin 3.0 V, 27 C, vddl 1.80 V), slow_cold (ss,
+res and cap high, vin 2.2 V, -40 C, vddl 1.60 V) and fast_hot (ff, res and cap low, vin
+3.6 V, 125 C, vddl 1.95 V); a row's conditions may set vin or the temperature apart
+from its corner's, and the tables say at which corners each row was run.
 
 ## Where the figures come from
 
@@ -304,7 +305,7 @@ common-centroid (open, below).
 
 ## Unmet and open
 
-As signoff/pending lists them; the figures there are the whole run's.
+As signoff/pending lists them at this commit; the figures are the whole run's.
 
 - **vout over 3-sigma mismatch** (vout_mismatch): met at tt, fast_hot and at slow_cold
   with vin 3.6 V; at slow_cold with vin 2.2 V some samples' operating point fails and the
@@ -324,4 +325,10 @@ As signoff/pending lists them; the figures there are the whole run's.
 - **Crossings** (`make crossings`, doc/crossings.md): undershoot over 250 mV at 125 C
   with vin 2.2 V, PSRR under 25 dB there, vg over-tracking, phase margin under 45 deg at
   ss, -40 C, vin 3.6 V, and the boost's DC balance with low-resistance poly.
-- **Review findings not fixed** (doc/design_review.rst): W1, W3, W4, W6, W7.
+- **Review findings not fixed** (doc/design_review.rst): W1, the over-voltage release
+  (~1.83 V) sits inside the +-3% window, so a part regulating near 1.84 V can lose pg and
+  the boost on a load-release overshoot; W3, a short shorter than the pg filter leaves
+  the boost's gates displaced with boost_en high; W4, about 2.3 V across a thin-oxide
+  pull-down for 0.1-0.3 us on a fast short edge at ss, -40 C; W6, the precharge switches'
+  charge at release stored as ~0.3 uA of DC into vg; W7, the pseudo-resistors' gate bias
+  takes ms to settle after enable.
