@@ -142,11 +142,18 @@ crossings: seq layout
 	@for x in $(CROSSINGS); do cat build/crossings/$${x%%:*}.runs; done > build/crossings/runs.txt
 	$(TCLSH) scripts/results.tcl crossings build/crossings/runs.txt doc/crossings-table.md
 
+# the configurations run side by side, each into its own log, printed in turn
 check: seq layout model test
-	@status=0; \
+	@mkdir -p build/check; status=0; pids=""; \
 	for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  signoff run $$c || status=1; \
+	  n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/check/$$n.log 2>&1; echo $$? > build/check/$$n.rc ) & pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/check/$$n.log; \
+	  [ "$$(cat build/check/$$n.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
