@@ -5,8 +5,8 @@ industrial wireless sensor-node chip: 2.2-3.6 V in, -40 to 125 C, 0.1-5 mA out, 
 only 100 pF on chip. It feeds a 27 MHz FSK transmitter, its antenna driver and a
 switched-capacitor ADC. Its headline figure is load-step undershoot: at most 250 mV
 for a 0.5 to 5 mA step with 200 ns edges, won by an AC-coupled class-AB boost path
-that moves the pass gate with bursts of hundreds of uA from 8 uA of quiescent current
-a side.
+that moves the pass gate from 8 uA of quiescent current a side (its measured curve at
+tt: -57 uA into vg for its gate 0.3 V down, +149 uA for 0.27 V up; model bench).
 
 It is hand-written SPICE on the kit's devices (5 V devices on the input rail, native
 NMOS input pairs, res_high_po and cap_mim_m3_1), one block a file under cells/, a

@@ -8,8 +8,9 @@ NEPRA regulates a 1.8 V rail for 0.1 to 5 mA from a 2.2 to 3.6 V input over -40 
 125 C with only on-chip capacitance (100 pF inside, 20 pF of the chip's load). It feeds
 a 27 MHz FSK transmitter, its antenna driver and a switched-capacitor ADC on an
 industrial wireless sensor-node chip. Its headline is load-step undershoot: an
-AC-coupled class-AB boost path moves the pass gate with bursts of hundreds of uA on a
-0.5 to 5 mA step with 200 ns edges, from 8 uA of quiescent current a side. A sequencer
+AC-coupled class-AB boost path moves the pass gate on a 0.5 to 5 mA step with 200 ns
+edges, from 8 uA of quiescent current a side (-57 / +149 uA into vg for its gate 0.3 V
+down / 0.27 V up at tt, the model bench's measured curve). A sequencer
 on the always-on 1.8 V rail brings the regulator up from shutdown and reports
 power-good; in shutdown it draws leakage.
 
