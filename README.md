@@ -62,7 +62,7 @@ bench at tt and writes doc/results-tt.md.
 |---|---|---|---|
 | vout, whole circuit with sequencer, 5 mA | 1.746-1.854 V | 1.794 / 1.793 / 1.796 V | system |
 | vout over line (2.2, 3.6 V) and load (0.1, 5 mA) | 1.746-1.854 V | 1.794-1.799 / 1.793-1.795 / 1.794-1.817 V | dc |
-| vout, mean -/+ 3 sigma of 30 samples, worst point | 1.746-1.854 V | 1.760-1.832 / unmet: no .op in some samples at vin 2.2 V (1.761-1.827 at 3.6 V) / 1.759-1.852 V | dc |
+| vout, mean -/+ 3 sigma of 30 samples, worst point | 1.746-1.854 V | 1.760-1.832 / unmet: no .op in some samples at vin 2.2 V (1.761-1.827 at 3.6 V) / 1.759-1.852 V (whole run, bare .op); 1.7634-1.8539 V over all three corners with the enable-transient dc bench (`signoff sim signoff/nepra.toml dc --corner tt,slow_cold,fast_hot -j 1`) | dc |
 | undershoot, 0.5 -> 5 mA, 200 ns | <= 250 mV (stretch 150) | 168 / 137 / 243 mV | loadstep |
 | overshoot, 5 -> 0.5 mA, 200 ns | <= 250 mV | 119 / 95 / 169 mV | loadstep |
 | settling to 1% | <= 2 us | 0.47 / 0.53 / 0.43 us | loadstep |

@@ -312,11 +312,16 @@ tt, 5 mA with Rz ~3.6 kOhm, and at Rz ~3.45 kOhm 243 mV and 46.7 deg, while the
 nominal slow_cold dc operating point at 5 mA no longer converged (0.97 V): not taken.
 Records in doc/attempts/psrr_100k.md; the row stands in signoff/pending.
 
-**Mismatch samples at slow_cold without an operating point (open).** At ss, -40 C,
+**Mismatch samples at slow_cold without an operating point (fixed in the bench).** At ss, -40 C,
 vin 2.2 V some of the 30 samples have no converged .op (gmin and source stepping fail,
 the transient fallback stops before the boost's picoamp bias chain settles) and read
 ~1 V; a .nodeset on the gates did not help. The spread where every sample converges is
-sigma 9-10 mV. Records in doc/attempts/vout_mismatch.md.
+sigma 9-10 mV. Fix in the dc bench, not the design: vout is read at the end of a 5 ms
+enable from shutdown (boost released at 60 us, after vout has settled), which reads
+within 0.16 mV of the .op where it converges and within 0.11 mV of a 2 s transient in six
+samples, two of them the failing ones (scratch copies). All three corners with samples:
+3-sigma ends 1.7634-1.8539 V (`signoff sim signoff/nepra.toml dc --corner
+tt,slow_cold,fast_hot -j 1`, extracted core). Records in doc/attempts/vout_mismatch.md.
 
 **No load: the start-up peak was stored on the boost's gates.** With the 8 uA boost
 and the 40 pF Cz, the system bench at no load read vout 1.853 V at the end of its 40 us
