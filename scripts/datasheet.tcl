@@ -325,7 +325,6 @@ proc ds::datasheet_table {runs} {
         set cmd [string trim [ds::read_file $cmdf]]
         lappend out "| $words | $min | [ds::fmt [dict get $c typ]] | $max | $unit | [ds::source $bench] | `$cmd` |"
     }
-    lappend out "| Undershoot from the model, 0.5 to 5 mA, 200 ns | | | | mV | model | not built yet (bench model) |"
     return $out
 }
 
