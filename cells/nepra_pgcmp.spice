@@ -112,6 +112,7 @@ xnx pgn o2 nx vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 xnov nx ov3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * Over-voltage only holds a pending boost release: once the boost runs, an overshoot
 * above the trip must not drop pgc, as a part regulating near the release would stay out.
+* W 1 / L 0.5, as xnov
 xnob nx boost_en_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * ~50 nA pull-up; L 15, as L 20 has no model bin at ss, -40 C
 xpu1 u1 vss vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476

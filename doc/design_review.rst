@@ -161,7 +161,7 @@ row is not met it stands in signoff/pending with its figure.
    * - W5
      - pg stays high for 5-6 us with vout at 0 (N_DROP = 4 plus the synchroniser); the plan says two cycles, the RTL header ~1.6 us
      - minor
-     - open; to state the latency in the datasheet and make plan, comment and code agree
+     - the latency is stated in the datasheet (Sequencer: up to about 6 us); the RTL keeps N_DROP = 4, against the plan's two cycles, so that load-step dips of up to ~1.6 us leave pg alone (make test-rtl, logic bench)
      - make test-rtl (the four-cycle cases)
    * - W6
      - the precharge switches' charge at release (~1 fC each at vin 3.6 V) is stored as a DC error, ~0.3 uA into vg (~5 mV at vout) for tens of ms; dc and boost_bias start from .op and do not see it

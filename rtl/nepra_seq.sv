@@ -1,16 +1,4 @@
-// nepra_seq -- NEPRA start-up and power-good sequencer.
-//
-// Runs on the always-on 1.8 V rail vddl from the 1 MHz chip clock.
-//   OFF (rst_n = 0 or en = 0): bias_en = pass_en = boost_en = pg = 0,
-//     asserted asynchronously, released through the en synchroniser.
-//   en rise  : bias_en on edge 2 (it is the second synchroniser flop),
-//              pass_en N_BIAS edges later (edge 5) -> soft-start ramp.
-//   pgc rise : seen on edge 2, boost_en on edge 3 if still high, pg on edge 4.
-//   pgc low for N_DROP consecutive synchronised cycles: boost_en = pg = 0
-//              (re-precharges the boost bias); shorter dips (load steps,
-//              up to ~1.6 us) are ignored. bias_en and pass_en stay on.
-// Edges are counted from the first clock edge after the input event.
-// Every output is a flip-flop Q; no latches.
+// Hazard: pg stays high up to ~6 us after vout falls (N_DROP cycles plus the synchroniser).
 module nepra_seq #(
     parameter int N_BIAS = 3,  // bias settling, clock cycles from bias_en to pass_en
     parameter int N_DROP = 4   // synchronised low cycles of pgc that drop pg

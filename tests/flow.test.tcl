@@ -59,7 +59,7 @@ test flow_finish_garbled {
 }
 
 test flow_route_known {
-    same [flow_route_violations [case_text flow_route.log] ""] 0 "route violations"
+    same [flow_route_violations [case_text flow_route_lines.txt] ""] 0 "route violations"
 }
 
 test flow_route_counts {

@@ -288,7 +288,7 @@ clock edge after the event.
 | pgc rises (vout at the 1.71 V trip) | 2 | seen by the synchroniser |
 | | 3 | boost_en high (two synchronised samples high, pass on) |
 | | 4 | pg high |
-| pgc low for 4 synchronised cycles | | boost_en and pg low (boost re-precharged); shorter dips, load steps included, leave them |
+| pgc low for 4 synchronised cycles | | boost_en and pg low (boost re-precharged); shorter dips, load steps included, leave them; with the two-flop synchroniser pg stays high for up to about 6 us after vout falls below the trip (design review W5) |
 
 The system run checks edges 3 and 4 (rows r12_boost_edge, r12_pg_edge); the
 start-up figure above shows the order.
