@@ -93,7 +93,7 @@ doc/nepra_core.png: build/layout/nepra_core.gds layout/png.py
 #             signoff sim, write doc/results-tt.md (generated; see scripts/results.tcl).
 #             A missed row is a result (its status is in the table); a bench that
 #             gives no row or leaves one unmeasured fails the target.
-# make check  what CI runs: make test, then signoff run on each configuration, then
+# make check  what CI runs: make test beside signoff run on each configuration, then
 #             print signoff/pending
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := dc loadstep loop psrr boost_bias boost_gmin ilim pgcmp system shdn vinramp novin overload stepsys short
@@ -143,13 +143,16 @@ crossings: seq layout
 	$(TCLSH) scripts/results.tcl crossings build/crossings/runs.txt doc/crossings-table.md
 
 # the configurations run side by side, each into its own log, printed in turn
-check: seq layout model test
+check: seq layout model
 	@mkdir -p build/check; status=0; pids=""; \
+	( $(MAKE) --no-print-directory test > build/check/test.log 2>&1; echo $$? > build/check/test.rc ) & pids="$$!"; \
 	for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \
 	  ( signoff run $$c > build/check/$$n.log 2>&1; echo $$? > build/check/$$n.rc ) & pids="$$pids $$!"; \
 	done; \
 	wait $$pids; \
+	echo "== make test"; cat build/check/test.log; \
+	[ "$$(cat build/check/test.rc 2>/dev/null)" = 0 ] || status=1; \
 	for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \
 	  echo "== signoff run $$c"; cat build/check/$$n.log; \
