@@ -4,6 +4,7 @@
 .include cells/nepra_pass.spice
 .include cells/nepra_fb.spice
 .include cells/nepra_lvlsh.spice
+.include cells/nepra_ovr.spice
 .subckt nepra_ana vin vss vout vpd vddl vref ibias bias_en pass_en boost_en pgc
 * enables into the vin domain
 xls1 vin vddl vss bias_en bias_en_h nepra_lvlsh
@@ -12,6 +13,8 @@ xls3 vin vddl vss boost_en boost_en_h nepra_lvlsh
 xcore vin vss vddl ibias vref fb pgtap pgtap_h ovtap ovtap_h vout vg bias_en_h pass_en_h boost_en_h pgc nepra_core
 xpass vin vss vg vpd pass_en_h nepra_pass
 xfb vout fb pgtap pgtap_h ovtap ovtap_h vss nepra_fb
+* over-voltage pull-up of vg while the boost is held (release of an overload)
+xovr vin vss vout vg ovtap vref ibias pass_en_h boost_en_h nepra_ovr
 * vg: EA and boost outputs to the gate strap across the pass units, ~300 um
 cw_vg vg vss 30f
 * vpd, vout: wide strap from the pass drains to the divider, the boost's Cc and the pin, ~400 um
@@ -29,4 +32,10 @@ cw_vref vref vss 30f
 cw_ben bias_en_h vss 20f
 cw_pen pass_en_h vss 20f
 cw_boe boost_en_h vss 20f
+* ovtap, vref, ibias and the two enables on to the over-voltage pull-up beside the pass, ~150 um each
+cw_ovo ovtap vss 15f
+cw_vro vref vss 15f
+cw_ibo ibias vss 15f
+cw_peo pass_en_h vss 15f
+cw_boo boost_en_h vss 15f
 .ends nepra_ana
