@@ -1,7 +1,7 @@
 # Peak after a 40 mA overload released into 0.5 mA (row r4_peak)
 
-Met with attempt 3: 1.847 V at tt and 1.810 V at fast_hot against 1.9 V
-(`signoff sim signoff/nepra.toml overload --corner tt`, then `--corner fast_hot`;
+Met with attempt 3: 1.847 V at tt, 1.810 V at fast_hot and 1.818 V at slow_cold against
+1.9 V (`signoff sim signoff/nepra.toml overload --corner tt`, then fast_hot, slow_cold;
 extracted core, the rest schematic, sequencer of kit cells). Before it: 2.97 V at tt.
 
 | attempt | change | tt peak | run |
@@ -81,7 +81,9 @@ settles without ringing. Tried once: 1 kOhm in the pull-up's source damps it but
 |---|---|---|---|
 | overload: r4_peak | 2.97 V | 1.847 V | `signoff sim signoff/nepra.toml overload --corner tt` |
 | overload at fast_hot: r4_peak | 2.92 V (review run) | 1.810 V | `... overload --corner fast_hot` |
-| overload: t_pg_back_us, vout_end_v | 7.5 us, 1.797 V | 4.48 us, 1.797 V; fast_hot 5.48 us, 1.808 V | as above |
+| overload at slow_cold: r4_peak | - | 1.818 V | `... overload --corner slow_cold` |
+| overload: t_pg_back_us, vout_end_v | 7.5 us, 1.797 V | 4.48 us, 1.797 V; fast_hot 5.48 us, 1.808 V; slow_cold 4.48 us, 1.794 V | as above |
+| pgov: v4_ov_trip, w1_ov_running | 1.831 V | 1.8315 V, 0.9999 | `... pgov --corner tt` |
 | loop: pm 0.1 / 5 mA; held | 55.3 / 48.06; 59.5 / 66.1 deg | 55.2 / 48.03; 64.6 / 63.5 deg | `... loop --corner tt` |
 | loadstep: under / over | 171.2 / 119.4 mV | 171.5 / 119.5 mV | `... loadstep --corner tt` |
 | loadstep fast_hot: under / over | 244.6 / 169.5 mV | 245.3 / 169.7 mV | `... loadstep --corner fast_hot` |
@@ -89,6 +91,6 @@ settles without ringing. Tried once: 1 kOhm in the pull-up's source damps it but
 | system: iq (0 mA), startup peak | 108 uA | 108.35 uA, 1.798 V | `... system --corner tt` |
 | shdn, ilim, short, stepsys | met | 0.247 uA; 24.6 / 33.4 mA; 0.61 us, 0 us; 0 drops | `... shdn`, `ilim`, `short`, `stepsys --corner tt` |
 
-Not run: the overload at slow_cold on the real bench (scratch only), mismatch samples of
+Not run: the dc bench (boost released at 60 us, read at 5 ms: the block is off), mismatch samples of
 the block (the native pair's offset moves the static trip; ~4.6 mV at vout per sigma of
 3 mV at x is an estimate, not a run), the crossings.
