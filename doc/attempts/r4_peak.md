@@ -91,6 +91,6 @@ settles without ringing. Tried once: 1 kOhm in the pull-up's source damps it but
 | system: iq (0 mA), startup peak | 108 uA | 108.35 uA, 1.798 V | `... system --corner tt` |
 | shdn, ilim, short, stepsys | met | 0.247 uA; 24.6 / 33.4 mA; 0.61 us, 0 us; 0 drops | `... shdn`, `ilim`, `short`, `stepsys --corner tt` |
 
-Not run: the dc bench (boost released at 60 us, read at 5 ms: the block is off), mismatch samples of
-the block (the native pair's offset moves the static trip; ~4.6 mV at vout per sigma of
-3 mV at x is an estimate, not a run), the crossings.
+Not run: the dc bench (boost released at 60 us, read at 5 ms: the block is off then),
+mismatch samples of the block (the native pair's offset moves the static trip; ~4.6 mV at
+vout per sigma of 3 mV at x is an estimate, not a run), the crossings.
