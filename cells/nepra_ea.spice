@@ -9,7 +9,9 @@ xi2n pass_en_b pass_en_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.
 * ibias diode, always on (the chip's current); nb gated by bias_en_h
 * NMOS unit W 2 / L 4: 2 uA at Vgs ~0.9 V, long for matching
 xmb0 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbs ibias bias_en_h nb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* nb switch W 16: at vin 2.2 V, -40 C it is in weak inversion (Vgs ~1.05 V); at
+* minimum width its ~4 MOhm let the wiring couple vin's ripple onto nb
+xmbs ibias bias_en_h nb vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmbo nb bias_en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * PMOS mirror diode, unit W 4 / L 4 at 2 uA
 xmn1 pb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,8 +1,8 @@
 # PSRR at 100 kHz, 5 mA (rows psrr_100k and v3_psrr_hot_low)
 
-Best figures (whole `signoff run signoff/nepra.toml`, extracted core, the rest
-schematic): tt 34.3 dB, fast_hot 34.0 dB, slow_cold 19.3 dB; at vin 2.2 V and 125 C
-ss 24.4 dB, ff 28.2 dB. Limit 25 dB.
+Best figures (attempt 4, `signoff sim signoff/nepra.toml psrr --corner tt,slow_cold,fast_hot`,
+extracted core, the rest schematic): tt 33.35 dB, fast_hot 32.89 dB, slow_cold 26.08 dB;
+at vin 2.2 V and 125 C ss 24.35 dB (unmet), tt 26.64 dB, ff 27.85 dB. Limit 25 dB.
 
 | attempt | change | slow_cold | ss 125 C, 2.2 V | run |
 |---|---|---|---|---|
@@ -15,6 +15,11 @@ ss 24.4 dB, ff 28.2 dB. Limit 25 dB.
 | 3d | the same with the core's schematic | 26.56 dB | 27.42 dB | `signoff sim signoff/nepra.toml psrr --corner slow_cold --schematic` |
 | 3e | extracted devices, every wiring capacitor of the core removed | 24.74 dB | - | scratch copy of 3c's run folder |
 | 3f | capacitors removed on nets named below only | vin 19.67; vx, ib_boost, rn, rp 19.28; all boost nets 19.32; all EA nets 24.62; EA fold f1 f2 d1 e1 e2 19.28; EA tl s1 s2 pb vcp vcn nb 24.61 dB | - | scratch copies of 3c's run folder |
+| 4 | nb switch xmbs W 0.42 -> 16 (this commit) | 26.08 dB | 24.35 dB | `signoff sim signoff/nepra.toml psrr --corner slow_cold`, extracted core |
+| 4a | the same with xmbs W 8 | 25.01 dB | 24.45 dB | the same command |
+| 5 | W 8 switch, and xmib as two W 9.4 / L 4 units in series (2 uA, twice the output resistance) | 26.50 dB | 25.60 dB | the same command; but `signoff sim signoff/nepra.toml loadstep --corner fast_hot` gave 250.96 mV undershoot (244.58 without it), so not kept |
+| 5a | attempt 5 with the series units W 9.8 (undershoot back to ~232 mV on the core's schematic) | 24.43 dB | 24.48 dB | scratch copy of attempt 5's run folder |
+| 6 | attempt 5 with 2 pF MOS decoupling on nb (to vss) and pb (to vin), W 40 / L 20 each | 25.85 dB | 25.22 dB | `signoff sim ... psrr --corner slow_cold`; core 50,215 um2, over the 0.05 mm2 budget; W 20 / L 20: 25.16 and 25.21 dB, 49,324 um2; not kept |
 | 3b | the same with a 6 uA tail, extracted core | 34.0 dB | 24.0 dB | scratch copy; undershoot at fast_hot 251.9 mV and the slow_cold dc .op failing at 5 mA |
 
 Split of the 7.3 dB (3c-3f): about 1.8 dB from the extracted devices themselves (junction
@@ -27,3 +32,19 @@ short of headroom, and the extracted core's capacitance on the EA's inner nodes 
 its rejection further (7 dB between 3 and 3a). Not yet tried: an EA whose tail keeps
 its headroom at 2.2 V (a shorter stack or a cascoded tail), and shielding the EA's fold
 nodes in the layout.
+
+Cause, found by probing the extracted run folders (|v(node)/v(vin)| from an ac run, and the
+devices' .op): at vin 2.2 V, -40 C the nb switch xmbs (gate at vin, source at ~1.15 V) is
+in weak inversion, about 4 MOhm at W 0.42, so the ~30 fF of wiring and gate-drain coupling
+from nodes that follow vin (vcp, pb, r1) put 5% of vin's ripple on nb at 100 kHz; pb and
+the fold sources follow it. The capacitance to the substrate on pb is not the cause (pb
+sits at 1/gm, ~80 kOhm; a decoupling capacitor there would have to be tens of pF).
+At ss 125 C, 2.2 V the loss is already there at 1 kHz (26.7 dB extracted, 30.0 dB on the
+schematic): ib_boost sits ~1.76 V up in the extracted core (1.69 V on the schematic, the
+extracted bias resistor reads higher), leaving xmib ~0.44 V against a 0.34 V Vdsat, so
+the boost's bias current follows vin. A source with more output resistance (attempt 5)
+meets the row but gives less current at vin 3.6 V than the single device, whose channel
+length modulation the fast_hot undershoot depends on; more current closes the headroom
+again (5a). Not yet tried: a lower ib_boost node (the boost's bias stack), which gives
+the EA's source its headroom; attempt 5 then applies.
+Attempt 4 also costs the 1 MHz stretch figure: slow_cold 15.4 -> 13.2 dB, tt 17.8 -> 16.6 dB.
