@@ -7,6 +7,7 @@
 .include cells/nepra_pass.spice
 .include cells/nepra_fb.spice
 .include cells/nepra_lvlsh.spice
+.include cells/nepra_ovr.spice
 .subckt nepra_ana_sch vin vss vout vpd vddl vref ibias bias_en pass_en boost_en pgc
 xls1 vin vddl vss bias_en bias_en_h nepra_lvlsh
 xls2 vin vddl vss pass_en pass_en_h nepra_lvlsh
@@ -16,4 +17,5 @@ xboost vin vss vout vg ib_boost boost_en_h nepra_boost
 xpg vin vss vddl vref pgtap pgtap_h ovtap ovtap_h ib_cmp bias_en_h boost_en_h pgc nepra_pgcmp
 xpass vin vss vg vpd pass_en_h nepra_pass
 xfb vout fb pgtap pgtap_h ovtap ovtap_h vss nepra_fb
+xovr vin vss vout vg ovtap vref ibias pass_en_h boost_en_h nepra_ovr
 .ends nepra_ana_sch
