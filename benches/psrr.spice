@@ -16,6 +16,10 @@ xload vout isink iref 0 nepra_load
 iref 0 iref {iload/10}
 .control
 set num_threads=1
+* the operating point the ratio is taken at
+op
+let vout_op_v = v(vout)
+print vout_op_v
 ac dec 20 1k 100meg
 let vout_re = real(v(vout))
 let vout_im = imag(v(vout))

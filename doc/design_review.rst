@@ -6,7 +6,7 @@ the second reading of the plan, V0-V7 from the review of the first landing, W1-W
 a reading of the changed design (the boost's bias, the set-current pseudo-resistors, the
 release rule and the current limit) by a reviewer with no part in them, with two runs of
 its own (overload at fast_hot, short at slow_cold); the rest of W1-W7 is by reading and
-hand arithmetic, and none of W1-W7 is fixed yet. Each row
+hand arithmetic; W1 and W2 are fixed, W3-W7 open or stated. Each row
 gives the failing case as it was found, its severity, what was done, and the run or row
 that covers it today. Figures are from the schematic (hand-written SPICE with estimated
 wire loads, the core extracted where a bench runs through signoff/nepra.toml) unless marked; a run is ``signoff sim signoff/nepra.toml BENCH --corner C``,
@@ -42,7 +42,7 @@ row is not met it stands in signoff/pending with its figure.
      - after an overload the boost bias stays displaced
      - serious
      - the sequencer drops pg and boost_en after four low cycles of pgc (re-precharge); the overload is now 40 mA, past the current limit, so it does drop pg
-     - overload, r4_pg_back 8.5 us, r4_vout_back 1.797 V at tt (met); r4_peak 2.97 V against 1.9 V (unmet, pending): the release of a 40 mA overload into 0.5 mA with vg at the current limit
+     - overload, r4_pg_back 4.48 us, r4_vout_back 1.797 V, r4_peak 1.847 V at tt (met, with nepra_ovr; W2); fast_hot 1.810 V, slow_cold 1.818 V (``signoff sim signoff/nepra.toml overload --corner C``)
    * - R5
      - false power-good with vin absent
      - serious
@@ -112,12 +112,12 @@ row is not met it stands in signoff/pending with its figure.
      - pseudo-resistors left to the devices' zero-bias current: no operating point with the boost active at ss, -40 C
      - serious
      - nfet and pfet in series with gates from diode replicas at a set current (a floor of pA from the bias plus a junction-leakage replica); dc, loop and psrr all run with boost_en high. Resistance reached (scratch .op runs): tt 8.6 GOhm at 27 C, 0.13 at 125 C; ss 20.5 and 0.14, 12 at -40 C; ff 3.5 and 0.10. Tens of GOhm at 27 C only at ss: the floor's stacked minimum units give 6-13 pA at tt and ff; at 125 C a tenth of the plan's 1 GOhm, which holds the shift under 2 mV with the nodes' own leakage
-     - boost_gmin, v2_gmin (gates move < 1 mV with gmin and abstol 1000x lower), slow_cold: 0.026 mV; dc, loop and psrr run with boost_en high at every corner; the slow_cold dc mismatch samples at vin 2.2 V still lose their .op (pending)
+     - boost_gmin, v2_gmin (gates move < 1 mV with gmin and abstol 1000x lower), slow_cold: 0.026 mV; dc, loop and psrr run with boost_en high at every corner; the dc bench reads vout at the end of a 5 ms enable transient, and all 30 mismatch samples converge at every corner (vout_mismatch met in the whole run)
    * - V3
      - PSRR at 5 mA, 100 kHz, vin 2.2 V: 18.0 dB at ss 125 C, 21.9 dB at ff 125 C
      - serious
      - pass of 24 units (960 um); Rz and Cz retuned for the 5 mA margin
-     - psrr, v3_psrr_hot_low at slow_cold and fast_hot with vdd 2.2, temp 125: 24.4 (unmet, pending) / 28.2 dB on the extracted core (27.4 dB at ss with the core's schematic); psrr_100k at slow_cold 19.3 dB (unmet, pending: the EA's 8 uA tail at 2.2 V, -40 C)
+     - psrr, v3_psrr_hot_low at slow_cold and fast_hot with vdd 2.2, temp 125: 24.35 (unmet, pending: the boost's bias source leaves the EA's xmib 0.44 V at ss, 125 C) / 27.9 dB on the extracted core (27.4 dB at ss with the core's schematic); psrr_100k at slow_cold 26.1 dB on the extracted core after the EA's nb switch went to W 16 (it sat in weak inversion at 2.2 V, -40 C); records doc/attempts/psrr_100k.md
    * - V4
      - after a 10 us output short the regulator locked at 2.75 V with pg high; the short drew 75-104 mA
      - serious
@@ -146,17 +146,17 @@ row is not met it stands in signoff/pending with its figure.
    * - W2
      - releasing an overload into light load drives vout toward vin: overload at fast_hot peaks at 2.92 V, above 1.9 V for 1.34 us (reviewer's run); tt 2.97 V (r4_peak); pgc high for 0.68 us on the way down, 0.32 us short of a second sample
      - serious
-     - open (r4_peak in pending); suggested: a strong vg pull-up switched by a fast over-voltage detector, or keep the boost unprecharged through a collapse; a light-load short case
-     - overload, r4_peak (tt, unmet)
+     - fixed: nepra_ovr pulls vg up while the pass is on and the boost held, from a native pair whose input is ovtap at DC and vout's fast rise 1:1 (200 kOhm, 1 pF); static trip 1.862-1.866 V; switched out while the boost runs (no Iq in regulation). A ~11 ns ring of the pull-up and the pass in the last ~50 ns of the release edge remains (vout 1.73-1.84 V at tt). The light-load short case is not run
+     - overload, r4_peak: tt 1.847 V, fast_hot 1.810 V, slow_cold 1.818 V (``signoff sim signoff/nepra.toml overload --corner C``, extracted core); records doc/attempts/r4_peak.md
    * - W3
      - a short shorter than the pg filter leaves the boost's gates displaced with boost_en high (clamps dump charge one way): vout can sit ~1.74 V with pg high for the pseudo-resistor's time constant
      - moderate
-     - open; suggested: a deep-dip detector (vout below ~1.3 V) that drops boost_en at once
+     - open, not attempted; suggested: a deep-dip detector (vout below ~1.3 V) that drops boost_en at once, held for the recovery time (doc/attempts/review_w3.md)
      - none yet (pending, review_w3)
    * - W4
      - on a fast short edge at ss, -40 C the thin-oxide pull-down sees vx - gp of about 2.3 V for 0.1-0.3 us before the gp clamp (W 0.42) catches up
      - moderate
-     - open; suggested: size the clamp for the edge current; print max(vx - gp) on the short bench
+     - open, not attempted; suggested: size the clamp for the edge current (~0.17 mA); print max(vx - gp) on the short bench (doc/attempts/review_w4.md)
      - none yet (pending, review_w4)
    * - W5
      - pg stays high for 5-6 us with vout at 0 (N_DROP = 4 plus the synchroniser); the plan says two cycles, the RTL header ~1.6 us
@@ -166,10 +166,10 @@ row is not met it stands in signoff/pending with its figure.
    * - W6
      - the precharge switches' charge at release (~1 fC each at vin 3.6 V) is stored as a DC error, ~0.3 uA into vg (~5 mV at vout) for tens of ms; dc and boost_bias start from .op and do not see it
      - minor
-     - open; suggested: half-size dummy switches or complementary switches
-     - none yet (pending, review_w6)
+     - open: measured on the extracted core at 0.50 mV on the gates at vin 3.6 V (tt; ~40 nA into vg on the schematic); complementary halves on a delayed edge cancelled it on the schematic (12 nA) but read 1.2-3.6 mV extracted, by wiring coupling; not merged (doc/attempts/review_w6.md)
+     - none yet (pending, review_w6); figures from a copy of the dc bench that prints the step
    * - W7
      - the pseudo-resistors' gate bias (pA set current into tens of fF) takes ms at 27 C to settle after enable, so at the boost's release (~15 us) the designed resistance exists only in .op; also why the transient fallback at slow_cold does not settle
      - minor
-     - open; suggested: preset the replica gate nodes while boost_en is low, or a start-up kick for the set-current chain
-     - none yet (pending, review_w7; related to vout_mismatch)
+     - open: a kick drew through rn and rp; a preset of kq on kp while the boost is held settled the gates on their conducting side at tt and slow_cold, but extracted it needed the layout's quiet nets (core 52,180 um2, over the 0.05 mm2 budget) and bnp still blocked at fast_hot; not merged (doc/attempts/review_w7.md)
+     - none yet (pending, review_w7); the dc bench's 5 ms enable transient reads vout after the gates have settled

@@ -461,3 +461,60 @@ tenth of their area, the core redrawn (`make layout`): the model bench reads alp
 (scratch copy with the patch, `signoff sim signoff/nepra.toml model --corner tt`),
 497.3 mV (transistors 501.5 mV) at fast_hot and 261.0 mV (transistors 257.1 mV) at
 slow_cold, each over the row model_undershoot's 250 mV.
+
+## Fourth round: the overload's release, PSRR cold at 2.2 V, the boost's bias after enable
+
+**An overload's release drove vout to 2.97 V (R4, W2).** With the pass in its current
+limit the boost is held; on the release vout rises fast and pulls vg up only through the
+pass's gate-drain capacitance, so vg stops at 1.66-1.87 V, short of the ~2.0 V that
+0.5 mA needs, and the EA (8 uA, and Cz behind Rz) needs microseconds to take it further.
+A shunt on vout cannot help: held at its clamp, vout stops pulling vg, and even a 100 mS
+behavioural shunt peaked at 1.99 V. Fix: nepra_ovr, a pull-up of vg switched by a native
+pair on x against vref, armed only while the pass is on and the boost held (no Iq in
+regulation). x is ovtap at DC (200 kOhm) and vout's fast rise 1:1 (1 pF), because the
+divider's tap lags a 10 V/us rise by ~0.2 V and a comparator on the tap alone fired at
+vout ~2.0 V. Peak 1.847 V at tt, 1.810 V at fast_hot, 1.818 V at slow_cold (`signoff sim
+signoff/nepra.toml overload --corner C`, extracted core). Two failures on the way: the
+lead network also sped up ovtap and through the divider fb (-2.2 deg at 5 mA), so native
+switches open it while the boost runs; and a W 4 / L 1 mirror left the pair no drain
+voltage at vin 2.2 V, -40 C, where the pull-up held vout at 1.763 V (mirror now W/L 80).
+Still seen: the pull-up and the pass ring at ~11 ns for the last ~50 ns of the release
+edge (vout 1.73-1.84 V at tt); a 1 kOhm source resistor damped it but peaked at 1.96 V.
+
+**PSRR at slow_cold fell 7 dB on extraction (19.3 dB).** The earlier split blamed the
+wiring on the EA's bias and tail nets; a run net by net (AC ripple on each net against
+vin, scratch copies of the extracted run folder) found one cause: the nb gating switch
+(W 0.42, gate at vin) sits in weak inversion at vin 2.2 V, -40 C (Vgs ~1.05 V, ~4 MOhm),
+so ~30 fF of wiring from nets that follow vin (vcp, pb, r1) put 5% of vin's ripple on
+nb, and pb and the fold sources followed. Fix: the switch at W 16: 26.1 dB (`signoff sim
+signoff/nepra.toml psrr --corner slow_cold`, extracted core). At ss, 125 C, vin 2.2 V the
+loss is at low frequency (3.3 dB down at 1 kHz): ib_boost sits ~1.76 V up extracted, and
+xmib has 0.44 V against its 0.34 V saturation voltage; still 24.35 dB there.
+The psrr bench took its ratio at any operating point: a scratch variant read 30 dB with
+vout at 0.97 V. It now prints vout at its .op, held by the rows psrr_op and
+psrr_op_hot_low (1.746-1.854 V).
+
+**The pseudo-resistors' bias starts on its blocking side (W7, not fixed).** After enable
+kq and the replica gates approach their pA set point from the side where the diodes
+carry no current; at the release bnn was 1 V low and the resistance open for ~3 ms at
+27 C. A preset (a pfet tying kq to kp while the boost is held, ~1 nA) left the gates on
+the conducting side at tt and slow_cold, but extracted it needed the replica gate nets
+kept clear of ben_b in the layout (21 fF had undone it), which took the core to 52,180
+um2, over its 0.05 mm2 budget, and bnp still blocked at fast_hot (119-160 mV). Not
+merged; records in doc/attempts/review_w7.md and review_w6.md.
+
+**The core's sign-off listed the undrawn blocks beside the core.** With the pass, divider
+and level shifters in nepra_core.toml's library (layout ""), signoff held
+core_undershoot as not drawn. The plan has that configuration list the core alone; the
+decks bring the rest in as schematics. core_undershoot is now judged on the extracted
+core: 145.7-244.6 mV over the three corners (`signoff run signoff/nepra_core.toml`).
+
+**CI time.** Read from a whole run's folders (`signoff run signoff/nepra.toml` on a clean
+clone, three other simulations beside it): the dc bench's 372 runs took 7,160 s of
+simulation (about 8 s of each is ngspice reading the kit's models), the system bench
+4,540 s, pgcmp 1,490 s, the short, shdn and overload benches 660-910 s each, the model
+bench 770 s with as much again for its fault. make test now runs beside the two
+sign-off runs instead of before them, and the model bench's block transient steps at
+40 ns in place of 10 ns (its figures move under 0.1%, 155 to 112 s at tt). A looser
+trtol on the system bench was tried and rejected: at trtol 7 it took 192 s against 316 s
+at tt but gave pg on edge 3 in place of 4 (t_pg 12.5 against 14.5 us).
