@@ -35,6 +35,8 @@ Magic script, layout/nepra_core.tcl).
    20 mV hysteresis, over-voltage    100 pF cap_mim_m3_1 on vout
    at 1.849 V; NMOS into vddl ── pgc ──▶ nepra_seq (vddl, clk 1 MHz) ──▶ pg (pin)
                                           en, rst_n ──▶ bias_en / pass_en / boost_en
+   nepra_ovr: pull-up of vg from a native pair, ovtap and vout's fast rise against vref,
+   armed only while the pass is on and the boost held (the release of an overload)
    nepra_core (drawn) = nepra_ea + nepra_boost + nepra_pgcmp
 ```
 

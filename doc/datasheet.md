@@ -18,7 +18,8 @@ The regulator is hand-written SPICE on the kit's devices: 5 V devices on the inp
 rail, native NMOS input pairs, res_high_po and cap_mim_m3_1. The error amplifier, the
 boost path and the power-good comparator are drawn as one core (nepra_core); the pass
 array, the divider with its capacitor and the level shifters are schematics with
-estimated wire loads, not drawn yet. The sequencer is synthesisable SystemVerilog,
+estimated wire loads, not drawn yet, as is a pull-up of the pass gate (nepra_ovr) that
+holds vout under 1.9 V when an overload is released with the boost held. The sequencer is synthesisable SystemVerilog,
 synthesised to sky130_fd_sc_hd and simulated at transistor level with the rest.
 
 ## Block diagram
@@ -41,6 +42,8 @@ synthesised to sky130_fd_sc_hd and simulated at transistor level with the rest.
    20 mV hysteresis, over-voltage    100 pF cap_mim_m3_1 on vout
    side; NMOS into vddl ── pgc ──▶ nepra_seq (vddl, clk 1 MHz) ──▶ pg (pin)
                                     en, rst_n ──▶ bias_en / pass_en / boost_en
+   nepra_ovr: pull-up of vg from a native pair, ovtap and vout's fast rise against vref,
+   armed only while the pass is on and the boost held (the release of an overload)
    nepra_core (drawn) = nepra_ea + nepra_boost + nepra_pgcmp
 ```
 
@@ -297,13 +300,13 @@ start-up figure above shows the order.
 
 | part | state | size |
 |---|---|---|
-| nepra_core (EA, boost path, power-good comparator) | drawn in one Magic script (layout/nepra_core.tcl), DRC clean and LVS matched in the CI rehearsal's `signoff run signoff/nepra_core.toml` (not rerun here) | 221.9 x 215.5 um, 0.0478 mm2 (plan: 0.05 mm2), as `make layout` prints it |
-| nepra_pass, nepra_fb (with the 100 pF MIM), Cz, nepra_lvlsh, nepra_seq | not drawn | plan: macro ~0.12 mm2 with the MIMs over the pass array |
+| nepra_core (EA, boost path, power-good comparator) | drawn in one Magic script (layout/nepra_core.tcl), DRC clean and LVS matched (`signoff run signoff/nepra_core.toml`) | 220.3 x 206.9 um, 45,596 um2 (plan: 0.05 mm2), as `make layout` and signoff print it |
+| nepra_pass, nepra_fb (with the 100 pF MIM), Cz, nepra_lvlsh, nepra_ovr, nepra_seq | not drawn | plan: macro ~0.12 mm2 with the MIMs over the pass array |
 
 The core's floorplan: 13 rows of devices with the pseudo-resistors grouped and placed
-first, the boost's gate nets on met3 tracks, and 74 spines (`make layout`
-prints the count and size). The input pairs are side by side with end dummies, not
-common-centroid (open, below).
+first, the boost's gate nets on met3 tracks, and 71 spines (`make layout`
+prints the count and size). The EA's input pair and the comparator's four pairs are
+two halves a side drawn A B B A between end dummies (common centroid).
 
 ![core layout](nepra_core.png)
 
