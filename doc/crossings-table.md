@@ -8,102 +8,97 @@ edit by hand.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage over line and load | at least 1.746, at most 1.854 | 1.8097 | V | slow_cold iload=0.0001 temp=125.0 vdd=3.6 | 1.7983 | 1.8097 | met on the schematic | `signoff sim scripts/crossings.toml dc --corner slow_cold --at temp=125 --samples 0` |
-| Undershoot, 0.5 to 5 mA step, 200 ns edge | at most 250 | 257.85 | mV | slow_cold temp=125.0 | 257.85 | 257.85 | missed on the schematic | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at temp=125 --samples 0` |
-| Overshoot, 5 to 0.5 mA step, 200 ns edge | at most 250 | 184.57 | mV | slow_cold temp=125.0 | 184.57 | 184.57 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at temp=125 --samples 0` |
-| Settling to within 1% after either edge | at most 2 | 0.68414 | us | slow_cold temp=125.0 | 0.63361 | 0.68414 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at temp=125 --samples 0` |
-| Undershoot, stretch goal | at most 150 | 257.85 | mV | slow_cold temp=125.0 | 257.85 | 257.85 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at temp=125 --samples 0` |
+| Output voltage over line and load | at least 1.746, at most 1.854 | 1.8096 | V | slow_cold iload=0.0001 temp=125.0 vdd=3.6 | 1.7982 | 1.8096 | met on the schematic | `signoff sim scripts/crossings.toml dc --corner slow_cold --at temp=125 --samples 0` |
+| Undershoot, 0.5 to 5 mA step, 200 ns edge | at most 250 | 262.82 | mV | slow_cold temp=125.0 | 262.82 | 262.82 | missed on the schematic | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at temp=125 --samples 0` |
+| Overshoot, 5 to 0.5 mA step, 200 ns edge | at most 250 | 184.35 | mV | slow_cold temp=125.0 | 184.35 | 184.35 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at temp=125 --samples 0` |
+| Settling to within 1% after either edge | at most 2 | 0.6732 | us | slow_cold temp=125.0 | 0.62911 | 0.6732 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at temp=125 --samples 0` |
+| Undershoot, stretch goal | at most 150 | 262.82 | mV | slow_cold temp=125.0 | 262.82 | 262.82 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at temp=125 --samples 0` |
 | Boost bias shift from leakage at 125 C | at most 50 | 1.8362 | mV | slow_cold temp=125.0 | 1.8362 | 1.8362 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner slow_cold --at temp=125 --samples 0` |
-| R8: the boost's net DC current into vg (at -40, 27 and 125 C) | at most 0.75 | 0.054905 | uA | slow_cold temp=125.0 | 0.054905 | 0.054905 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner slow_cold --at temp=125 --samples 0` |
+| R8: the boost's net DC current into vg (at -40, 27 and 125 C) | at most 0.75 | 0.054896 | uA | slow_cold temp=125.0 | 0.054896 | 0.054896 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner slow_cold --at temp=125 --samples 0` |
 | R9: boost gate shift at 27 C with gmin 1e-15 | at most 2 | 1.8362 | mV | slow_cold temp=125.0 | 1.8362 | 1.8362 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner slow_cold --at temp=125 --samples 0` |
-| Loop phase margin at 0.1 and 5 mA, boost path active | at least 45 | 55.869 | deg | slow_cold iload=0.0001 temp=125.0 | 55.869 | 69.098 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner slow_cold --at temp=125 --samples 0` |
-| R6: phase margin with the boost held | at least 45 | 77.125 | deg | slow_cold iload=0.005 temp=125.0 | 77.125 | 83.272 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner slow_cold --at temp=125 --samples 0` |
-| PSRR at 100 kHz, 5 mA | at least 25 | 24.421 | dB | slow_cold iload=0.005 temp=125.0 | 24.421 | 24.421 | missed on the schematic | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at temp=125 --samples 0` |
-| PSRR at 1 MHz, 5 mA, stretch goal | at least 20 | 11.6 | dB | slow_cold iload=0.005 temp=125.0 | 11.6 | 11.6 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at temp=125 --samples 0` |
-| R7: vg follows vin at 100 kHz (within -3 to +1 dB) | at least -3, at most 1 | 1.3147 | dB | slow_cold iload=0.005 temp=125.0 | 1.3147 | 1.3147 | missed on the schematic | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at temp=125 --samples 0` |
-| V3: PSRR at 100 kHz, 5 mA, vin 2.2 V, 125 C | at least 25 | 24.421 | dB | slow_cold iload=0.005 temp=125.0 vdd=2.2 | 24.421 | 24.421 | missed on the schematic | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at temp=125 --samples 0` |
-| Power-good hysteresis | at least 10, at most 30 | 26.535 | mV | slow_cold temp=125.0 | 26.535 | 26.535 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner slow_cold --at temp=125 --samples 0` |
-| V5: power-good hysteresis nearly flat over the corners (20 mV by divider taps) | at least 18, at most 28 | 26.535 | mV | slow_cold temp=125.0 | 26.535 | 26.535 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner slow_cold --at temp=125 --samples 0` |
-| V5: power-good hysteresis at ss, 125 C, vin 2.2 V | at least 18, at most 28 | 26.535 | mV | slow_cold temp=125.0 | 26.535 | 26.535 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner slow_cold --at temp=125 --samples 0` |
-| V4: the over-voltage side releases pgc between the regulated output and the window's top | at least 1.82, at most 1.854 | 1.8299 | V | slow_cold temp=125.0 | 1.8299 | 1.8299 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner slow_cold --at temp=125 --samples 0` |
+| Loop phase margin at 0.1 and 5 mA, boost path active | at least 45 | 55.731 | deg | slow_cold iload=0.0001 temp=125.0 | 55.731 | 69.279 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner slow_cold --at temp=125 --samples 0` |
+| R6: phase margin with the boost held | at least 45 | 74.5 | deg | slow_cold iload=0.005 temp=125.0 | 74.5 | 84.148 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner slow_cold --at temp=125 --samples 0` |
+| PSRR at 100 kHz, 5 mA | at least 25 | 24.348 | dB | slow_cold iload=0.005 temp=125.0 | 24.348 | 24.348 | missed on the schematic | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at temp=125 --samples 0` |
+| PSRR at 1 MHz, 5 mA, stretch goal | at least 20 | 11.394 | dB | slow_cold iload=0.005 temp=125.0 | 11.394 | 11.394 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at temp=125 --samples 0` |
+| R7: vg follows vin at 100 kHz (within -3 to +1 dB) | at least -3, at most 1 | 1.3148 | dB | slow_cold iload=0.005 temp=125.0 | 1.3148 | 1.3148 | missed on the schematic | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at temp=125 --samples 0` |
+| V3: PSRR at 100 kHz, 5 mA, vin 2.2 V, 125 C | at least 25 | 24.348 | dB | slow_cold iload=0.005 temp=125.0 vdd=2.2 | 24.348 | 24.348 | missed on the schematic | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at temp=125 --samples 0` |
+| Power-good hysteresis | at least 10, at most 30 | 26.431 | mV | slow_cold temp=125.0 | 26.431 | 26.431 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner slow_cold --at temp=125 --samples 0` |
+| V5: power-good hysteresis nearly flat over the corners (20 mV by divider taps) | at least 18, at most 28 | 26.431 | mV | slow_cold temp=125.0 | 26.431 | 26.431 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner slow_cold --at temp=125 --samples 0` |
+| V5: power-good hysteresis at ss, 125 C, vin 2.2 V | at least 18, at most 28 | 26.431 | mV | slow_cold temp=125.0 | 26.431 | 26.431 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner slow_cold --at temp=125 --samples 0` |
 | Output voltage over line and load | at least 1.746, at most 1.854 | 1.8151 | V | fast_hot iload=0.0001 vdd=2.2 | 1.7944 | 1.8151 | met on the schematic | `signoff sim scripts/crossings.toml dc --corner fast_hot --at vdd=2.2 --samples 0` |
-| Undershoot, 0.5 to 5 mA step, 200 ns edge | at most 250 | 263.77 | mV | fast_hot vdd=2.2 | 263.77 | 263.77 | missed on the schematic | `signoff sim scripts/crossings.toml loadstep --corner fast_hot --at vdd=2.2 --samples 0` |
-| Overshoot, 5 to 0.5 mA step, 200 ns edge | at most 250 | 189.87 | mV | fast_hot vdd=2.2 | 189.87 | 189.87 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner fast_hot --at vdd=2.2 --samples 0` |
-| Settling to within 1% after either edge | at most 2 | 0.48697 | us | fast_hot vdd=2.2 | 0.45042 | 0.48697 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner fast_hot --at vdd=2.2 --samples 0` |
-| Undershoot, stretch goal | at most 150 | 263.77 | mV | fast_hot vdd=2.2 | 263.77 | 263.77 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml loadstep --corner fast_hot --at vdd=2.2 --samples 0` |
+| Undershoot, 0.5 to 5 mA step, 200 ns edge | at most 250 | 265.35 | mV | fast_hot vdd=2.2 | 265.35 | 265.35 | missed on the schematic | `signoff sim scripts/crossings.toml loadstep --corner fast_hot --at vdd=2.2 --samples 0` |
+| Overshoot, 5 to 0.5 mA step, 200 ns edge | at most 250 | 189.63 | mV | fast_hot vdd=2.2 | 189.63 | 189.63 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner fast_hot --at vdd=2.2 --samples 0` |
+| Settling to within 1% after either edge | at most 2 | 0.47731 | us | fast_hot vdd=2.2 | 0.44655 | 0.47731 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner fast_hot --at vdd=2.2 --samples 0` |
+| Undershoot, stretch goal | at most 150 | 265.35 | mV | fast_hot vdd=2.2 | 265.35 | 265.35 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml loadstep --corner fast_hot --at vdd=2.2 --samples 0` |
 | Boost bias shift from leakage at 125 C | at most 50 | 1.7478 | mV | fast_hot temp=125 vdd=2.2 | 1.7478 | 1.7478 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner fast_hot --at vdd=2.2 --samples 0` |
 | R8: the boost's net DC current into vg (at -40, 27 and 125 C) | at most 0.75 | 0.47193 | uA | fast_hot temp=-40 vdd=2.2 | 0.30895 | 0.47193 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner fast_hot --at vdd=2.2 --samples 0` |
-| R9: boost gate shift at 27 C with gmin 1e-15 | at most 2 | 0.010002 | mV | fast_hot temp=27 vdd=2.2 | 0.010002 | 0.010002 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner fast_hot --at vdd=2.2 --samples 0` |
-| Loop phase margin at 0.1 and 5 mA, boost path active | at least 45 | 47.944 | deg | fast_hot iload=0.0001 vdd=2.2 | 47.944 | 74.571 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner fast_hot --at vdd=2.2 --samples 0` |
-| R6: phase margin with the boost held | at least 45 | 68.659 | deg | fast_hot iload=0.0001 vdd=2.2 | 68.659 | 93.312 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner fast_hot --at vdd=2.2 --samples 0` |
-| PSRR at 100 kHz, 5 mA | at least 25 | 28.235 | dB | fast_hot iload=0.005 vdd=2.2 | 28.235 | 28.235 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner fast_hot --at vdd=2.2 --samples 0` |
-| PSRR at 1 MHz, 5 mA, stretch goal | at least 20 | 12.312 | dB | fast_hot iload=0.005 vdd=2.2 | 12.312 | 12.312 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml psrr --corner fast_hot --at vdd=2.2 --samples 0` |
-| R7: vg follows vin at 100 kHz (within -3 to +1 dB) | at least -3, at most 1 | 1.2383 | dB | fast_hot iload=0.005 vdd=2.2 | 1.2383 | 1.2383 | missed on the schematic | `signoff sim scripts/crossings.toml psrr --corner fast_hot --at vdd=2.2 --samples 0` |
-| V3: PSRR at 100 kHz, 5 mA, vin 2.2 V, 125 C | at least 25 | 28.235 | dB | fast_hot iload=0.005 temp=125 vdd=2.2 | 28.235 | 28.235 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner fast_hot --at vdd=2.2 --samples 0` |
-| Power-good hysteresis | at least 10, at most 30 | 25.913 | mV | fast_hot vdd=2.2 | 25.913 | 25.913 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner fast_hot --at vdd=2.2 --samples 0` |
-| V5: power-good hysteresis nearly flat over the corners (20 mV by divider taps) | at least 18, at most 28 | 25.913 | mV | fast_hot vdd=2.2 | 25.913 | 25.913 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner fast_hot --at vdd=2.2 --samples 0` |
-| V5: power-good hysteresis at ss, 125 C, vin 2.2 V | at least 18, at most 28 | 25.913 | mV | fast_hot temp=125 vdd=2.2 | 25.913 | 25.913 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner fast_hot --at vdd=2.2 --samples 0` |
-| V4: the over-voltage side releases pgc between the regulated output and the window's top | at least 1.82, at most 1.854 | 1.83 | V | fast_hot vdd=2.2 | 1.83 | 1.83 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner fast_hot --at vdd=2.2 --samples 0` |
-| Output voltage over line and load | at least 1.746, at most 1.854 | 1.7933 | V | slow_cold iload=0.005 vdd=3.6 | 1.7933 | 1.7955 | met on the schematic | `signoff sim scripts/crossings.toml dc --corner slow_cold --at vdd=3.6 --samples 0` |
-| Undershoot, 0.5 to 5 mA step, 200 ns edge | at most 250 | 113.17 | mV | slow_cold vdd=3.6 | 113.17 | 113.17 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at vdd=3.6 --samples 0` |
-| Overshoot, 5 to 0.5 mA step, 200 ns edge | at most 250 | 83.788 | mV | slow_cold vdd=3.6 | 83.788 | 83.788 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at vdd=3.6 --samples 0` |
-| Settling to within 1% after either edge | at most 2 | 0.48592 | us | slow_cold vdd=3.6 | 0.46184 | 0.48592 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at vdd=3.6 --samples 0` |
-| Undershoot, stretch goal | at most 150 | 113.17 | mV | slow_cold vdd=3.6 | 113.17 | 113.17 | met on the schematic (stretch) | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at vdd=3.6 --samples 0` |
+| R9: boost gate shift at 27 C with gmin 1e-15 | at most 2 | 0.010003 | mV | fast_hot temp=27 vdd=2.2 | 0.010003 | 0.010003 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner fast_hot --at vdd=2.2 --samples 0` |
+| Loop phase margin at 0.1 and 5 mA, boost path active | at least 45 | 47.79 | deg | fast_hot iload=0.0001 vdd=2.2 | 47.79 | 74.886 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner fast_hot --at vdd=2.2 --samples 0` |
+| R6: phase margin with the boost held | at least 45 | 71.044 | deg | fast_hot iload=0.0001 vdd=2.2 | 71.044 | 89.731 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner fast_hot --at vdd=2.2 --samples 0` |
+| PSRR at 100 kHz, 5 mA | at least 25 | 27.85 | dB | fast_hot iload=0.005 vdd=2.2 | 27.85 | 27.85 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner fast_hot --at vdd=2.2 --samples 0` |
+| PSRR at 1 MHz, 5 mA, stretch goal | at least 20 | 11.978 | dB | fast_hot iload=0.005 vdd=2.2 | 11.978 | 11.978 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml psrr --corner fast_hot --at vdd=2.2 --samples 0` |
+| R7: vg follows vin at 100 kHz (within -3 to +1 dB) | at least -3, at most 1 | 1.2381 | dB | fast_hot iload=0.005 vdd=2.2 | 1.2381 | 1.2381 | missed on the schematic | `signoff sim scripts/crossings.toml psrr --corner fast_hot --at vdd=2.2 --samples 0` |
+| V3: PSRR at 100 kHz, 5 mA, vin 2.2 V, 125 C | at least 25 | 27.85 | dB | fast_hot iload=0.005 temp=125 vdd=2.2 | 27.85 | 27.85 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner fast_hot --at vdd=2.2 --samples 0` |
+| Power-good hysteresis | at least 10, at most 30 | 25.678 | mV | fast_hot vdd=2.2 | 25.678 | 25.678 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner fast_hot --at vdd=2.2 --samples 0` |
+| V5: power-good hysteresis nearly flat over the corners (20 mV by divider taps) | at least 18, at most 28 | 25.678 | mV | fast_hot vdd=2.2 | 25.678 | 25.678 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner fast_hot --at vdd=2.2 --samples 0` |
+| V5: power-good hysteresis at ss, 125 C, vin 2.2 V | at least 18, at most 28 | 25.678 | mV | fast_hot temp=125 vdd=2.2 | 25.678 | 25.678 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner fast_hot --at vdd=2.2 --samples 0` |
+| Output voltage over line and load | at least 1.746, at most 1.854 | 1.793 | V | slow_cold iload=0.005 vdd=3.6 | 1.793 | 1.7952 | met on the schematic | `signoff sim scripts/crossings.toml dc --corner slow_cold --at vdd=3.6 --samples 0` |
+| Undershoot, 0.5 to 5 mA step, 200 ns edge | at most 250 | 117.02 | mV | slow_cold vdd=3.6 | 117.02 | 117.02 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at vdd=3.6 --samples 0` |
+| Overshoot, 5 to 0.5 mA step, 200 ns edge | at most 250 | 83.784 | mV | slow_cold vdd=3.6 | 83.784 | 83.784 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at vdd=3.6 --samples 0` |
+| Settling to within 1% after either edge | at most 2 | 0.47209 | us | slow_cold vdd=3.6 | 0.45924 | 0.47209 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at vdd=3.6 --samples 0` |
+| Undershoot, stretch goal | at most 150 | 117.02 | mV | slow_cold vdd=3.6 | 117.02 | 117.02 | met on the schematic (stretch) | `signoff sim scripts/crossings.toml loadstep --corner slow_cold --at vdd=3.6 --samples 0` |
 | Boost bias shift from leakage at 125 C | at most 50 | 1.7435 | mV | slow_cold temp=125 vdd=3.6 | 1.7435 | 1.7435 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner slow_cold --at vdd=3.6 --samples 0` |
-| R8: the boost's net DC current into vg (at -40, 27 and 125 C) | at most 0.75 | 0.62007 | uA | slow_cold temp=-40 vdd=3.6 | 0.10086 | 0.62007 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner slow_cold --at vdd=3.6 --samples 0` |
-| R9: boost gate shift at 27 C with gmin 1e-15 | at most 2 | 0.03946 | mV | slow_cold temp=27 vdd=3.6 | 0.03946 | 0.03946 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner slow_cold --at vdd=3.6 --samples 0` |
-| Loop phase margin at 0.1 and 5 mA, boost path active | at least 45 | 38.523 | deg | slow_cold iload=0.005 vdd=3.6 | 38.523 | 60.25 | missed on the schematic | `signoff sim scripts/crossings.toml loop --corner slow_cold --at vdd=3.6 --samples 0` |
-| R6: phase margin with the boost held | at least 45 | 54.901 | deg | slow_cold iload=0.005 vdd=3.6 | 54.901 | 65.204 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner slow_cold --at vdd=3.6 --samples 0` |
-| PSRR at 100 kHz, 5 mA | at least 25 | 35.242 | dB | slow_cold iload=0.005 vdd=3.6 | 35.242 | 35.242 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at vdd=3.6 --samples 0` |
-| PSRR at 1 MHz, 5 mA, stretch goal | at least 20 | 18.655 | dB | slow_cold iload=0.005 vdd=3.6 | 18.655 | 18.655 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at vdd=3.6 --samples 0` |
-| R7: vg follows vin at 100 kHz (within -3 to +1 dB) | at least -3, at most 1 | 0.22213 | dB | slow_cold iload=0.005 vdd=3.6 | 0.22213 | 0.22213 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at vdd=3.6 --samples 0` |
-| V3: PSRR at 100 kHz, 5 mA, vin 2.2 V, 125 C | at least 25 | 32.446 | dB | slow_cold iload=0.005 temp=125 vdd=3.6 | 32.446 | 32.446 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at vdd=3.6 --samples 0` |
-| Power-good hysteresis | at least 10, at most 30 | 26.175 | mV | slow_cold vdd=3.6 | 26.175 | 26.175 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner slow_cold --at vdd=3.6 --samples 0` |
-| V5: power-good hysteresis nearly flat over the corners (20 mV by divider taps) | at least 18, at most 28 | 26.175 | mV | slow_cold vdd=3.6 | 26.175 | 26.175 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner slow_cold --at vdd=3.6 --samples 0` |
-| V5: power-good hysteresis at ss, 125 C, vin 2.2 V | at least 18, at most 28 | 27.329 | mV | slow_cold temp=125 vdd=3.6 | 27.329 | 27.329 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner slow_cold --at vdd=3.6 --samples 0` |
-| V4: the over-voltage side releases pgc between the regulated output and the window's top | at least 1.82, at most 1.854 | 1.8317 | V | slow_cold vdd=3.6 | 1.8317 | 1.8317 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner slow_cold --at vdd=3.6 --samples 0` |
-| Whole circuit regulates after enable, typical corner | at least 1.746, at most 1.854 | 1.793 | V | slow_cold iload=0.005 vdd=3.6 | 1.793 | 1.793 | met on the schematic | `signoff sim scripts/crossings.toml system --corner slow_cold --at vdd=3.6 --samples 0` |
-| Whole circuit regulates after enable | at least 1.746, at most 1.854 | 1.793 | V | slow_cold iload=0.005 vdd=3.6 | 1.793 | 1.793 | met on the schematic | `signoff sim scripts/crossings.toml system --corner slow_cold --at vdd=3.6 --samples 0` |
+| R8: the boost's net DC current into vg (at -40, 27 and 125 C) | at most 0.75 | 0.62006 | uA | slow_cold temp=-40 vdd=3.6 | 0.10084 | 0.62006 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner slow_cold --at vdd=3.6 --samples 0` |
+| R9: boost gate shift at 27 C with gmin 1e-15 | at most 2 | 0.039445 | mV | slow_cold temp=27 vdd=3.6 | 0.039445 | 0.039445 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner slow_cold --at vdd=3.6 --samples 0` |
+| Loop phase margin at 0.1 and 5 mA, boost path active | at least 45 | 38.44 | deg | slow_cold iload=0.005 vdd=3.6 | 38.44 | 60.505 | missed on the schematic | `signoff sim scripts/crossings.toml loop --corner slow_cold --at vdd=3.6 --samples 0` |
+| R6: phase margin with the boost held | at least 45 | 52.906 | deg | slow_cold iload=0.005 vdd=3.6 | 52.906 | 70.764 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner slow_cold --at vdd=3.6 --samples 0` |
+| PSRR at 100 kHz, 5 mA | at least 25 | 34.098 | dB | slow_cold iload=0.005 vdd=3.6 | 34.098 | 34.098 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at vdd=3.6 --samples 0` |
+| PSRR at 1 MHz, 5 mA, stretch goal | at least 20 | 17.459 | dB | slow_cold iload=0.005 vdd=3.6 | 17.459 | 17.459 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at vdd=3.6 --samples 0` |
+| R7: vg follows vin at 100 kHz (within -3 to +1 dB) | at least -3, at most 1 | 0.22211 | dB | slow_cold iload=0.005 vdd=3.6 | 0.22211 | 0.22211 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at vdd=3.6 --samples 0` |
+| V3: PSRR at 100 kHz, 5 mA, vin 2.2 V, 125 C | at least 25 | 31.346 | dB | slow_cold iload=0.005 temp=125 vdd=3.6 | 31.346 | 31.346 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner slow_cold --at vdd=3.6 --samples 0` |
+| Power-good hysteresis | at least 10, at most 30 | 26.262 | mV | slow_cold vdd=3.6 | 26.262 | 26.262 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner slow_cold --at vdd=3.6 --samples 0` |
+| V5: power-good hysteresis nearly flat over the corners (20 mV by divider taps) | at least 18, at most 28 | 26.262 | mV | slow_cold vdd=3.6 | 26.262 | 26.262 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner slow_cold --at vdd=3.6 --samples 0` |
+| V5: power-good hysteresis at ss, 125 C, vin 2.2 V | at least 18, at most 28 | 27.184 | mV | slow_cold temp=125 vdd=3.6 | 27.184 | 27.184 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner slow_cold --at vdd=3.6 --samples 0` |
+| Whole circuit regulates after enable, typical corner | at least 1.746, at most 1.854 | 1.7931 | V | slow_cold iload=0.005 vdd=3.6 | 1.7931 | 1.7931 | met on the schematic | `signoff sim scripts/crossings.toml system --corner slow_cold --at vdd=3.6 --samples 0` |
+| Whole circuit regulates after enable | at least 1.746, at most 1.854 | 1.7931 | V | slow_cold iload=0.005 vdd=3.6 | 1.7931 | 1.7931 | met on the schematic | `signoff sim scripts/crossings.toml system --corner slow_cold --at vdd=3.6 --samples 0` |
 | Enable to power-good at 5 mA | at most 25 | 16.502 | us | slow_cold iload=0.005 vdd=3.6 | 16.502 | 16.502 | met on the schematic | `signoff sim scripts/crossings.toml system --corner slow_cold --at vdd=3.6 --samples 0` |
-| Output peak from enable on, never above 1.9 V | at most 1.9 | 1.8306 | V | slow_cold iload=0.0001 vdd=3.6 | 1.7966 | 1.8306 | met on the schematic | `signoff sim scripts/crossings.toml system --corner slow_cold --at vdd=3.6 --samples 0` |
-| Quiescent current, no load, typical | at most 120 | 105.06 | uA | slow_cold iload=0 vdd=3.6 | 105.06 | 105.06 | met on the schematic | `signoff sim scripts/crossings.toml system --corner slow_cold --at vdd=3.6 --samples 0` |
-| Quiescent current, no load, any corner | at most 200 | 105.06 | uA | slow_cold iload=0 vdd=3.6 | 105.06 | 105.06 | met on the schematic | `signoff sim scripts/crossings.toml system --corner slow_cold --at vdd=3.6 --samples 0` |
-| R1: no overshoot toward vin at enable | at most 1.9 | 1.8306 | V | slow_cold iload=0.0001 vdd=3.6 | 1.7966 | 1.8306 | met on the schematic | `signoff sim scripts/crossings.toml system --corner slow_cold --at vdd=3.6 --samples 0` |
+| Output peak from enable on, never above 1.9 V | at most 1.9 | 1.7963 | V | slow_cold iload=0.0001 vdd=3.6 | 1.7931 | 1.7963 | met on the schematic | `signoff sim scripts/crossings.toml system --corner slow_cold --at vdd=3.6 --samples 0` |
+| Quiescent current, no load, typical | at most 120 | 105.11 | uA | slow_cold iload=0 vdd=3.6 | 105.11 | 105.11 | met on the schematic | `signoff sim scripts/crossings.toml system --corner slow_cold --at vdd=3.6 --samples 0` |
+| Quiescent current, no load, any corner | at most 200 | 105.11 | uA | slow_cold iload=0 vdd=3.6 | 105.11 | 105.11 | met on the schematic | `signoff sim scripts/crossings.toml system --corner slow_cold --at vdd=3.6 --samples 0` |
+| R1: no overshoot toward vin at enable | at most 1.9 | 1.7963 | V | slow_cold iload=0.0001 vdd=3.6 | 1.7931 | 1.7963 | met on the schematic | `signoff sim scripts/crossings.toml system --corner slow_cold --at vdd=3.6 --samples 0` |
 | R12: pg on the fourth clock edge after pgc rises | at least 4, at most 4 | 4 |  | slow_cold iload=0.005 vdd=3.6 | 4 | 4 | met on the schematic | `signoff sim scripts/crossings.toml system --corner slow_cold --at vdd=3.6 --samples 0` |
 | R12: boost_en on the third clock edge after pgc rises | at least 3, at most 3 | 3 |  | slow_cold iload=0.005 vdd=3.6 | 3 | 3 | met on the schematic | `signoff sim scripts/crossings.toml system --corner slow_cold --at vdd=3.6 --samples 0` |
-| Output voltage over line and load | at least 1.746, at most 1.854 | 1.7894 | V | ss_rclow iload=0.005 vdd=2.2 | 1.7894 | 1.7946 | met on the schematic | `signoff sim scripts/crossings.toml dc --corner ss_rclow --samples 0` |
-| Undershoot, 0.5 to 5 mA step, 200 ns edge | at most 250 | 178.69 | mV | ss_rclow | 178.69 | 178.69 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner ss_rclow --samples 0` |
-| Overshoot, 5 to 0.5 mA step, 200 ns edge | at most 250 | 124.97 | mV | ss_rclow | 124.97 | 124.97 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner ss_rclow --samples 0` |
-| Settling to within 1% after either edge | at most 2 | 0.41582 | us | ss_rclow | 0.3917 | 0.41582 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner ss_rclow --samples 0` |
-| Undershoot, stretch goal | at most 150 | 178.69 | mV | ss_rclow | 178.69 | 178.69 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml loadstep --corner ss_rclow --samples 0` |
+| Output voltage over line and load | at least 1.746, at most 1.854 | 1.7915 | V | ss_rclow iload=0.005 vdd=2.2 | 1.7915 | 1.795 | met on the schematic | `signoff sim scripts/crossings.toml dc --corner ss_rclow --samples 0` |
+| Undershoot, 0.5 to 5 mA step, 200 ns edge | at most 250 | 180.47 | mV | ss_rclow | 180.47 | 180.47 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner ss_rclow --samples 0` |
+| Overshoot, 5 to 0.5 mA step, 200 ns edge | at most 250 | 124.88 | mV | ss_rclow | 124.88 | 124.88 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner ss_rclow --samples 0` |
+| Settling to within 1% after either edge | at most 2 | 0.39762 | us | ss_rclow | 0.38832 | 0.39762 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner ss_rclow --samples 0` |
+| Undershoot, stretch goal | at most 150 | 180.47 | mV | ss_rclow | 180.47 | 180.47 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml loadstep --corner ss_rclow --samples 0` |
 | Boost bias shift from leakage at 125 C | at most 50 | 1.7301 | mV | ss_rclow temp=125 | 1.7301 | 1.7301 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner ss_rclow --samples 0` |
-| R8: the boost's net DC current into vg (at -40, 27 and 125 C) | at most 0.75 | 1.4892 | uA | ss_rclow temp=-40 | 0.015912 | 1.4892 | missed on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner ss_rclow --samples 0` |
+| R8: the boost's net DC current into vg (at -40, 27 and 125 C) | at most 0.75 | 1.4892 | uA | ss_rclow temp=-40 | 0.015915 | 1.4892 | missed on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner ss_rclow --samples 0` |
 | R9: boost gate shift at 27 C with gmin 1e-15 | at most 2 | 2.0609 | mV | ss_rclow temp=27 | 2.0609 | 2.0609 | missed on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner ss_rclow --samples 0` |
-| Loop phase margin at 0.1 and 5 mA, boost path active | at least 45 | 50.508 | deg | ss_rclow iload=0.0001 | 50.508 | 51.108 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner ss_rclow --samples 0` |
-| R6: phase margin with the boost held | at least 45 | 56.684 | deg | ss_rclow iload=0.0001 | 56.684 | 71.779 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner ss_rclow --samples 0` |
-| PSRR at 100 kHz, 5 mA | at least 25 | 35.985 | dB | ss_rclow iload=0.005 | 35.985 | 35.985 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner ss_rclow --samples 0` |
-| PSRR at 1 MHz, 5 mA, stretch goal | at least 20 | 18.59 | dB | ss_rclow iload=0.005 | 18.59 | 18.59 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml psrr --corner ss_rclow --samples 0` |
-| R7: vg follows vin at 100 kHz (within -3 to +1 dB) | at least -3, at most 1 | 0.31684 | dB | ss_rclow iload=0.005 | 0.31684 | 0.31684 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner ss_rclow --samples 0` |
-| V3: PSRR at 100 kHz, 5 mA, vin 2.2 V, 125 C | at least 25 | 28.298 | dB | ss_rclow iload=0.005 temp=125 vdd=2.2 | 28.298 | 28.298 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner ss_rclow --samples 0` |
-| Power-good hysteresis | at least 10, at most 30 | 26.634 | mV | ss_rclow | 26.634 | 26.634 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner ss_rclow --samples 0` |
-| V5: power-good hysteresis nearly flat over the corners (20 mV by divider taps) | at least 18, at most 28 | 26.634 | mV | ss_rclow | 26.634 | 26.634 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner ss_rclow --samples 0` |
-| V5: power-good hysteresis at ss, 125 C, vin 2.2 V | at least 18, at most 28 | 27.069 | mV | ss_rclow temp=125 | 27.069 | 27.069 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner ss_rclow --samples 0` |
-| V4: the over-voltage side releases pgc between the regulated output and the window's top | at least 1.82, at most 1.854 | 1.831 | V | ss_rclow | 1.831 | 1.831 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner ss_rclow --samples 0` |
-| Output voltage over line and load | at least 1.746, at most 1.854 | 1.7972 | V | ff_rchigh iload=0.005 vdd=2.2 | 1.7972 | 1.8021 | met on the schematic | `signoff sim scripts/crossings.toml dc --corner ff_rchigh --samples 0` |
-| Undershoot, 0.5 to 5 mA step, 200 ns edge | at most 250 | 165.07 | mV | ff_rchigh | 165.07 | 165.07 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner ff_rchigh --samples 0` |
+| Loop phase margin at 0.1 and 5 mA, boost path active | at least 45 | 50.381 | deg | ss_rclow iload=0.0001 | 50.381 | 51.291 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner ss_rclow --samples 0` |
+| R6: phase margin with the boost held | at least 45 | 60.963 | deg | ss_rclow iload=0.0001 | 60.963 | 68.561 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner ss_rclow --samples 0` |
+| PSRR at 100 kHz, 5 mA | at least 25 | 35.022 | dB | ss_rclow iload=0.005 | 35.022 | 35.022 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner ss_rclow --samples 0` |
+| PSRR at 1 MHz, 5 mA, stretch goal | at least 20 | 17.688 | dB | ss_rclow iload=0.005 | 17.688 | 17.688 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml psrr --corner ss_rclow --samples 0` |
+| R7: vg follows vin at 100 kHz (within -3 to +1 dB) | at least -3, at most 1 | 0.31681 | dB | ss_rclow iload=0.005 | 0.31681 | 0.31681 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner ss_rclow --samples 0` |
+| V3: PSRR at 100 kHz, 5 mA, vin 2.2 V, 125 C | at least 25 | 28.155 | dB | ss_rclow iload=0.005 temp=125 vdd=2.2 | 28.155 | 28.155 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner ss_rclow --samples 0` |
+| Power-good hysteresis | at least 10, at most 30 | 26.247 | mV | ss_rclow | 26.247 | 26.247 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner ss_rclow --samples 0` |
+| V5: power-good hysteresis nearly flat over the corners (20 mV by divider taps) | at least 18, at most 28 | 26.247 | mV | ss_rclow | 26.247 | 26.247 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner ss_rclow --samples 0` |
+| V5: power-good hysteresis at ss, 125 C, vin 2.2 V | at least 18, at most 28 | 26.819 | mV | ss_rclow temp=125 | 26.819 | 26.819 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner ss_rclow --samples 0` |
+| Output voltage over line and load | at least 1.746, at most 1.854 | 1.797 | V | ff_rchigh iload=0.005 vdd=2.2 | 1.797 | 1.8015 | met on the schematic | `signoff sim scripts/crossings.toml dc --corner ff_rchigh --samples 0` |
+| Undershoot, 0.5 to 5 mA step, 200 ns edge | at most 250 | 167.54 | mV | ff_rchigh | 167.54 | 167.54 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner ff_rchigh --samples 0` |
 | Overshoot, 5 to 0.5 mA step, 200 ns edge | at most 250 | 113.47 | mV | ff_rchigh | 113.47 | 113.47 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner ff_rchigh --samples 0` |
-| Settling to within 1% after either edge | at most 2 | 0.53501 | us | ff_rchigh | 0.53218 | 0.53501 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner ff_rchigh --samples 0` |
-| Undershoot, stretch goal | at most 150 | 165.07 | mV | ff_rchigh | 165.07 | 165.07 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml loadstep --corner ff_rchigh --samples 0` |
+| Settling to within 1% after either edge | at most 2 | 0.52921 | us | ff_rchigh | 0.52637 | 0.52921 | met on the schematic | `signoff sim scripts/crossings.toml loadstep --corner ff_rchigh --samples 0` |
+| Undershoot, stretch goal | at most 150 | 167.54 | mV | ff_rchigh | 167.54 | 167.54 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml loadstep --corner ff_rchigh --samples 0` |
 | Boost bias shift from leakage at 125 C | at most 50 | 1.7021 | mV | ff_rchigh temp=125 | 1.7021 | 1.7021 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner ff_rchigh --samples 0` |
-| R8: the boost's net DC current into vg (at -40, 27 and 125 C) | at most 0.75 | 0.44948 | uA | ff_rchigh temp=125 | 0.17832 | 0.44948 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner ff_rchigh --samples 0` |
-| R9: boost gate shift at 27 C with gmin 1e-15 | at most 2 | 0.015139 | mV | ff_rchigh temp=27 | 0.015139 | 0.015139 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner ff_rchigh --samples 0` |
-| Loop phase margin at 0.1 and 5 mA, boost path active | at least 45 | 44.935 | deg | ff_rchigh iload=0.005 | 44.935 | 58.87 | missed on the schematic | `signoff sim scripts/crossings.toml loop --corner ff_rchigh --samples 0` |
-| R6: phase margin with the boost held | at least 45 | 60.782 | deg | ff_rchigh iload=0.005 | 60.782 | 63.959 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner ff_rchigh --samples 0` |
-| PSRR at 100 kHz, 5 mA | at least 25 | 32.93 | dB | ff_rchigh iload=0.005 | 32.93 | 32.93 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner ff_rchigh --samples 0` |
-| PSRR at 1 MHz, 5 mA, stretch goal | at least 20 | 17.115 | dB | ff_rchigh iload=0.005 | 17.115 | 17.115 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml psrr --corner ff_rchigh --samples 0` |
-| R7: vg follows vin at 100 kHz (within -3 to +1 dB) | at least -3, at most 1 | 0.34368 | dB | ff_rchigh iload=0.005 | 0.34368 | 0.34368 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner ff_rchigh --samples 0` |
-| V3: PSRR at 100 kHz, 5 mA, vin 2.2 V, 125 C | at least 25 | 24.069 | dB | ff_rchigh iload=0.005 temp=125 vdd=2.2 | 24.069 | 24.069 | missed on the schematic | `signoff sim scripts/crossings.toml psrr --corner ff_rchigh --samples 0` |
-| Power-good hysteresis | at least 10, at most 30 | 26.071 | mV | ff_rchigh | 26.071 | 26.071 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner ff_rchigh --samples 0` |
-| V5: power-good hysteresis nearly flat over the corners (20 mV by divider taps) | at least 18, at most 28 | 26.071 | mV | ff_rchigh | 26.071 | 26.071 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner ff_rchigh --samples 0` |
-| V5: power-good hysteresis at ss, 125 C, vin 2.2 V | at least 18, at most 28 | 26.474 | mV | ff_rchigh temp=125 | 26.474 | 26.474 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner ff_rchigh --samples 0` |
-| V4: the over-voltage side releases pgc between the regulated output and the window's top | at least 1.82, at most 1.854 | 1.8313 | V | ff_rchigh | 1.8313 | 1.8313 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner ff_rchigh --samples 0` |
+| R8: the boost's net DC current into vg (at -40, 27 and 125 C) | at most 0.75 | 0.44945 | uA | ff_rchigh temp=125 | 0.17832 | 0.44945 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner ff_rchigh --samples 0` |
+| R9: boost gate shift at 27 C with gmin 1e-15 | at most 2 | 0.015146 | mV | ff_rchigh temp=27 | 0.015146 | 0.015146 | met on the schematic | `signoff sim scripts/crossings.toml boost_bias --corner ff_rchigh --samples 0` |
+| Loop phase margin at 0.1 and 5 mA, boost path active | at least 45 | 44.902 | deg | ff_rchigh iload=0.005 | 44.902 | 58.92 | missed on the schematic | `signoff sim scripts/crossings.toml loop --corner ff_rchigh --samples 0` |
+| R6: phase margin with the boost held | at least 45 | 58.603 | deg | ff_rchigh iload=0.005 | 58.603 | 68.722 | met on the schematic | `signoff sim scripts/crossings.toml loop --corner ff_rchigh --samples 0` |
+| PSRR at 100 kHz, 5 mA | at least 25 | 31.938 | dB | ff_rchigh iload=0.005 | 31.938 | 31.938 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner ff_rchigh --samples 0` |
+| PSRR at 1 MHz, 5 mA, stretch goal | at least 20 | 16.134 | dB | ff_rchigh iload=0.005 | 16.134 | 16.134 | missed on the schematic (stretch) | `signoff sim scripts/crossings.toml psrr --corner ff_rchigh --samples 0` |
+| R7: vg follows vin at 100 kHz (within -3 to +1 dB) | at least -3, at most 1 | 0.3436 | dB | ff_rchigh iload=0.005 | 0.3436 | 0.3436 | met on the schematic | `signoff sim scripts/crossings.toml psrr --corner ff_rchigh --samples 0` |
+| V3: PSRR at 100 kHz, 5 mA, vin 2.2 V, 125 C | at least 25 | 23.862 | dB | ff_rchigh iload=0.005 temp=125 vdd=2.2 | 23.862 | 23.862 | missed on the schematic | `signoff sim scripts/crossings.toml psrr --corner ff_rchigh --samples 0` |
+| Power-good hysteresis | at least 10, at most 30 | 25.664 | mV | ff_rchigh | 25.664 | 25.664 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner ff_rchigh --samples 0` |
+| V5: power-good hysteresis nearly flat over the corners (20 mV by divider taps) | at least 18, at most 28 | 25.664 | mV | ff_rchigh | 25.664 | 25.664 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner ff_rchigh --samples 0` |
+| V5: power-good hysteresis at ss, 125 C, vin 2.2 V | at least 18, at most 28 | 26.299 | mV | ff_rchigh temp=125 | 26.299 | 26.299 | met on the schematic | `signoff sim scripts/crossings.toml pgcmp --corner ff_rchigh --samples 0` |
