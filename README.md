@@ -92,7 +92,7 @@ bench at tt and writes doc/results-tt.md.
 | 40 mA overload: pg back / peak after it | <= 25 us / <= 1.9 V (review) | 4.5 us / 1.848 V (tt; 1.818 V at slow_cold, 1.810 V at fast_hot by `signoff sim ... overload --corner C`) | overload |
 | core area (DRC clean, LVS matched) | 0.05 mm2 (plan) | 0.0456 mm2 | signoff run signoff/nepra_core.toml |
 | undershoot with the extracted core (core_undershoot) | <= 250 mV | 171 / 149 / 245 mV (SIGNOFF PASS) | nepra_core.toml loadstep |
-| model against transistors, undershoot | <= 20% | 3.6 / 4.3 / 5.0 % (model 177 / 152 / 232 mV) | model (model and extracted core) |
+| model against transistors, undershoot | <= 20% | 3.6 / 2.1 / 5.1 % (model 177 / 152 / 233 mV, transistors 171 / 149 / 245 mV) | model (model and extracted core) |
 | sequencer bench failures; outputs unknown after reset | 0; 0 | 0; 0 | logic (RTL and gate netlist) |
 | routed sequencer: violations; setup / hold slack, slow and fast, 5% derate | 0; >= 0 ns | 0; 996.4 / 0.158 ns | flow |
 
