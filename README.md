@@ -114,11 +114,10 @@ the two sign-off runs, and the model bench's block transient steps at 40 ns; wha
 left is simulation: the dc bench's 372 runs (about 8 s of each is ngspice reading the
 kit's models), the benches with the sequencer at transistor level (a flop's switching
 forces ~100 time points a clock edge), the 30-sample comparator runs and the model
-bench with its fault. The rehearsal of commit 217d370 (those two fixes) had passed make test and
-`signoff run signoff/nepra_core.toml` (SIGNOFF PASS), and had finished every bench of
-`signoff run signoff/nepra.toml` (model_agreement 3.6 / 2.1 / 5.1 %, v2_gmin 0.026 mV)
-and was running its faults 42 minutes in when this was written; its verdict is not
-recorded here.
+bench with its fault. The rehearsal of commit 217d370 (those two fixes) ended with exit 0 in 43.9
+minutes: make test passed, SIGNOFF PASS for nepra_core.toml, SIGNOFF OPEN for nepra.toml
+(model_agreement 3.6 / 2.1 / 5.1 %, v2_gmin 0.026 mV, everything failing on the pending
+list).
 
 ## Commands
 
