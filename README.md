@@ -49,10 +49,9 @@ outside this repository; the locked limits are copied in signoff/nepra.limits.to
 
 ## Results over the corners
 
-Every figure below comes from one whole `signoff run signoff/nepra.toml` (the CI
-rehearsal on a clean clone of commit ae808c3; the model rows from the final rehearsal of
-commit 217d370, which only adds nepra_ovr to the model bench's cells and takes it out of
-the DC bench top) unless its line names another run,
+Every figure below comes from one whole `signoff run signoff/nepra.toml` (the final CI
+rehearsal, `bash .ci/run` on a clean clone of commit 217d370, exit 0; the commits after it
+change documents only) unless its line names another run,
 tt / slow_cold / fast_hot. Source: the core (EA, boost, comparator) is its extracted
 layout (capacitance only) and the pass, divider and level shifters are their schematics
 with estimated wire loads, in every bench but boost_bias and boost_gmin, which read
@@ -65,7 +64,7 @@ bench at tt and writes doc/results-tt.md.
 | figure | limit | tt / slow_cold / fast_hot | bench |
 |---|---|---|---|
 | vout, whole circuit with sequencer, 5 mA | 1.746-1.854 V | 1.794 / 1.793 / 1.795 V | system |
-| vout over line (2.2, 3.6 V) and load (0.1, 5 mA) | 1.746-1.854 V | 1.794-1.799 / 1.793-1.795 / 1.794-1.817 V | dc |
+| vout over line (2.2, 3.6 V) and load (0.1, 5 mA) | 1.746-1.854 V | 1.794-1.798 / 1.793-1.795 / 1.794-1.817 V | dc |
 | vout, mean -/+ 3 sigma of 30 samples, worst point | 1.746-1.854 V | 1.7589-1.8492 V over the three corners, every sample converged (dc bench's enable transient) | dc |
 | undershoot, 0.5 -> 5 mA, 200 ns | <= 250 mV (stretch 150) | 171 / 149 / 245 mV | loadstep |
 | overshoot, 5 -> 0.5 mA, 200 ns | <= 250 mV | 119 / 86 / 169 mV | loadstep |
@@ -79,7 +78,7 @@ bench at tt and writes doc/results-tt.md.
 | output peak from enable, 0.1 / 5 mA | <= 1.9 V | 1.798, 1.794 / 1.795, 1.793 / 1.812, 1.797 V | system |
 | quiescent current, no load | <= 120 uA (tt), 200 uA | 108.4 / 99.7 / 114.5 uA | system |
 | shutdown current, 27 C, 3.6 V | <= 1 uA | 0.25 / 0.24 / 0.29 uA | shdn |
-| power-good rising trip, mean -/+ 3 sigma of 30 samples | 1.69-1.73 V | 1.702-1.721 / 1.701-1.720 / 1.701-1.720 V | pgcmp |
+| power-good rising trip, mean -/+ 3 sigma of 30 samples | 1.69-1.73 V | 1.701-1.720 / 1.701-1.720 / 1.700-1.719 V | pgcmp |
 | power-good hysteresis | 10-30 mV (18-28 review) | 26.2 / 25.1 / 26.3 mV | pgcmp |
 | over-voltage release of pgc, boost held | 1.82-1.854 V (review) | 1.832 / 1.832 / 1.830 V | pgov |
 | pgc through 1.88 V with the boost running, over vddl | >= 0.9 (review W1) | 1.000 / 1.000 / 1.000 | pgov |

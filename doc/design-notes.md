@@ -518,3 +518,15 @@ sign-off runs instead of before them, and the model bench's block transient step
 40 ns in place of 10 ns (its figures move under 0.1%, 155 to 112 s at tt). A looser
 trtol on the system bench was tried and rejected: at trtol 7 it took 192 s against 316 s
 at tt but gave pg on edge 3 in place of 4 (t_pg 12.5 against 14.5 us).
+
+**The first rehearsal with nepra_ovr failed on two rows.** The model bench's command
+lists the cells whose netlists it is given, and nepra_ovr was not among them, so its
+load-step deck met an unknown subcircuit at every corner (model_agreement and
+model_undershoot without a value, and the cc_tenth fault with nothing to catch). Fix:
+nepra_ovr in the bench's cell list. The DC bench top (benches/ana_sch.spice) had been
+given nepra_ovr too, and boost_gmin's operating point at 1000x lower gmin then moved vout
+by 847 mV and gp by 400 mV at slow_cold (v2_gmin 400.3 mV): a second solution with the
+block's nodes off, not analysed. The top leaves the block out again (it is off while the
+boost runs; v2_gmin 0.026 mV) and the case stands in signoff/pending (ovr_gmin). The
+rehearsal after both fixes (`bash .ci/run` on a clean clone of 217d370) ended exit 0 in
+43.9 minutes.
