@@ -91,7 +91,9 @@ sequencer's kit cells are schematics (with nepra_ana's estimated wire loads on t
 nets outside the core); boost_bias and boost_gmin read device currents inside the boost and so run on
 the core's schematic. The datasheet's own benches (reg, dropout, noise, zout, in
 scripts/datasheet.toml) run the same way as the extracted-core benches. signoff labels
-every row "on the schematic", because the pass, divider and level shifters are not drawn.
+every row "on the schematic", because the pass, divider, level shifters and over-voltage
+pull-up are not drawn. The core's own configuration (signoff/nepra_core.toml) judges
+core_undershoot on the extracted core.
 Each table row names its source; the specification rows come from one whole sign-off
 run, the datasheet rows and the curves from `make datasheet`, each with its command.
 The table says in which files that run's inputs differ from this tree's; a GDS rebuilt
