@@ -116,7 +116,8 @@ forces ~100 time points a clock edge), the 30-sample comparator runs and the mod
 bench with its fault. The rehearsal of commit 217d370 (those two fixes) ended with exit 0 in 43.9
 minutes: make test passed, SIGNOFF PASS for nepra_core.toml, SIGNOFF OPEN for nepra.toml
 (model_agreement 3.6 / 2.1 / 5.1 %, v2_gmin 0.026 mV, everything failing on the pending
-list).
+list). Rerun on commit 6434876 (documents and signoff/pending changed since):
+exit 0 in 41.0 minutes, the same verdicts.
 
 ## Commands
 
