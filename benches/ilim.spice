@@ -8,7 +8,7 @@ rref vref_s vref 10k
 iib 0 ib_s 2u
 rib ib_s ibias 10k
 * boost_en low: the sequencer drops it two cycles after pgc falls
-xdut vin 0 vout vout vddl vref ibias vddl vddl 0 pgc nepra_ana
+xdut vin 0 vout vout vddl vref ibias vddl vddl 0 pgc dip nepra_ana
 cpgc pgc 0 5f
 vsense vout isink 0
 xload vout isink iref 0 nepra_load

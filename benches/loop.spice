@@ -12,7 +12,7 @@ vrefs vref_s 0 1.2
 rref vref_s vref 10k
 iib 0 ib_s 2u
 rib ib_s ibias 10k
-xdut vin 0 vout vpd vddl vref ibias vddl vddl boost_en pgc nepra_ana
+xdut vin 0 vout vpd vddl vref ibias vddl vddl boost_en pgc dip nepra_ana
 cpgc pgc 0 5f
 vt vpd vout dc 0 ac 1
 it 0 vout dc 0 ac 0

@@ -11,7 +11,7 @@ rib ib_s ibias 10k
 * 0.5 mV/us through each trip: the comparator's 0.2-2 us delay moves a trip by < 1 mV
 vramp vr 0 pwl(0 1.64 5u 1.64 10u 1.693 90u 1.733 95u 1.78 100u 1.78 105u 1.705 185u 1.665 190u 1.64)
 rr vr vout 100
-xdut vin 0 vout vout vddl vref ibias vddl 0 0 pgc nepra_ana
+xdut vin 0 vout vout vddl vref ibias vddl 0 0 pgc dip nepra_ana
 * sequencer flip-flop input
 cpgc pgc 0 5f
 .control

@@ -13,7 +13,7 @@ vramp vr 0 pwl(0 1.80 5u 1.80 10u 1.835 90u 1.875 95u 1.88 100u 1.88 105u 1.855 
 + 190u 1.80 200u 1.88 210u 1.88 220u 1.80)
 rr vr vout 100
 vboost boost_en 0 pwl(0 0 182u 0 182.1u {vddl})
-xdut vin 0 vout vout vddl vref ibias vddl 0 boost_en pgc nepra_ana
+xdut vin 0 vout vout vddl vref ibias vddl 0 boost_en pgc dip nepra_ana
 * sequencer flip-flop input
 cpgc pgc 0 5f
 .control

@@ -1,4 +1,4 @@
-.subckt nepra_fb vout fb pgtap pgtap_h ovtap ovtap_h vss
+.subckt nepra_fb vout fb pgtap pgtap_h ovtap ovtap_h dptap vss
 * one unit size: ratios track
 * vout to n41, 16 units
 xr57 vout n56 vss sky130_fd_pr__res_high_po w=0.35 l=6
@@ -6,8 +6,9 @@ xr56 n56 n55 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr55 n55 n54 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr54 n54 n53 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr53 n53 n52 vss sky130_fd_pr__res_high_po w=0.35 l=6
-xr52 n52 n51 vss sky130_fd_pr__res_high_po w=0.35 l=6
-xr51 n51 n50 vss sky130_fd_pr__res_high_po w=0.35 l=6
+* dptap, 51/57: deep dip at 1.341 V
+xr52 n52 dptap vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr51 dptap n50 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr50 n50 n49 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr49 n49 n48 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr48 n48 n47 vss sky130_fd_pr__res_high_po w=0.35 l=6

@@ -16,6 +16,8 @@ xse2 tl bb t2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 xsw1 ovtap pass_en_h xs1 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw2 xs1 bb xs vss sky130_fd_pr__nfet_05v0_nvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrx xs x vss sky130_fd_pr__res_high_po w=0.35 l=200
+* DC path for x while the switches are open: 1 MOhm, ~6% of the divider's lead through rx
+xrh ovtap xs vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xcx x vout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * native pair W 8 / L 1, fast; 8 um2 for offset
 xm1 h x tl vss sky130_fd_pr__nfet_05v0_nvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

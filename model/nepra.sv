@@ -3,7 +3,7 @@ module nepra_model #(parameter real DT = 1e-9) (
   input  real  vin, iload,            // V, A
   input  logic bias_en, pass_en, boost_en,
   output real  vout, vg,
-  output logic pgc);
+  output logic pgc, dip);
 
   localparam int NB = 256;            // boost curve points
   localparam int NSG = 192;           // pass table, vsg points
@@ -66,6 +66,7 @@ module nepra_model #(parameter real DT = 1e-9) (
   real pg_hyst  = 0.020;
   real ov_trip  = 1.849;
   real ov_rel   = 1.833;
+  real dip_trip = 1.341;              // deep dip, 1.2 V x 57/51
 
   // state
   real vo, vgn, vz, dvg_b, ss;
@@ -200,6 +201,7 @@ module nepra_model #(parameter real DT = 1e-9) (
       "pg_hyst":  pg_hyst = v;
       "ov_trip":  ov_trip = v;
       "ov_rel":   ov_rel = v;
+      "dip_trip": dip_trip = v;
       "boost_n":  boost_n = int'(v);
       "ea_n":     ea_n = int'(v);
       "pass_nsg": pass_nsg = int'(v);
@@ -308,6 +310,7 @@ module nepra_model #(parameter real DT = 1e-9) (
     pg_lo = 1'b1;
     ov_hi = 1'b0;
     pgc = 1'b0;
+    dip = 1'b0;
     first = 1'b1;
   end
 
@@ -378,6 +381,7 @@ module nepra_model #(parameter real DT = 1e-9) (
     vout <= vo;
     vg <= vgn;
     pgc <= bias_en && !pg_lo && !ov_hi;
+    dip <= bias_en && (vo < dip_trip);
   end
 
 endmodule

@@ -13,7 +13,7 @@ module nepra_step_tb;
   real vin = 3.0, iload = 0.0;
   logic bias_en = 1'b0, pass_en = 1'b0, boost_en = 1'b0;
   real vout, vg;
-  logic pgc;
+  logic pgc, dip;
   string out;
   int fd;
   real t;

@@ -7,6 +7,7 @@ module nepra_seq #(
     input  logic rst_n,    // always-on reset, active low, asynchronous
     input  logic en,       // block enable, asynchronous
     input  logic pgc,      // power-good comparator, 1 = vout above trip, asynchronous
+    input  logic dip,      // deep-dip comparator, 1 = vout far below the trip, asynchronous
     output logic bias_en,
     output logic pass_en,
     output logic boost_en,
@@ -42,10 +43,16 @@ module nepra_seq #(
       else bias_cnt <= bias_cnt + 1'b1;
     end
 
+  // A deep dip clears pg, the boost and the pgc samples at once, unfiltered: a short
+  // of any length then leaves no displaced boost and no pg high with vout at 0.
+  // Every flop it clears has a low D input while vout is below the pg trip.
+  logic dclr_n;
+  assign dclr_n = arst_n & ~dip;
+
   // pgc synchroniser.
   logic pgc_s1, pgc_s2;
-  always_ff @(posedge clk or negedge arst_n)
-    if (!arst_n) begin
+  always_ff @(posedge clk or negedge dclr_n)
+    if (!dclr_n) begin
       pgc_s1 <= 1'b0;
       pgc_s2 <= 1'b0;
     end else begin
@@ -65,8 +72,8 @@ module nepra_seq #(
 
   // boost_en the edge after pgc is seen (only with the pass device on),
   // pg one edge after boost_en; both cleared by a long dip.
-  always_ff @(posedge clk or negedge arst_n)
-    if (!arst_n) begin
+  always_ff @(posedge clk or negedge dclr_n)
+    if (!dclr_n) begin
       boost_en <= 1'b0;
       pg       <= 1'b0;
     end else if (drop) begin

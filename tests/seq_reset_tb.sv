@@ -4,17 +4,17 @@ module seq_reset_tb;
 
   localparam real T = 1000.0;  // 1 MHz
   localparam real SETTLE = 5.0;
-  localparam int N = 27;
+  localparam int N = 81;
 
   logic ck = 1'b0;
   always #(T / 2) ck = ~ck;
 
-  logic [N-1:0] run, stop_lvl, rst_n, en, pgc;
+  logic [N-1:0] run, stop_lvl, rst_n, en, pgc, dip;
   wire  [N-1:0] clk = (run & {N{ck}}) | (~run & stop_lvl);
   wire  [N-1:0] bias_en, pass_en, boost_en, pg;
 
   for (genvar k = 0; k < N; k++) begin : g
-    nepra_seq dut (.clk(clk[k]), .rst_n(rst_n[k]), .en(en[k]), .pgc(pgc[k]),
+    nepra_seq dut (.clk(clk[k]), .rst_n(rst_n[k]), .en(en[k]), .pgc(pgc[k]), .dip(dip[k]),
                    .bias_en(bias_en[k]), .pass_en(pass_en[k]), .boost_en(boost_en[k]),
                    .pg(pg[k]));
   end
@@ -23,21 +23,23 @@ module seq_reset_tb;
     return (code == 0) ? 1'b0 : (code == 1) ? 1'b1 : 1'bx;
   endfunction
 
-  // copy k in reset: clock k / 9 (stopped low, stopped high, running), en (k / 3) % 3
-  // and pgc k % 3 (0, 1, x)
+  // copy k in reset: clock k / 27 (stopped low, stopped high, running), en (k / 9) % 3,
+  // pgc (k / 3) % 3 and dip k % 3 (0, 1, x)
   task automatic apply_case();
     for (int k = 0; k < N; k++) begin
-      run[k]      = (k / 9) == 2;
-      stop_lvl[k] = (k / 9) == 1;
-      en[k]       = lvl((k / 3) % 3);
-      pgc[k]      = lvl(k % 3);
+      run[k]      = (k / 27) == 2;
+      stop_lvl[k] = (k / 27) == 1;
+      en[k]       = lvl((k / 9) % 3);
+      pgc[k]      = lvl((k / 3) % 3);
+      dip[k]      = lvl(k % 3);
     end
   endtask
 
   function automatic string name(input int k);
     string c[3] = '{"clk stopped low", "clk stopped high", "clk running"};
     string v[3] = '{"0", "1", "x"};
-    return $sformatf("copy %0d (%s, en %s, pgc %s)", k, c[k / 9], v[(k / 3) % 3], v[k % 3]);
+    return $sformatf("copy %0d (%s, en %s, pgc %s, dip %s)", k, c[k / 27], v[(k / 9) % 3],
+                     v[(k / 3) % 3], v[k % 3]);
   endfunction
 
   int unknown = 0, wrong = 0, checks = 0;
@@ -74,6 +76,7 @@ module seq_reset_tb;
     rst_n = 'x;
     en = 'x;
     pgc = 'x;
+    dip = 'x;
     #0.1 apply_case();
     #0.1 rst_n = '0;
     in_reset_checks("from power-up");
@@ -82,20 +85,22 @@ module seq_reset_tb;
     rst_n = '1;
     en = '1;
     pgc = '1;
+    dip = '0;
     run = '1;
     #(15 * T + 313.0);
     apply_case();
     #(97.0) rst_n = '0;
     in_reset_checks("after a full start");
 
-    // en and pgc moving in reset, clock running
+    // en, pgc and dip moving in reset, clock running
     run = '1;
     for (int i = 0; i < 6; i++) begin
       #(T * 0.77);
       en = ~en;
       if (i % 2 == 1) pgc = ~pgc;
+      if (i % 3 == 2) dip = ~dip;
       #(SETTLE);
-      check($sformatf("en and pgc moving in reset, step %0d", i));
+      check($sformatf("en, pgc and dip moving in reset, step %0d", i));
     end
 
     $display("reset checks = %0d on %0d copies", checks, N);

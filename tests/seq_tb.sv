@@ -7,8 +7,8 @@ module seq_tb;
   localparam real T = 1000.0;     // 1 MHz
   localparam real SETTLE = 5.0;  // check point after an edge or event (covers gate delays)
 
-  // rst_n, en and pgc start unknown, as at power-up; the reset asserts at 0.2 ns.
-  logic clk = 1'b0, rst_n, en, pgc;
+  // rst_n, en, pgc and dip start unknown, as at power-up; the reset asserts at 0.2 ns.
+  logic clk = 1'b0, rst_n, en, pgc, dip;
   wire  bias_en, pass_en, boost_en, pg;
 
   nepra_seq dut (.*);
@@ -109,9 +109,10 @@ module seq_tb;
     begin_case();
     #0.2 rst_n = 1'b0;
     #(SETTLE);
-    expect_outs(4'b0000, "in reset, en and pgc unknown");
+    expect_outs(4'b0000, "in reset, en, pgc and dip unknown");
     en = 1'b1;
     pgc = 1'b1;
+    dip = 1'b0;
     repeat (3) edge_();
     expect_outs(4'b0000, "in reset, en and pgc high, clocked");
     seen_reset = 1'b1;
@@ -209,6 +210,27 @@ module seq_tb;
     begin_case();
     check_pgc_rise(901.0);
     end_case("new pgc rise: boost_en edge 3, pg edge 4");
+
+    // deep dip: boost_en and pg drop at once, unfiltered, and rise again in order
+    begin_case();
+    at_phase(367.0);
+    pgc = 1'b0;
+    #(40.0);
+    dip = 1'b1;
+    #(SETTLE);
+    expect_outs(4'b1100, "5 ns after dip rise");
+    for (int n = 1; n <= 3; n++) begin
+      edge_();
+      expect_outs(4'b1100, $sformatf("deep dip, edge %0d", n));
+    end
+    at_phase(480.0);
+    dip = 1'b0;
+    for (int n = 1; n <= 2; n++) begin
+      edge_();
+      expect_outs(4'b1100, $sformatf("dip released, pgc low, edge %0d", n));
+    end
+    check_pgc_rise(211.0);
+    end_case("deep dip: boost_en and pg 0 before the next edge, then edges 3-4 again");
 
     // repeated short dips (load steps) with one cycle high between
     begin_case();

@@ -21,21 +21,21 @@ module logic_tb;
   wire  clk = clk_run ? ck : clk_stop_lvl;
 
   logic rst_n = 1'b0, en = 1'b0;
-  logic dip = 1'b0;          // a pgc dip laid over the comparator
+  logic lay = 1'b0;          // a pgc dip laid over the comparator
   real  vin = 3.0, iload = 0.5e-3;
 
   wire  bias_en, pass_en, boost_en, pg;
   real  vout, vg;
-  logic pgc_m;
-  wire  pgc = pgc_m & ~dip;
+  logic pgc_m, dip;
+  wire  pgc = pgc_m & ~lay;
 
   nepra_model #(.DT(1e-9)) model (
       .step(step), .vin(vin), .iload(iload),
       .bias_en(bias_en), .pass_en(pass_en), .boost_en(boost_en),
-      .vout(vout), .vg(vg), .pgc(pgc_m));
+      .vout(vout), .vg(vg), .pgc(pgc_m), .dip(dip));
 
   nepra_seq dut (
-      .clk(clk), .rst_n(rst_n), .en(en), .pgc(pgc),
+      .clk(clk), .rst_n(rst_n), .en(en), .pgc(pgc), .dip(dip),
       .bias_en(bias_en), .pass_en(pass_en), .boost_en(boost_en), .pg(pg));
 
   // failures
@@ -73,15 +73,22 @@ module logic_tb;
     if (!arst_ref_n) begin
       r_en_edges   <= 0;
       r_bias_edges <= 0;
-      r_pgc        <= 2'b00;
       r_low        <= 0;
-      r_boost      <= 1'b0;
-      r_pg         <= 1'b0;
     end else begin
       r_en_edges <= (r_en_edges < 2) ? r_en_edges + 1 : 2;
       if (r_bias) r_bias_edges <= (r_bias_edges < N_BIAS) ? r_bias_edges + 1 : N_BIAS;
-      r_pgc <= {r_pgc[0], pgc};
       r_low <= r_pgc[1] ? 0 : ((r_low < N_DROP) ? r_low + 1 : N_DROP);
+    end
+
+  // a deep dip clears the pgc samples, the boost and pg at once
+  wire  dclr_ref_n = arst_ref_n & ~dip;
+  always @(posedge clk or negedge dclr_ref_n)
+    if (!dclr_ref_n) begin
+      r_pgc        <= 2'b00;
+      r_boost      <= 1'b0;
+      r_pg         <= 1'b0;
+    end else begin
+      r_pgc <= {r_pgc[0], pgc};
       if (!r_pgc[1] && r_low + 1 >= N_DROP) begin
         r_boost <= 1'b0;     // N_DROP synchronised low cycles: re-precharge
         r_pg    <= 1'b0;
@@ -156,9 +163,9 @@ module logic_tb;
   // a pgc dip sampled low on exactly k edges, starting `off` after an edge
   task automatic pgc_dip(input int k, input real off);
     at_phase(off);
-    dip = 1'b1;
+    lay = 1'b1;
     #(k * T - 50.0);
-    dip = 1'b0;
+    lay = 1'b0;
   endtask
 
   // regulator down and sequencer off: en low, vout pulled to 0, load back
@@ -199,7 +206,7 @@ module logic_tb;
 
   // cases
 
-  int n, e0, trips = 0, reruns = 0;
+  int n, e0, trips = 0, reruns = 0, deeps = 0;
   bit [15:0] seen[2];          // output states met by the en and rst_n falls
   bit ok;
   logic [3:0] was;
@@ -242,7 +249,7 @@ module logic_tb;
         fork
           pgc_dip(k, (p == 0) ? 113.0 : (p == 1) ? 509.0 : 877.0);
           begin
-            @(posedge dip);
+            @(posedge lay);
             for (int j = 1; j <= k + 6; j++) begin
               edge_();
               expect_outs(4'b1111, $sformatf("%0d-sample pgc dip, edge %0d", k, j));
@@ -256,7 +263,7 @@ module logic_tb;
       fork
         pgc_dip(k, 333.0);
         begin
-          @(posedge dip);
+          @(posedge lay);
           for (int j = 1; j <= k + 6; j++) begin
             edge_();
             // low on edges 1..k; drop on N_DROP + 2; pgc back before edge k + 1
@@ -268,18 +275,28 @@ module logic_tb;
       repeat (3) edge_();
     end
 
-    // the model's own drop: overload, collapse, precharge, re-run
+    // the model's own drop: overload, collapse past the deep-dip trip, pg and the
+    // boost off at once, precharge, re-run
     at_phase(59.0);
     iload = 40e-3;
     wait_pgc(1'b0, 5e3, ok);
     if (!ok) fail($sformatf("overload: the model's pgc stayed high (vout %.3f V)", vout));
     else begin
-      e0 = pgc_fall_edges;
-      wait_out(0, 1'b0, e0, 20, n);
-      // a comparator that chatters is left to the reference
-      if (pgc_rise_edges <= e0 && n != N_DROP + 2)
-        fail($sformatf("overload: pg fell on edge %0d after pgc, want %0d", n, N_DROP + 2));
-      if (boost_en !== 1'b0) fail("overload: boost_en still high with pg dropped");
+      e0 = edges;
+      fork : deep
+        @(posedge dip);
+        #(5e3);
+      join_any
+      disable deep;
+      if (dip !== 1'b1) fail($sformatf("overload: no deep dip 5 us after pgc fell (vout %.3f V)", vout));
+      else begin
+        #(SETTLE);
+        deeps++;
+        if (edges - e0 >= N_DROP + 2)
+          fail("overload: the deep dip came after the filtered drop");
+        if (pg !== 1'b0 || boost_en !== 1'b0)
+          fail($sformatf("overload: pg %b, boost_en %b 5 ns after the deep dip, want 0", pg, boost_en));
+      end
       if (bias_en !== 1'b1 || pass_en !== 1'b1) fail("overload: bias_en or pass_en dropped");
     end
     #(10e3 - 59.0);
@@ -324,7 +341,7 @@ module logic_tb;
         fork
           pgc_dip(N_DROP + 3, 333.0);
           begin
-            @(posedge dip);
+            @(posedge lay);
             repeat (j) edge_();
             was = outs();
             at_phase(617.0);
@@ -348,12 +365,12 @@ module logic_tb;
     @(negedge ck);
     #(100.0) clk_stop_lvl = 1'b0;
     clk_run = 1'b0;
-    dip = 1'b1;
+    lay = 1'b1;
     for (int k = 0; k < 6; k++) begin
       #(T);
       expect_outs(4'b1111, "clock stopped low, pgc low");
     end
-    dip = 1'b0;
+    lay = 1'b0;
     #(2 * T);
     @(negedge ck);
     #(100.0) clk_run = 1'b1;
@@ -417,6 +434,7 @@ module logic_tb;
     repeat (3) edge_();
     if (trips == 0) fail("no comparator trip with pgc steady through edge 4");
     if (reruns == 0) fail("no drop and re-run through the model");
+    if (deeps == 0) fail("no deep dip through the model");
     for (int w = 0; w < 2; w++)
       for (int st = 0; st < 16; st++)
         if ((st == 0 || st == 8 || st == 12 || st == 14 || st == 15) && !seen[w][st])

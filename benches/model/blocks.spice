@@ -29,17 +29,18 @@ vpgt pgt 0 {vo*40/57}
 vpgth pgth 0 {vo*40.5/57}
 vovt ovt 0 {vo*37/57}
 vovth ovth 0 {vo*37.25/57}
+vdpt dpt 0 {vo*51/57}
 * c1: EA curve
 vfb1 fb1 0 pwl(0 1.2 10u 1.0 50u 1.4)
 vvg1 vg1 0 dc {vghi} ac 1
 vvo1 vo1 0 {vo}
-xc1 vin 0 vddl ibias1 vref1 fb1 pgt pgth ovt ovth vo1 vg1 ben pen boff pgc1 nepra_core
+xc1 vin 0 vddl ibias1 vref1 fb1 pgt pgth ovt ovth dpt vo1 vg1 ben pen boff pgc1 dip1 nepra_core
 cpgc1 pgc1 0 5f
 * c2: boost curve, vout 1.8 -> 1.45 V in 2 us, then to 2.1 V in 4 us
 vfb2 fb2 0 1.2
 vvg2 vg2 0 {vgop}
 vvo2 vo2 0 dc {vo} ac 1 pwl(0 {vo} 1u {vo} 3u {vo-0.35} 7u {vo+0.3})
-xc2 vin 0 vddl ibias2 vref2 fb2 pgt pgth ovt ovth vo2 vg2 ben pen bon pgc2 nepra_core
+xc2 vin 0 vddl ibias2 vref2 fb2 pgt pgth ovt ovth dpt vo2 vg2 ben pen bon pgc2 dip2 nepra_core
 cpgc2 pgc2 0 5f
 * pa, pb: the pass at 5 mA
 vvga vga 0 dc {vghi} ac 1
@@ -54,7 +55,7 @@ iirl 0 irl 500u
 xlo vol vol irl 0 nepra_load
 * fo: divider and Cout
 vvof vof 0 dc {vo} ac 1
-xfo vof fbf pgtf pgthf ovtf ovthf 0 nepra_fb
+xfo vof fbf pgtf pgthf ovtf ovthf dptf 0 nepra_fb
 .control
 set num_threads=1
 set wr_singlescale

@@ -13,7 +13,7 @@ rref vref_s vref 10k
 iib 0 ib_s 2u
 rib ib_s ibias 10k
 vboost boost_en 0 pwl(0 0 1u 0 1.005u {vddl})
-xdut vin 0 vout vout vddl vref ibias vddl vddl boost_en pgc nepra_ana
+xdut vin 0 vout vout vddl vref ibias vddl vddl boost_en pgc dip nepra_ana
 cpgc pgc 0 5f
 vsense vout isink 0
 xload vout isink iref 0 nepra_load

@@ -18,8 +18,9 @@ vpgt pgt 0 0
 vpgth pgth 0 0
 vovt ovt 0 0
 vovth ovth 0 0
+vdpt dpt 0 0
 vvo vo 0 0
-xc vin 0 vddl ibias vref fb pgt pgth ovt ovth vo vg ben poff boff pgc nepra_core
+xc vin 0 vddl ibias vref fb pgt pgth ovt ovth dpt vo vg ben poff boff pgc dip nepra_core
 cpgc pgc 0 5f
 xp vin 0 vg vo poff nepra_pass
 .control
