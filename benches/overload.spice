@@ -33,9 +33,10 @@ let pg = v(pg)
 let iload = 10 * i(vmref)
 let pgc = v(xdut.pgc)
 let boost_en = v(xdut.boost_en)
+let vddl = v(vddl)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata recover.dat vout pg iload pgc boost_en
+wrdata recover.dat vout pg iload pgc boost_en vddl
 .endc
 .end

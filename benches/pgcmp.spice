@@ -16,13 +16,14 @@ xdut vin 0 vout vout vddl vref ibias vddl 0 0 pgc nepra_ana
 cpgc pgc 0 5f
 .control
 set num_threads=1
-save v(vout) v(pgc)
+save v(vout) v(pgc) v(vddl)
 tran 10n 190u 0 250n
 let vout = v(vout)
 let pgc = v(pgc)
+let vddl = v(vddl)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata pgcmp.dat vout pgc
+wrdata pgcmp.dat vout pgc vddl
 .endc
 .end

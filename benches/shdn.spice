@@ -30,9 +30,10 @@ tran 2n 20u 0 20n
 let ivin = i(vmvin)
 let ivddl = i(vmvddl)
 let clk = v(clk)
+let vddl = v(vddl)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata shdn.dat ivin ivddl clk
+wrdata shdn.dat ivin ivddl clk vddl
 .endc
 .end

@@ -1,10 +1,12 @@
-NEPRA short: vout shorted to ground through 1 Ohm for 10 us after power-good, then released
-* rows: back within 1.746-1.854 V within 25 us of the release; pg never high out of it
+NEPRA short: vout shorted to ground through 1 Ohm for {tshort} after power-good, then released
+* rows: back within 1.746-1.854 V within 25 us of the release; pg and boost_en never high out
+* of it; no peak over 1.9 V on the release
 .include cells/nepra.spice
 .include $ROOT/build/seq/nepra_seq.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/load.spice
 .param iload=5e-3
+.param tshort=10u
 .option method=gear trtol=1 chgtol=1e-16 klu
 vvin vin 0 {vdd}
 vvddl vddl 0 {vddl}
@@ -23,25 +25,27 @@ cpg pg 0 50f
 vsense vout isink 0
 xload vout isink iref 0 nepra_load
 iref 0 iref {iload/10}
-* short after pg: 5 V NMOS W 2000 / L 0.5 (~0.5 Ohm on) and 1 Ohm, 16-26 us
-vsw sw 0 pwl(0 0 16u 0 16.02u {vdd} 26u {vdd} 26.02u 0)
+* short from 28 us, after pg (16.5 us at tt, 23.5 us at slow_cold): 5 V NMOS W 2000 / L 0.5
+* (~0.5 Ohm on) and 1 Ohm
+vsw sw 0 pwl(0 0 28u 0 28.02u {vdd} {28u+tshort} {vdd} {28.02u+tshort} 0)
 vshort vout vs1 0
 rshort vs1 vs2 1
 xshort vs2 sw 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=40 ad=580 as=580 pd=23.2 ps=123.2
 .control
 set num_threads=1
-tran 2n 52u 0 20n
-meas tran vout_peak_v max v(vout) from=26u to=52u
-meas tran ishort_a avg i(vshort) from=21u to=26u
+* 26 us after the release of the longest short
+tran 2n 64u 0 20n
+meas tran ishort_a avg i(vshort) from=28.1u to=29.9u
 let ishort_ma = ishort_a * 1000
-echo "vout_peak_v = $&vout_peak_v"
 echo "ishort_ma = $&ishort_ma"
 let vout = v(vout)
 let pg = v(pg)
+let boost_en = v(xdut.boost_en)
 let sw = v(sw)
+let vddl = v(vddl)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata short.dat vout pg sw
+wrdata short.dat vout pg boost_en sw vddl
 .endc
 .end

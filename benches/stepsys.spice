@@ -30,9 +30,11 @@ tran 2n 48u 0 20n
 let vout = v(vout)
 let pg = v(pg)
 let boost_en = v(xdut.boost_en)
+let iload = i(vsense)
+let vddl = v(vddl)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata holdhigh.dat vout pg boost_en
+wrdata holdhigh.dat vout pg boost_en iload vddl
 .endc
 .end

@@ -41,9 +41,10 @@ let clk = v(clk)
 let ivin = i(vmvin)
 let ivddl = i(vmvddl)
 let iload = i(vsense)
+let vddl = v(vddl)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata system.dat vout en pg pgc boost_en clk ivin ivddl iload
+wrdata system.dat vout en pg pgc boost_en clk ivin ivddl iload vddl
 .endc
 .end

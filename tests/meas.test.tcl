@@ -85,6 +85,11 @@ proc garble {path row col text} {
     set fh [open $path w]; puts $fh [join $lines \n]; close $fh
 }
 
+# Copy tests/cases/NAME into dir as FILE.
+proc copy_case {name dir file} {
+    file copy -force [file join tests cases $name] [file join $dir $file]
+}
+
 # Run post.tcl for bench on folder dir: returns {exit-code stdout stderr}.
 proc run_post {bench dir} {
     set ::env(SIGNOFF_DIR) $dir
@@ -253,13 +258,13 @@ proc gen_psrr {dir {fmax 1e7}} {
 # 0.2 + 0.8k us (21.0, 21.8, 22.6, 23.4 after pgc); boost_en rises at tboost,
 # pg at tpg. vout: a 1.95 V spike at 1 us (before en), then from en a ramp to
 # a 1.85 V peak at 10 us and a decay to 1.801 V. iload 5 mA; ivin = iload +
-# 50 uA + clock-locked ripple (+3 mA before 30 us); ivddl = 2 uA + ripple:
-# iq over whole cycles = 52 uA.
-proc gen_system {dir {tpg 23.45} {tboost 22.65}} {
+# 50 uA + clock-locked ripple (+3 mA before 30 us); ivddl = idd (2 uA) + ripple:
+# iq over whole cycles = 50 + |idd| uA. vddl 1.8 V.
+proc gen_system {dir {tpg 23.45} {tboost 22.65} {idd 2e-6}} {
     write_record [file join $dir system.dat] 60 0.005 \
-        {vout en pg pgc boost_en clk ivin ivddl iload} [list system_point $tpg $tboost]
+        {vout en pg pgc boost_en clk ivin ivddl iload vddl} [list system_point $tpg $tboost $idd]
 }
-proc system_point {tpg tboost t} {
+proc system_point {tpg tboost idd t} {
     if {$t >= 1.0 && $t < 1.1} {
         set vout 1.95
     } elseif {$t < 5.0} {
@@ -271,20 +276,21 @@ proc system_point {tpg tboost t} {
     }
     set ph [clk_phase $t]
     set ivin [expr {5e-3 + 50e-6 + 40e-6 * sin($ph) + ($t < 30 ? 3e-3 : 0.0)}]
-    set ivddl [expr {2e-6 + 1e-6 * cos($ph)}]
+    set ivddl [expr {$idd + 1e-6 * cos($ph)}]
     return [list $vout [logic $t 5.0] [logic $t $tpg] [logic $t 20.5] [logic $t $tboost] \
-                [clk $t] $ivin $ivddl 5e-3]
+                [clk $t] $ivin $ivddl 5e-3 1.8]
 }
 
 # shdn.dat, 0-30 us: ivin = -0.6 uA + ripple (+1 mA before 15 us), ivddl =
-# +0.2 uA + ripple: |mean of the sum| over whole cycles = 0.4 uA.
+# +0.2 uA + ripple, vddl 1.8 V: rails of opposite sign, 0.6 and 0.2 uA each
+# over whole cycles (their sum would read 0.4 uA).
 proc gen_shdn {dir} {
-    write_record [file join $dir shdn.dat] 30 0.005 {ivin ivddl clk} shdn_point
+    write_record [file join $dir shdn.dat] 30 0.005 {ivin ivddl clk vddl} shdn_point
 }
 proc shdn_point {t} {
     set ph [clk_phase $t]
     list [expr {-0.6e-6 + 0.3e-6 * sin($ph) + ($t < 15 ? 1e-3 : 0.0)}] \
-        [expr {0.2e-6 + 0.1e-6 * sin(2 * $ph)}] [clk $t]
+        [expr {0.2e-6 + 0.1e-6 * sin(2 * $ph)}] [clk $t] 1.8
 }
 
 # pgcmp.dat, 0-200 us: vout 1.6 -> 1.8 V -> 1.6 V (2 mV/us); pgc rises where
@@ -292,11 +298,11 @@ proc shdn_point {t} {
 proc gen_pgcmp {dir vr vf} {
     set tr [expr {($vr - 1.6) / 0.002}]
     set tf [expr {200 - ($vf - 1.6) / 0.002}]
-    write_record [file join $dir pgcmp.dat] 200 0.01 {vout pgc} [list pgcmp_point $tr $tf]
+    write_record [file join $dir pgcmp.dat] 200 0.01 {vout pgc vddl} [list pgcmp_point $tr $tf]
 }
 proc pgcmp_point {tr tf t} {
     set vout [expr {$t < 100 ? 1.6 + 0.002 * $t : 1.8 - 0.002 * ($t - 100)}]
-    list $vout [logic $t $tr $tf]
+    list $vout [logic $t $tr $tf] 1.8
 }
 
 # boost_bias.dat: one operating point.
@@ -315,7 +321,8 @@ proc gen_run_vmax {dir} {
 # 1.2 V in the overload, after it a ramp to a 1.95 V peak at 21 us and a decay
 # to 1.8 V. With tdrop given, pg falls there instead of at 5 us (Inf: never).
 proc gen_recover {dir {tpg 32.505} {tdrop 5.0}} {
-    write_record [file join $dir recover.dat] 60 0.005 {vout pg iload} [list recover_point $tpg $tdrop]
+    write_record [file join $dir recover.dat] 60 0.005 {vout pg iload pgc boost_en vddl} \
+        [list recover_point $tpg $tdrop]
 }
 proc recover_point {tpg tdrop t} {
     if {$t >= 1.0 && $t < 1.1} {
@@ -334,7 +341,7 @@ proc recover_point {tpg tdrop t} {
     } else {
         set pg [expr {$t < $tdrop + 0.5 ? [logic $t -1 $tdrop] : [logic $t $tpg]}]
     }
-    list $vout $pg [ramp $t 20.0 0.2 20e-3 0.5e-3]
+    list $vout $pg [ramp $t 20.0 0.2 20e-3 0.5e-3] $pg $pg 1.8
 }
 
 # pgstay.dat: pg peaks at 0.3 V at 2 us while vddl ramps.
@@ -698,18 +705,42 @@ test system_pg_never_rising_fails {
     post_fails system $d {*pg never rises*}
 }
 
+test system_rails_of_opposite_sign {
+    # ivddl -30 uA against ivin - iload +50 uA: 80 uA, where their sum reads 20
+    set d [scratch sy4]
+    gen_system $d 23.45 22.65 -30e-6
+    near [dict get [figs [meas::system $d]] iq_ua] 80.0 0.02 iq_ua
+}
+
+test system_dead_pg_fails {
+    # pg rises to 0.5 V only (a dead output judged against its own top would pass)
+    set d [scratch sy5]
+    copy_case system_pg_dead.dat $d system.dat
+    post_fails system $d {*pg never rises*}
+}
+
 # shdn
 
 test shdn_known_current_magnitude {
     set d [scratch sh1]
     gen_shdn $d
-    near [dict get [figs [meas::shdn $d]] ishdn_ua] 0.4 0.002 ishdn_ua
-    post_prints shdn $d {ishdn_ua}
+    set f [figs [meas::shdn $d]]
+    near [dict get $f ishdn_vin_ua] 0.6 0.002 ishdn_vin_ua
+    near [dict get $f ishdn_vddl_ua] 0.2 0.002 ishdn_vddl_ua
+    near [dict get $f ishdn_ua] 0.8 0.004 ishdn_ua
+    post_prints shdn $d {ishdn_ua ishdn_vin_ua ishdn_vddl_ua}
+}
+
+test shdn_rails_of_opposite_sign_case {
+    # ivin -0.7 uA, ivddl +0.7 uA: 1.4 uA, not the 0 of their sum
+    set d [scratch sh8]
+    copy_case shdn_opposite_rails.dat $d shdn.dat
+    near [dict get [figs [meas::shdn $d]] ishdn_ua] 1.4 0.01 ishdn_ua
 }
 
 test shdn_no_clock_cycle_fails {
     set d [scratch sh2]
-    write_record [file join $d shdn.dat] 30 0.01 {ivin ivddl clk} {apply {{t} {list 1e-7 1e-7 1.8}}}
+    write_record [file join $d shdn.dat] 30 0.01 {ivin ivddl clk vddl} {apply {{t} {list 1e-7 1e-7 1.8 1.8}}}
     post_fails shdn $d {*clk*}
 }
 
@@ -737,11 +768,38 @@ test pgcmp_missing_crossings_fail {
     set d [scratch pc3]
     gen_pgcmp $d 1.71 1.59
     post_fails pgcmp $d {*never falls*}
-    write_record [file join $d pgcmp.dat] 200 0.01 {vout pgc} {apply {{t} {list 1.7 0.0}}}
-    post_fails pgcmp $d {*pgc never goes high*}
+    write_record [file join $d pgcmp.dat] 200 0.01 {vout pgc vddl} {apply {{t} {list 1.7 0.0 1.8}}}
+    post_fails pgcmp $d {*pgc never rises*}
+}
+
+test pgcmp_dead_comparator_fails {
+    # pgc never above 0.2 V: half of its own top would read 1.71 V and 30 mV
+    set d [scratch pc4]
+    copy_case pgcmp_dead_pgc.dat $d pgcmp.dat
+    post_fails pgcmp $d {*pgc never rises*}
+}
+
+test pgcmp_half_swing_fails {
+    # pgc crosses half of vddl but stops at 1.2 V of 1.8
+    set d [scratch pc5]
+    copy_case pgcmp_half_swing.dat $d pgcmp.dat
+    post_fails pgcmp $d {*pgc goes high*under 0.9 of vddl*}
+}
+
+test pgcmp_unsteady_rail_fails {
+    set d [scratch pc6]
+    write_record [file join $d pgcmp.dat] 200 0.01 {vout pgc vddl} \
+        {apply {{t} {list [expr {1.6 + 0.001 * $t}] [logic $t 50 150] [expr {1.0 + 0.004 * $t}]}}}
+    post_fails pgcmp $d {*vddl is not steady*}
 }
 
 # boost_bias
+
+test boost_bias_gate2_missing_fails {
+    set d [scratch bb3]
+    copy_case boost_bias_no_gate2.dat $d boost_bias.dat
+    post_fails boost_bias $d {*column 'gate2' missing*}
+}
 
 test boost_bias_largest_shift_either_order {
     set d [scratch bb1]
@@ -752,16 +810,16 @@ test boost_bias_largest_shift_either_order {
         near [dict get $f idc_vg_ua] 0.0025 1e-12 idc_vg_ua
         near [dict get $f idc_vg_signed_ua] -0.0025 1e-12 idc_vg_signed_ua
     }
-    gen_boost $d {gate1 rep1 idc_vg} {0.5 0.505 1e-8}
+    gen_boost $d {gate1 rep1 gate2 rep2 idc_vg} {0.5 0.505 0.7 0.701 1e-8}
     set f [figs [meas::boost_bias $d]]
-    near [dict get $f shift_mv] 5 1e-6 "shift_mv, one gate, negative"
+    near [dict get $f shift_mv] 5 1e-6 "shift_mv, gate1 negative"
     near [dict get $f idc_vg_signed_ua] 0.01 1e-12 idc_vg_signed_ua
     post_prints boost_bias $d {shift_mv idc_vg_ua idc_vg_signed_ua}
 }
 
 test boost_bias_two_rows_fail {
     set d [scratch bb2]
-    write_table [file join $d boost_bias.dat] {gate1 rep1 idc_vg} {{1 1 0} {1 1 0}}
+    write_table [file join $d boost_bias.dat] {gate1 rep1 gate2 rep2 idc_vg} {{1 1 1 1 0} {1 1 1 1 0}}
     post_fails boost_bias $d {*one operating point*}
     gen_boost $d {gate1 rep1 gate2 idc_vg} {1 1 1 0}
     post_fails boost_bias $d {*rep2*}
@@ -796,11 +854,18 @@ test recover_known_times_and_levels {
     post_prints recover $d {t_pg_back_us vout_end_v vout_peak_after_v}
 }
 
-test recover_pg_never_drops_reads_zero {
-    # the pass carries the overload and pg stays high: back at once
+test recover_pg_never_drops_fails {
+    # the overload is past the current limit: a pg that stays high is a failure
     set d [scratch rc3]
     gen_recover $d 0 Inf
-    near [dict get [figs [meas::recover $d]] t_pg_back_us] 0 1e-12 t_pg_back_us
+    post_fails recover $d {*pg never falls*}
+}
+
+test recover_pg_stuck_low_fails {
+    # pg at 2 uV throughout: its own top would call it back at once
+    set d [scratch rc5]
+    copy_case recover_pg_stuck_low.dat $d recover.dat
+    post_fails recover $d {*pg does not rise*}
 }
 
 test recover_pg_drops_after_the_overload_end {
@@ -825,20 +890,24 @@ test pgstay_known_peak {
 
 # broken records, every bench
 
-# holdhigh.dat: pg rises at 2 us; pg falls at pgoff (us, Inf: never), boost_en at
-# boff; vout 1.8 V with a 1.95 V spike at 3 us (after pg's rise) and a 2.5 V one at
-# 1 us (before it, not counted).
-proc gen_holdhigh {dir pgoff boff} {
-    write_record [file join $dir holdhigh.dat] 10 0.01 {vout pg boost_en} \
-        [list holdhigh_point $pgoff $boff]
+# holdhigh.dat, 0-10 us: pg rises at 2 us and falls at pgoff (us, Inf: never),
+# boost_en rises at 1.5 us and falls at boff; boost_en also dips from bdip to
+# bdip + 0.2 us (Inf: never); iload steps 0.5 -> 5 mA at 2.5 us and back at
+# 5 us; vout 1.8 V with a 1.95 V spike at 3 us (after the first step) and a
+# 2.5 V one at 1 us (before it, not counted). vddl 1.8 V.
+proc gen_holdhigh {dir pgoff boff {bdip Inf} {pgon 2.0}} {
+    write_record [file join $dir holdhigh.dat] 10 0.01 {vout pg boost_en iload vddl} \
+        [list holdhigh_point $pgoff $boff $bdip $pgon]
 }
-proc holdhigh_point {pgoff boff t} {
+proc holdhigh_point {pgoff boff bdip pgon t} {
     set v 1.8
     if {abs($t - 3.0) < 0.005} { set v 1.95 }
     if {abs($t - 1.0) < 0.005} { set v 2.5 }
-    list $v [logic $t 2.0 $pgoff] [logic $t 1.5 $boff]
+    set b [logic $t 1.5 $boff]
+    if {$bdip < Inf} { set b [expr {min($b, 1.8 - [logic $t $bdip [expr {$bdip + 0.2}]])}] }
+    list $v [logic $t $pgon $pgoff] $b \
+        [expr {$t < 4 ? [ramp $t 2.5 0.2 0.5e-3 5e-3] : [ramp $t 5.0 0.2 5e-3 0.5e-3]}] 1.8
 }
-
 
 test holdhigh_no_drop {
     set d [scratch hh1]
@@ -846,7 +915,7 @@ test holdhigh_no_drop {
     set f [figs [meas::holdhigh $d]]
     same [dict get $f pg_drops] 0 pg_drops
     same [dict get $f boost_drops] 0 boost_drops
-    near [dict get $f vout_max_after_v] 1.95 1e-9 "vout_max_after_v (the spike before pg is not counted)"
+    near [dict get $f vout_max_after_v] 1.95 1e-9 "vout_max_after_v (the spike before the step is not counted)"
     post_prints holdhigh $d {pg_drops boost_drops vout_max_after_v}
 }
 
@@ -864,17 +933,27 @@ test holdhigh_drops_counted_apart {
     same [dict get $f boost_drops] 1 "boost_drops (boost_en falls at 6 us)"
 }
 
-test holdhigh_fall_before_pg_not_counted {
-    # boost_en falls at 1.8 us, before pg rises at 2 us: not a drop after power-good
+test holdhigh_dip_before_the_first_step_not_counted {
+    # boost_en dips at 1.8-2.0 us, before the first step at 2.5 us
     set d [scratch hh4]
-    gen_holdhigh $d Inf 1.8
+    gen_holdhigh $d Inf Inf 1.8
     same [dict get [figs [meas::holdhigh $d]] boost_drops] 0 boost_drops
+    gen_holdhigh $d Inf Inf 3.5
+    same [dict get [figs [meas::holdhigh $d]] boost_drops] 1 "boost_drops (dip at 3.5 us)"
 }
 
 test holdhigh_pg_never_rises_fails {
     set d [scratch hh5]
-    write_record [file join $d holdhigh.dat] 5 0.01 {vout pg boost_en} {apply {t {list 1.8 0.0 0.0}}}
-    fails {meas::holdhigh $d} {*}
+    write_record [file join $d holdhigh.dat] 5 0.01 {vout pg boost_en iload vddl} \
+        {apply {t {list 1.8 0.0 0.0 [ramp $t 2.5 0.2 0.5e-3 5e-3] 1.8}}}
+    post_fails holdhigh $d {*pg is not high before the first load step*}
+}
+
+test holdhigh_pg_after_the_first_step_fails {
+    # pg rises at 3 us, after the first step at 2.5 us: that step would go unjudged
+    set d [scratch hh6]
+    copy_case holdhigh_pg_late.dat $d holdhigh.dat
+    post_fails holdhigh $d {*pg is not high before the first load step*}
 }
 
 # bench -> {generator, file to delete, file and column to drop, file to garble}
@@ -882,14 +961,14 @@ set broken {
     loadstep   {{gen_loadstep $d 0.123 0.077 0.3 0.15} loadstep.dat {loadstep.dat iload} loadstep.dat}
     loop       {{gen_loop_ok $d} loop_held.dat {loop_act.dat it2_im} loop_held.dat}
     psrr       {{gen_psrr $d} psrr.dat {psrr.dat vg_im} psrr.dat}
-    system     {{gen_system $d} system.dat {system.dat boost_en} system.dat}
+    system     {{gen_system $d} system.dat {system.dat vddl} system.dat}
     shdn       {{gen_shdn $d} shdn.dat {shdn.dat ivddl} shdn.dat}
-    pgcmp      {{gen_pgcmp $d 1.71 1.69} pgcmp.dat {pgcmp.dat pgc} pgcmp.dat}
-    boost_bias {{gen_boost $d {gate1 rep1 idc_vg} {1 1.01 1e-9}} boost_bias.dat {boost_bias.dat rep1} boost_bias.dat}
+    pgcmp      {{gen_pgcmp $d 1.71 1.69} pgcmp.dat {pgcmp.dat vddl} pgcmp.dat}
+    boost_bias {{gen_boost $d {gate1 rep1 gate2 rep2 idc_vg} {1 1.01 1 1 1e-9}} boost_bias.dat {boost_bias.dat rep2} boost_bias.dat}
     run_vmax   {{gen_run_vmax $d} run_vmax.dat {run_vmax.dat vout} run_vmax.dat}
-    recover    {{gen_recover $d} recover.dat {recover.dat pg} recover.dat}
+    recover    {{gen_recover $d} recover.dat {recover.dat boost_en} recover.dat}
     pgstay     {{gen_pgstay $d} pgstay.dat {pgstay.dat pg} pgstay.dat}
-    holdhigh   {{gen_holdhigh $d Inf Inf} holdhigh.dat {holdhigh.dat boost_en} holdhigh.dat}
+    holdhigh   {{gen_holdhigh $d Inf Inf} holdhigh.dat {holdhigh.dat iload} holdhigh.dat}
 }
 proc gen_loop_ok {d} {
     set fs [logf 10 1e9 40]
@@ -897,7 +976,7 @@ proc gen_loop_ok {d} {
     write_loop [file join $d loop_held.dat] $fs [poles_T $fs 1000 {1e3 1.5e6 20e6}]
 }
 
-foreach {bench spec} $broken {
+proc broken_record_tests {bench spec} {
     lassign $spec gen missing dropped garbled
     test ${bench}_missing_file_fails [string map [list @B $bench @G $gen @M $missing] {
         set d [scratch @B-missing]
@@ -918,6 +997,7 @@ foreach {bench spec} $broken {
         post_fails @B $d {*@F*not a finite number*}
     }]
 }
+foreach {bench spec} $broken { broken_record_tests $bench $spec }
 
 test post_rejects_unknown_bench_and_missing_folder {
     post_fails nosuch $::base {*unknown bench*}
@@ -925,13 +1005,16 @@ test post_rejects_unknown_bench_and_missing_folder {
 }
 
 
-# short.dat, 0-40 us: sw high 5-15 us (release at 15 us); vout 1.8 V, 0.05 V
-# in the short, after the release a ramp to peak (V) at 16 us and a linear fall
-# to 1.8 V at tdown (us); pg high from tpg (us) on.
-proc gen_short {dir peak tdown tpg {swfall 15.0}} {
-    write_record [file join $dir short.dat] 40 0.01 {vout pg sw} [list short_point $peak $tdown $tpg $swfall]
+# short.dat, 0-40 us: sw (3 V) high 5-15 us (release at 15 us); vout 1.8 V,
+# 0.05 V in the short, after the release a ramp to peak (V) at 16 us and a
+# linear fall to 1.8 V at tdown (us); pg high from 1 us, low from pgdrop (us,
+# Inf: never) to tpg; boost_en the same with bdrop and tboost. vddl 1.8 V.
+proc gen_short {dir peak tdown tpg {swfall 15.0} {pgdrop 6.0} {tboost ""} {bdrop 6.0}} {
+    if {$tboost eq ""} { set tboost $tpg }
+    write_record [file join $dir short.dat] 40 0.01 {vout pg boost_en sw vddl} \
+        [list short_point $peak $tdown $tpg $swfall $pgdrop $tboost $bdrop]
 }
-proc short_point {peak tdown tpg swfall t} {
+proc short_point {peak tdown tpg swfall pgdrop tboost bdrop t} {
     if {$t < 5.0} {
         set vout 1.8
     } elseif {$t < 15.0} {
@@ -941,7 +1024,9 @@ proc short_point {peak tdown tpg swfall t} {
     } else {
         set vout [ramp $t 16.0 [expr {$tdown - 16.0}] $peak 1.8]
     }
-    list $vout [logic $t $tpg] [logic $t 5.0 $swfall]
+    set pg [expr {$t < $pgdrop + 0.5 ? [logic $t 1.0 $pgdrop] : [logic $t $tpg]}]
+    set ben [expr {$t < $bdrop + 0.5 ? [logic $t 1.0 $bdrop] : [logic $t $tboost]}]
+    list $vout $pg $ben [expr {3.0 * [logic $t 5.0 $swfall] / 1.8}] 1.8
 }
 
 test short_known_return_time {
@@ -951,7 +1036,9 @@ test short_known_return_time {
     set f [figs [meas::short $d]]
     near [dict get $f t_back_us] [expr {26.0 - 10.0 * 0.054 - 15.0}] 1e-6 t_back_us
     near [dict get $f pg_out_us] 0 1e-12 pg_out_us
-    post_prints short $d {t_back_us pg_out_us}
+    near [dict get $f boost_out_us] 0 1e-12 boost_out_us
+    near [dict get $f vout_peak_after_v] 2.8 1e-9 vout_peak_after_v
+    post_prints short $d {t_back_us pg_out_us boost_out_us vout_peak_after_v}
 }
 
 test short_undershoot_side_reads_the_low_edge {
@@ -962,19 +1049,31 @@ test short_undershoot_side_reads_the_low_edge {
     near [dict get [figs [meas::short $d]] t_back_us] [expr {26.0 - 10.0 * 0.054 / 0.3 - 15.0}] 1e-6 t_back_us
 }
 
-test short_pg_high_out_of_window {
-    # pg rises at 20 us while vout is still above 1.854 V until 25.46 us
+test short_pg_and_boost_high_out_of_window {
+    # pg back at 20 us, boost_en at 22 us, while vout is above 1.854 V until 25.46 us
     set d [scratch sh3]
-    gen_short $d 2.8 26.0 20.0
-    near [dict get [figs [meas::short $d]] pg_out_us] [expr {26.0 - 0.54 - 20.0}] 0.02 pg_out_us
+    gen_short $d 2.8 26.0 20.0 15.0 6.0 22.0
+    set f [figs [meas::short $d]]
+    near [dict get $f pg_out_us] [expr {26.0 - 0.54 - 20.0}] 0.02 pg_out_us
+    near [dict get $f boost_out_us] [expr {26.0 - 0.54 - 22.0}] 0.02 boost_out_us
 }
 
-test short_pg_before_release_not_counted {
-    # pg high from 1 us, through the short: only the time after the release counts,
+test short_pg_never_dropping_counts_from_the_release {
+    # pg and boost_en high throughout: only the time after the release counts,
     # less the 0.108 / 2.75 us that the rising ramp spends inside the window
     set d [scratch sh4]
-    gen_short $d 2.8 26.0 1.0
-    near [dict get [figs [meas::short $d]] pg_out_us] [expr {26.0 - 0.54 - 15.0 - 0.108 / 2.75}] 0.02 pg_out_us
+    gen_short $d 2.8 26.0 1.0 15.0 Inf 1.0 Inf
+    set f [figs [meas::short $d]]
+    set want [expr {26.0 - 0.54 - 15.0 - 0.108 / 2.75}]
+    near [dict get $f pg_out_us] $want 0.02 pg_out_us
+    near [dict get $f boost_out_us] $want 0.02 boost_out_us
+}
+
+test short_pg_low_at_the_short_fails {
+    # a short applied before power-good does not judge a regulating macro
+    set d [scratch sh8]
+    gen_short $d 2.8 26.0 30.0 15.0 4.0
+    post_fails short $d {*pg is low when the short is applied*}
 }
 
 test short_not_back_fails {
@@ -989,11 +1088,16 @@ test short_no_release_fails {
     post_fails short $d {*sw has*}
 }
 
-test short_missing_column_fails {
+test short_dead_pg_fails {
+    # pg at 0.6 V when high: under 0.9 of vddl
     set d [scratch sh7]
-    write_record [file join $d short.dat] 10 0.01 {vout pg} {apply {{t} {list 1.8 1.8}}}
-    post_fails short $d {*sw*}
+    write_record [file join $d short.dat] 40 0.01 {vout pg boost_en sw vddl} \
+        {apply {{t} {list 1.8 [expr {0.3 + 1.2 * [logic $t 1.0] / 1.8}] [logic $t 1.0] \
+                         [expr {3.0 * [logic $t 5.0 15.0] / 1.8}] 1.8}}}
+    post_fails short $d {*pg*vddl*}
 }
+
+broken_record_tests short {{gen_short $d 2.8 26.0 30.0} short.dat {short.dat boost_en} short.dat}
 
 test cleanup_scratch {
     file delete -force $::base

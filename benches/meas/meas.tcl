@@ -211,11 +211,56 @@ proc meas::cycle_mean {t v clk thr} {
     return [meas::window_mean $t $v [lindex $edges 0] [lindex $edges end]]
 }
 
-# Half of the largest value of a logic signal: its switching threshold.
-proc meas::logic_threshold {v name} {
-    set top [tcl::mathfunc::max {*}$v]
-    if {$top <= 0} { error "$name never goes high: no logic threshold" }
-    return [expr {0.5 * $top}]
+# Every column a deck writes must be there: fails naming the first one missing.
+proc meas::need {tab names} {
+    foreach name $names { meas::col $tab $name }
+}
+
+# The logic rail of a record: the mean of its vddl column. Fails unless it is
+# positive and steady (within 2% of its mean), as a supply is.
+proc meas::vddl {tab} {
+    set v [meas::col $tab vddl]
+    set lo [tcl::mathfunc::min {*}$v]
+    set hi [tcl::mathfunc::max {*}$v]
+    set mean [expr {0.5 * ($hi + $lo)}]
+    if {!($lo > 0)} { error "[dict get $tab file]: vddl is not positive ($lo V)" }
+    if {$hi - $lo > 0.02 * $mean} {
+        error "[dict get $tab file]: vddl is not steady ($lo .. $hi V)"
+    }
+    return $mean
+}
+
+# A logic signal judged against the rail vddl: the record splits where v
+# crosses half of vddl; each part above must reach 0.9 vddl and each part below
+# must reach 0.1 vddl, or the signal does not swing and nothing is read from it.
+# Returns {rises falls}, the crossings of half of vddl.
+proc meas::logic {t v vddl name} {
+    set half [expr {0.5 * $vddl}]
+    set rises [meas::crossings $t $v $half rise]
+    set falls [meas::crossings $t $v $half fall]
+    set cuts [lsort -real [concat $rises $falls]]
+    set t0 [lindex $t 0]
+    foreach tc [concat $cuts [list [lindex $t end]]] {
+        if {$tc > $t0} {
+            lassign [meas::segment $t $v $t0 $tc] ts vs
+            set mid [meas::value_at $t $v [expr {0.5 * ($t0 + $tc)}]]
+            if {$mid > $half} {
+                set top [tcl::mathfunc::max {*}$vs]
+                if {$top < 0.9 * $vddl} {
+                    error "$name goes high at [format %.4g $t0] s but reaches only\
+                           [format %.3g $top] V, under 0.9 of vddl ([format %.3g $vddl] V)"
+                }
+            } else {
+                set bot [tcl::mathfunc::min {*}$vs]
+                if {$bot > 0.1 * $vddl} {
+                    error "$name goes low at [format %.4g $t0] s but falls only to\
+                           [format %.3g $bot] V, over 0.1 of vddl ([format %.3g $vddl] V)"
+                }
+            }
+        }
+        set t0 $tc
+    }
+    return [list $rises $falls]
 }
 
 # load step
@@ -506,73 +551,96 @@ proc meas::count_edges {t clk thr tfrom tto} {
     return $n
 }
 
-# system.dat (time, vout, en, pg, pgc, boost_en, clk, ivin, ivddl, iload):
-# logic threshold = half of max(en); every event is the first rise after en's.
+# system.dat (time, vout, en, pg, pgc, boost_en, clk, ivin, ivddl, iload, vddl):
+# logic levels judged against vddl (meas::logic); every event is the first rise
+# after en's.
 #  t_pg_us     = pg's rise - en's rise;
 #  vout_peak_v = max vout from en's rise to the end;
 #  vout_v      = mean vout over the last 2 us;
-#  iq_ua       = mean of ivin + ivddl - iload over whole clock cycles in the
-#                last 10 us;
+#  iq_ua       = |mean of ivin - iload| + |mean of ivddl|, each over whole clock
+#                cycles in the last 10 us: each rail on its own, so that currents
+#                of opposite sign cannot cancel;
 #  pg_edge     = rising clk edges after pgc's rise, up to pg's rise (inclusive);
 #  boost_edge  = the same, up to boost_en's rise.
 proc meas::system {dir} {
     set tab [meas::load $dir system.dat]
+    meas::need $tab {vout en pg pgc boost_en clk ivin ivddl iload vddl}
     set t [meas::check_scale $tab time]
     set vout [meas::col $tab vout]
-    set en [meas::col $tab en]
+    set vddl [meas::vddl $tab]
+    set thr [expr {0.5 * $vddl}]
     set clk [meas::col $tab clk]
-    set thr [meas::logic_threshold $en en]
-    set ten [meas::first_crossing $t $en $thr rise]
-    if {$ten eq ""} { error "system.dat: en never rises" }
+    meas::logic $t $clk $vddl clk
+    lassign [meas::logic $t [meas::col $tab en] $vddl en] rises
+    if {[llength $rises] == 0} { error "system.dat: en never rises" }
+    set ten [lindex $rises 0]
     foreach name {pg pgc boost_en} {
-        set tr($name) [meas::first_crossing $t [meas::col $tab $name] $thr rise $ten]
+        lassign [meas::logic $t [meas::col $tab $name] $vddl $name] rises
+        set tr($name) ""
+        foreach x $rises { if {$x > $ten} { set tr($name) $x; break } }
         if {$tr($name) eq ""} { error "system.dat: $name never rises after en" }
     }
     foreach name {pg boost_en} {
         if {$tr($name) < $tr(pgc)} { error "system.dat: $name rises before pgc" }
     }
     set tend [lindex $t end]
-    set iq [meas::vsum +1 [meas::col $tab ivin] +1 [meas::col $tab ivddl] -1 [meas::col $tab iload]]
+    set ivin [meas::vsum +1 [meas::col $tab ivin] -1 [meas::col $tab iload]]
+    set iq [expr {abs([meas::cycle_mean $t $ivin $clk $thr])
+                  + abs([meas::cycle_mean $t [meas::col $tab ivddl] $clk $thr])}]
     return [list t_pg_us [expr {1e6 * ($tr(pg) - $ten)}] \
                 vout_peak_v [meas::window_max $t $vout $ten $tend] \
                 vout_v [meas::window_mean $t $vout [expr {$tend - 2e-6}] $tend] \
-                iq_ua [expr {1e6 * [meas::cycle_mean $t $iq $clk $thr]}] \
+                iq_ua [expr {1e6 * $iq}] \
                 pg_edge [meas::count_edges $t $clk $thr $tr(pgc) $tr(pg)] \
                 boost_edge [meas::count_edges $t $clk $thr $tr(pgc) $tr(boost_en)]]
 }
 
-# shdn.dat (time, ivin, ivddl, clk), shut down:
-#  ishdn_ua = |mean of ivin + ivddl| over whole clock cycles in the last 10 us
-#             (clk threshold: half of max(clk)).
+# shdn.dat (time, ivin, ivddl, clk, vddl), shut down, clock running (judged
+# against vddl):
+#  ishdn_vin_ua, ishdn_vddl_ua = |mean| of each pin's current over whole clock
+#                                cycles in the last 10 us;
+#  ishdn_ua = their sum: each rail on its own, never |ivin + ivddl|.
 proc meas::shdn {dir} {
     set tab [meas::load $dir shdn.dat]
+    meas::need $tab {ivin ivddl clk vddl}
     set t [meas::check_scale $tab time]
     set clk [meas::col $tab clk]
-    set i [meas::vsum +1 [meas::col $tab ivin] +1 [meas::col $tab ivddl]]
-    set mean [meas::cycle_mean $t $i $clk [meas::logic_threshold $clk clk]]
-    return [list ishdn_ua [expr {1e6 * abs($mean)}]]
+    set vddl [meas::vddl $tab]
+    meas::logic $t $clk $vddl clk
+    set thr [expr {0.5 * $vddl}]
+    set ivin [expr {1e6 * abs([meas::cycle_mean $t [meas::col $tab ivin] $clk $thr])}]
+    set ivddl [expr {1e6 * abs([meas::cycle_mean $t [meas::col $tab ivddl] $clk $thr])}]
+    return [list ishdn_ua [expr {$ivin + $ivddl}] ishdn_vin_ua $ivin ishdn_vddl_ua $ivddl]
 }
 
-# pgcmp.dat (time, vout, pgc), vout ramped up then down:
-#  rise_v = vout where pgc first crosses half its max upward;
+# pgcmp.dat (time, vout, pgc, vddl), vout ramped up then down; pgc judged
+# against vddl (meas::logic): low, one rise, high, one fall, low.
+#  rise_v = vout where pgc crosses half of vddl upward;
 #  fall_v = vout where pgc next crosses it downward;
 #  hyst_mv = 1000 (rise_v - fall_v).
 proc meas::pgcmp {dir} {
     set tab [meas::load $dir pgcmp.dat]
+    meas::need $tab {vout pgc vddl}
     set t [meas::check_scale $tab time]
     set vout [meas::col $tab vout]
     set pgc [meas::col $tab pgc]
-    set thr [meas::logic_threshold $pgc pgc]
-    set tr [meas::first_crossing $t $pgc $thr rise]
-    if {$tr eq ""} { error "pgcmp.dat: pgc never rises" }
-    set tf [meas::first_crossing $t $pgc $thr fall $tr]
+    lassign [meas::logic $t $pgc [meas::vddl $tab] pgc] rises falls
+    if {[llength $rises] == 0} { error "pgcmp.dat: pgc never rises" }
+    set tr [lindex $rises 0]
+    set tf ""
+    foreach x $falls { if {$x > $tr} { set tf $x; break } }
     if {$tf eq ""} { error "pgcmp.dat: pgc never falls after its rise" }
+    if {[llength $rises] != 1 || [llength $falls] != 1} {
+        error "pgcmp.dat: pgc rises [llength $rises] and falls [llength $falls] times,\
+               once each expected"
+    }
     set rise [meas::value_at $t $vout $tr]
     set fall [meas::value_at $t $vout $tf]
     return [list rise_v $rise fall_v $fall hyst_mv [expr {1e3 * ($rise - $fall)}]]
 }
 
-# boost_bias.dat, one operating point: gate1 rep1 [gate2 rep2 ...] idc_vg.
+# boost_bias.dat, one operating point: gate1 rep1 gate2 rep2 idc_vg (the
+# class-AB stage's two gates, n then p, each with its replica; all required).
 #  shift_mv = 1000 max_k |gate_k - rep_k| (the largest magnitude, either sign);
 #  idc_vg_ua = 1e6 |idc_vg|, idc_vg_signed_ua = 1e6 idc_vg (net DC current the
 #  boost puts into vg).
@@ -581,9 +649,9 @@ proc meas::boost_bias {dir} {
     if {[dict get $tab rows] != 1} {
         error "boost_bias.dat: [dict get $tab rows] rows, one operating point expected"
     }
-    meas::col $tab gate1
+    meas::need $tab {gate1 rep1 gate2 rep2 idc_vg}
     set shift 0.0
-    for {set k 1} {[dict exists $tab cols gate$k]} {incr k} {
+    foreach k {1 2} {
         set d [expr {[lindex [meas::col $tab gate$k] 0] - [lindex [meas::col $tab rep$k] 0]}]
         set shift [expr {max($shift, abs($d))}]
     }
@@ -607,21 +675,24 @@ proc meas::run_vmax {dir} {
     return [list vout_max_v [tcl::mathfunc::max {*}[meas::col $tab vout]]]
 }
 
-# recover.dat (time, vout, pg, iload): an overload (20 mA) ends, load 0.5 mA.
-# Overload end = start of iload's one falling edge (iload 10% of its swing below
-# its high level); pg threshold = half of max(pg).
-#  t_pg_back_us      = time from the overload end until pg is high for the rest
-#                      of the record: 0 if pg stays high from the overload end on,
-#                      else pg's last rise - overload end. Fails if pg is low at
-#                      the end of the record (it does not come back);
+# recover.dat (time, vout, pg, iload, pgc, boost_en, vddl): an overload (past
+# the current limit at every corner) ends, load 0.5 mA. Overload end = start of
+# iload's one falling edge (iload 10% of its swing below its high level); pg is
+# judged against vddl (meas::logic). The overload must take pg down: a pg that
+# never falls, or never comes back, fails.
+#  t_pg_back_us      = pg's last rise - overload end (0 if that rise comes
+#                      before the end, pg having dropped and come back within
+#                      the overload);
 #  vout_end_v        = mean vout over the last 2 us;
 #  vout_peak_after_v = max vout from the overload end to the end.
 proc meas::recover {dir} {
     set tab [meas::load $dir recover.dat]
+    meas::need $tab {vout pg iload pgc boost_en vddl}
     set t [meas::check_scale $tab time]
     set vout [meas::col $tab vout]
     set pg [meas::col $tab pg]
     set iload [meas::col $tab iload]
+    set vddl [meas::vddl $tab]
     set lo [tcl::mathfunc::min {*}$iload]
     set hi [tcl::mathfunc::max {*}$iload]
     if {$hi <= $lo} { error "recover.dat: iload has no step" }
@@ -631,12 +702,15 @@ proc meas::recover {dir} {
     }
     set tend [lindex $t end]
     set tf [lindex $falls 0]
-    set thr [meas::logic_threshold $pg pg]
-    if {[lindex $pg end] < $thr} {
+    lassign [meas::logic $t $pg $vddl pg] prises pfalls
+    if {[lindex $pg end] < 0.5 * $vddl} {
         error "recover.dat: pg does not rise after the overload (low at the end of the record)"
     }
+    if {[llength $pfalls] == 0} {
+        error "recover.dat: pg never falls: the overload did not take it down"
+    }
     set tback 0.0
-    foreach x [meas::crossings $t $pg $thr rise] { if {$x > $tf} { set tback [expr {$x - $tf}] } }
+    foreach x $prises { if {$x > $tf} { set tback [expr {$x - $tf}] } }
     return [list t_pg_back_us [expr {1e6 * $tback}] \
                 vout_end_v [meas::window_mean $t $vout [expr {$tend - 2e-6}] $tend] \
                 vout_peak_after_v [meas::window_max $t $vout $tf $tend]]
@@ -662,27 +736,9 @@ proc meas::back_in_band {t v t0 lo hi} {
     return [expr {$t0k + ($t1k - $t0k) * ($edge - $v0k) / ($v1k - $v0k) - $t0}]
 }
 
-# short.dat (time, vout, pg, sw): vout shorted to ground while sw is high (one
-# pulse; threshold half of max(sw)), the release is sw's fall. Window 1.746-1.854 V.
-#  t_back_us  = time from the release until vout is within the window for the
-#               rest of the record (fails if it is not back at the end);
-#  pg_out_us  = time after the release with pg high (half of max(pg)) while
-#               vout is outside the window, taken at each interval's midpoint.
-proc meas::short {dir {lo 1.746} {hi 1.854}} {
-    set tab [meas::load $dir short.dat]
-    set t [meas::check_scale $tab time]
-    set vout [meas::col $tab vout]
-    set pg [meas::col $tab pg]
-    set sw [meas::col $tab sw]
-    set thr [meas::logic_threshold $sw sw]
-    set rises [meas::crossings $t $sw $thr rise]
-    set falls [meas::crossings $t $sw $thr fall]
-    if {[llength $rises] != 1 || [llength $falls] != 1 || [lindex $falls 0] <= [lindex $rises 0]} {
-        error "short.dat: sw has [llength $rises] rise(s) and [llength $falls] fall(s),\
-               need one pulse"
-    }
-    set trel [lindex $falls 0]
-    set pthr [meas::logic_threshold $pg pg]
+# Time after trel during which the logic signal v is above half of vddl while
+# vout is outside [lo, hi], taken at each sample interval's midpoint.
+proc meas::high_out_of_band {t vout v vddl trel lo hi} {
     set out 0.0
     for {set i 1} {$i < [llength $t]} {incr i} {
         set ta [lindex $t [expr {$i - 1}]]
@@ -691,12 +747,51 @@ proc meas::short {dir {lo 1.746} {hi 1.854}} {
         set ta [expr {max($ta, $trel)}]
         set tm [expr {0.5 * ($ta + $tb)}]
         set vm [meas::value_at $t $vout $tm]
-        if {[meas::value_at $t $pg $tm] > $pthr && ($vm < $lo || $vm > $hi)} {
+        if {[meas::value_at $t $v $tm] > 0.5 * $vddl && ($vm < $lo || $vm > $hi)} {
             set out [expr {$out + $tb - $ta}]
         }
     }
+    return $out
+}
+
+# short.dat (time, vout, pg, boost_en, sw, vddl): vout shorted to ground while
+# sw is high (one pulse from the bench's switch, half of its top), the release
+# is sw's fall; pg and boost_en judged against vddl. Window 1.746-1.854 V.
+# pg must be high before the short (the short is applied to a regulating macro).
+#  t_back_us         = time from the release until vout is within the window for
+#                      the rest of the record (fails if it is not back at the end);
+#  pg_out_us         = time after the release with pg high while vout is outside
+#                      the window;
+#  boost_out_us      = the same for boost_en;
+#  vout_peak_after_v = max vout from the release to the end.
+proc meas::short {dir {lo 1.746} {hi 1.854}} {
+    set tab [meas::load $dir short.dat]
+    meas::need $tab {vout pg boost_en sw vddl}
+    set t [meas::check_scale $tab time]
+    set vout [meas::col $tab vout]
+    set pg [meas::col $tab pg]
+    set ben [meas::col $tab boost_en]
+    set sw [meas::col $tab sw]
+    set vddl [meas::vddl $tab]
+    set top [tcl::mathfunc::max {*}$sw]
+    if {!($top > 0)} { error "short.dat: sw never goes high" }
+    set rises [meas::crossings $t $sw [expr {0.5 * $top}] rise]
+    set falls [meas::crossings $t $sw [expr {0.5 * $top}] fall]
+    if {[llength $rises] != 1 || [llength $falls] != 1 || [lindex $falls 0] <= [lindex $rises 0]} {
+        error "short.dat: sw has [llength $rises] rise(s) and [llength $falls] fall(s),\
+               need one pulse"
+    }
+    set tsh [lindex $rises 0]
+    set trel [lindex $falls 0]
+    lassign [meas::logic $t $pg $vddl pg] pgr
+    meas::logic $t $ben $vddl boost_en
+    if {[meas::value_at $t $pg $tsh] < 0.5 * $vddl} {
+        error "short.dat: pg is low when the short is applied (the macro is not yet regulating)"
+    }
     return [list t_back_us [expr {1e6 * [meas::back_in_band $t $vout $trel $lo $hi]}] \
-                pg_out_us [expr {1e6 * $out}]]
+                pg_out_us [expr {1e6 * [meas::high_out_of_band $t $vout $pg $vddl $trel $lo $hi]}] \
+                boost_out_us [expr {1e6 * [meas::high_out_of_band $t $vout $ben $vddl $trel $lo $hi]}] \
+                vout_peak_after_v [meas::window_max $t $vout $trel [lindex $t end]]]
 }
 
 # pgstay.dat (time, pg, vddl): pg_max_v = max pg over the record.
@@ -706,30 +801,38 @@ proc meas::pgstay {dir} {
     return [list pg_max_v [tcl::mathfunc::max {*}[meas::col $tab pg]]]
 }
 
-# How many times v falls through level after time t0.
-proc meas::falls_after {t v level t0} {
-    set n 0
-    foreach x [meas::crossings $t $v $level fall] { if {$x > $t0} { incr n } }
-    return $n
-}
-
-# holdhigh.dat (time, vout, pg, boost_en): load steps after power-good. From pg's
-# first rise (its half-maximum threshold) to the end of the record:
-#  pg_drops, boost_drops = how many times pg, boost_en fall through that threshold;
-#  vout_max_after_v     = largest vout.
-# Fails if pg never rises.
+# holdhigh.dat (time, vout, pg, boost_en, iload, vddl): legal load steps after
+# power-good; pg and boost_en judged against vddl. Both must be high before the
+# first load step (iload's first rise by 1% of its swing), so that every step
+# is judged. From that step to the end of the record:
+#  pg_drops, boost_drops = how many times pg, boost_en fall through half of vddl;
+#  vout_max_after_v      = largest vout.
 proc meas::holdhigh {dir} {
     set tab [meas::load $dir holdhigh.dat]
+    meas::need $tab {vout pg boost_en iload vddl}
     set t [meas::check_scale $tab time]
     set pg [meas::col $tab pg]
     set ben [meas::col $tab boost_en]
     set vout [meas::col $tab vout]
-    set thr [meas::logic_threshold $pg pg]
-    set ton [meas::first_crossing $t $pg $thr rise]
-    if {$ton eq ""} { error "holdhigh.dat: pg never rises" }
-    return [list pg_drops [meas::falls_after $t $pg $thr $ton] \
-                boost_drops [meas::falls_after $t $ben $thr $ton] \
-                vout_max_after_v [meas::window_max $t $vout $ton [lindex $t end]]]
+    set iload [meas::col $tab iload]
+    set vddl [meas::vddl $tab]
+    set lo [tcl::mathfunc::min {*}$iload]
+    set hi [tcl::mathfunc::max {*}$iload]
+    if {$hi <= $lo} { error "holdhigh.dat: iload has no step" }
+    set tstep [meas::first_crossing $t $iload [expr {$lo + 0.01 * ($hi - $lo)}] rise]
+    if {$tstep eq ""} { error "holdhigh.dat: iload never steps up" }
+    set n {}
+    foreach name {pg boost_en} v [list $pg $ben] {
+        lassign [meas::logic $t $v $vddl $name] rises falls
+        if {[meas::value_at $t $v $tstep] < 0.5 * $vddl} {
+            error "holdhigh.dat: $name is not high before the first load step"
+        }
+        set k 0
+        foreach x $falls { if {$x > $tstep} { incr k } }
+        lappend n $k
+    }
+    return [list pg_drops [lindex $n 0] boost_drops [lindex $n 1] \
+                vout_max_after_v [meas::window_max $t $vout $tstep [lindex $t end]]]
 }
 
 # noise
