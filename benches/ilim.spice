@@ -7,9 +7,16 @@ vrefs vref_s 0 1.2
 rref vref_s vref 10k
 iib 0 ib_s 2u
 rib ib_s ibias 10k
-* boost_en low: the sequencer drops it two cycles after pgc falls
-xdut vin 0 vout vout vddl vref ibias vddl vddl 0 pgc nepra_ana
+* boost_en as the sequencer drives it: high while pgc is high (vout above the window's
+* falling trip, 1.746 V included), low about 2 us after pgc falls (two synchronised
+* cycles), through 1 kOhm
+xdut vin 0 vout vout vddl vref ibias vddl vddl boost_en pgc nepra_ana
 cpgc pgc 0 5f
+bpgd pgd_s 0 v = v(pgc)
+rpgd pgd_s pgd 2k
+cpgd pgd 0 1n
+bben boost_s 0 v = v(vddl) * 0.5 * (1 + tanh(40 * (v(pgd) - 0.5 * v(vddl))))
+rben boost_s boost_en 1k
 vsense vout isink 0
 xload vout isink iref 0 nepra_load
 * load 1 mA, ramp to 40 mA and back
@@ -26,6 +33,9 @@ vgsw gsw 0 pwl(0 0 140u 0 140.1u 3.3 180u 3.3 180.1u 0)
 .control
 set num_threads=1
 tran 10n 200u 0 20n
+meas tran vout_pre_v find v(vout) at=9u
+meas tran vg_pre_v find v(xdut.vg) at=9u
+meas tran boost_pre_v find v(boost_en) at=9u
 meas tran ilim_a find i(vsense) when v(vout)=1.746 fall=1 td=10u
 let ilim_ma = ilim_a*1000
 meas tran ish_a avg i(vssh) from=160u to=180u

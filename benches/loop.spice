@@ -1,10 +1,15 @@
 NEPRA loop: loop gain by Tian's method at the pass drain, boost active and held
 * The probe sits between vpd (the pass drain, driver side) and vout (load side): Vt in
 * series, It into vout. Two AC runs per state; the boost is held by taking boost_en low
-* (its gates shorted to their replicas). Figures from benches/meas/post.tcl loop.
-.include cells/nepra_ana.spice
-.include $ROOT/benches/load.spice
-.param iload=5e-3
+* (its gates shorted to their replicas). Run by scripts/opstart.tcl loop: each .op starts
+* from the node voltages of benches/settle.spice (@NODESET@) and must need no transient
+* fallback; vout and vg are printed at the operating point of each state.
+.include @HEADER@
+.include @NETLIST@
+.include @ANA@
+.include @LOAD@
+.include @NODESET@
+@PARAMS@
 vvin vin 0 {vdd}
 vvddl vddl 0 {vddl}
 vboost boost_en 0 {vddl}
@@ -24,7 +29,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-* boost active: ac1 (voltage injection), ac2 (current injection)
+* boost active: op1, ac1 (voltage injection), ac2 (current injection)
+op
+let vout_op_v = v(vout)
+let vg_op_v = v(xdut.vg)
+print vout_op_v vg_op_v
 ac dec 20 10 1g
 alter vt ac=0
 alter it ac=1
@@ -42,8 +51,12 @@ let vb2_im = imag(v(vout))
 let it2_re = real(i(vt))
 let it2_im = imag(i(vt))
 wrdata loop_act.dat va1_re va1_im vb1_re vb1_im it1_re it1_im va2_re va2_im vb2_re vb2_im it2_re it2_im
-* boost held: ac3, ac4
+* boost held: op2, ac3, ac4
 alter vboost dc=0
+op
+let vout_held_op_v = v(vout)
+let vg_held_op_v = v(xdut.vg)
+print vout_held_op_v vg_held_op_v
 alter vt ac=1
 alter it ac=0
 ac dec 20 10 1g

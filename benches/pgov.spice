@@ -12,8 +12,12 @@ rib ib_s ibias 10k
 vramp vr 0 pwl(0 1.80 5u 1.80 10u 1.835 90u 1.875 95u 1.88 100u 1.88 105u 1.855 175u 1.82 180u 1.80
 + 190u 1.80 200u 1.88 210u 1.88 220u 1.80)
 rr vr vout 100
-vboost boost_en 0 pwl(0 0 182u 0 182.1u {vddl})
-xdut vin 0 vout vout vddl vref ibias vddl 0 boost_en pgc nepra_ana
+* enables through 1 kOhm with 5 ns edges
+vbias bias_s 0 {vddl}
+rbias bias_s bias_en 1k
+vboost boost_s 0 pwl(0 0 182u 0 182.005u {vddl})
+rboost boost_s boost_en 1k
+xdut vin 0 vout vout vddl vref ibias bias_en 0 boost_en pgc nepra_ana
 * sequencer flip-flop input
 cpgc pgc 0 5f
 .control

@@ -1,8 +1,13 @@
 NEPRA psrr: supply rejection at 5 mA, and how far vg follows vin
-* AC on vin; nepra_ana enabled, vpd tied to vout. Figures from benches/meas/post.tcl psrr.
-.include cells/nepra_ana.spice
-.include $ROOT/benches/load.spice
-.param iload=5e-3
+* AC on vin; nepra_ana enabled, vpd tied to vout. Run by scripts/opstart.tcl psrr: the .op
+* starts from the node voltages of benches/settle.spice (@NODESET@) and must need no
+* transient fallback.
+.include @HEADER@
+.include @NETLIST@
+.include @ANA@
+.include @LOAD@
+.include @NODESET@
+@PARAMS@
 vvin vin 0 dc {vdd} ac 1
 vvddl vddl 0 {vddl}
 vrefs vref_s 0 1.2
@@ -19,7 +24,8 @@ set num_threads=1
 * the operating point the ratio is taken at
 op
 let vout_op_v = v(vout)
-print vout_op_v
+let vg_op_v = v(xdut.vg)
+print vout_op_v vg_op_v
 ac dec 20 1k 100meg
 let vout_re = real(v(vout))
 let vout_im = imag(v(vout))

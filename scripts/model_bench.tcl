@@ -64,6 +64,7 @@ proc run_deck {name fields} {
     if {$rc || [regexp -line {^Error|^ERROR|[Ee]rror:|doAnalyses: |Timestep too small|simulation\(s\) aborted} $log line]} {
         fail "$name: ngspice failed ([expr {$rc ? [lindex [split $msg \n] 0] : $line}]); see $dir/$name.log"
     }
+    return $log
 }
 
 # the model's step bench, built in the run folder while the transistors run
@@ -110,7 +111,10 @@ if {[catch {
                         + [mfit::cap $r1 yl] + 150e-15}]
 
     # transistors: the same load step as benches/loadstep.spice
-    run_deck loadstep {}
+    set log [run_deck loadstep {}]
+    if {![regexp -line {^vout_pre_v\s*=\s*(\S+)} $log -> vpre] || ![meas::number $vpre]} {
+        error "loadstep: no vout_pre_v in its log"
+    }
     set utran [mfit::undershoot [file join $dir tran_step.dat]]
 } msg]} {
     catch {close $vl}
@@ -158,6 +162,7 @@ if {[catch {meas::err_pct $umodel $utran} err]} { fail $err }
 
 puts [format "undershoot_model_mv = %.6g" $umodel]
 puts [format "undershoot_tran_mv = %.6g" $utran]
+puts [format "vout_pre_v = %.6g" $vpre]
 puts [format "undershoot_err_pct = %.6g" $err]
 puts [format "gm_us = %.6g" [expr {1e6 * [dict get $ea gm]}]]
 puts [format "ro_mohm = %.6g" [expr {1e-6 * $ro}]]

@@ -1,0 +1,36 @@
+NEPRA settle: nepra_ana enabled from shutdown in the sequencer's order, for an operating point
+* The node voltages at the end (wrnodev) become the .nodeset of the deck that follows, so
+* that its .op is the regulating one and needs no transient fallback. @ANA@ is nepra_ana's
+* subcircuit alone, so that the netlist's extracted core is what runs.
+.include @HEADER@
+.include @NETLIST@
+.include @ANA@
+.include @LOAD@
+@PARAMS@
+vvin vin 0 {vdd}
+vvddl vddl 0 {vddl}
+vrefs vref_s 0 1.2
+rref vref_s vref 10k
+iib 0 ib_s 2u
+rib ib_s ibias 10k
+* enables through 1 kOhm with 5 ns edges; the boost released at 40 us with vout settled
+vbias bias_s 0 pwl(0 0 0.5u 0 0.505u {vddl})
+rbias bias_s bias_en 1k
+vpass pass_s 0 pwl(0 0 2u 0 2.005u {vddl})
+rpass pass_s pass_en 1k
+vboost boost_s 0 pwl(0 0 40u 0 40.005u {vddl})
+rboost boost_s boost_en 1k
+xdut vin 0 vout vout vddl vref ibias bias_en pass_en boost_en pgc nepra_ana
+cpgc pgc 0 5f
+vsense vout isink 0
+xload vout isink iref 0 nepra_load
+iref 0 iref {iload/10}
+.control
+set num_threads=1
+option klu method=gear
+tran 10n 60u 0 50n
+meas tran vout_settle_v find v(vout) at=60u
+meas tran vg_settle_v find v(xdut.vg) at=60u
+wrnodev settle.ic
+.endc
+.end
