@@ -134,6 +134,8 @@ proc main {bench} {
     return $figs
 }
 
+# run as a command; sourced by the tests for its procs
+if {[file normalize $argv0] ne [file normalize [info script]]} return
 if {[catch {main [lindex $argv 0]} figs]} { fail $figs }
 foreach {name value} $figs {
     if {[catch {expr {abs(double($value)) < Inf}} finite] || !$finite} {
