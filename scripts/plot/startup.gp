@@ -1,5 +1,5 @@
 # gnuplot -e "sys='RUN/system.dat'; out='doc/startup.png'" scripts/plot/startup.gp
-# columns: time, vout, en, pg, pgc, boost_en, clk, ivin, ivddl, iload (benches/system.spice)
+# columns: time, vout, en, pg, pgc, boost_en, clk, ivin, ivddl, iload, vddl (benches/system.spice)
 set terminal pngcairo size 720,460 font ",10"
 set output out
 set multiplot layout 2,1 margins 0.1,0.97,0.1,0.96 spacing 0,0.04
