@@ -29,6 +29,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
+* Newton on the boost's gigaohm gates needs more than the default 100 iterations at
+* ss, -40 C (else ngspice falls back to a transient op there)
+option itl1=2000
 * boost active: op1, ac1 (voltage injection), ac2 (current injection)
 op
 let vout_op_v = v(vout)

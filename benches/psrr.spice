@@ -21,6 +21,9 @@ xload vout isink iref 0 nepra_load
 iref 0 iref {iload/10}
 .control
 set num_threads=1
+* Newton on the boost's gigaohm gates needs more than the default 100 iterations at
+* ss, -40 C (else ngspice falls back to a transient op there)
+option itl1=2000
 * the operating point the ratio is taken at
 op
 let vout_op_v = v(vout)
