@@ -3,9 +3,14 @@ NEPRA dropout: vin - vout at 5 mA where vout has fallen 1% below its value at vi
 * behind 10 kOhm. vin is found by bisection between the 1% point itself and 3.0 V, one
 * operating point a step, to 0.3 mV (a DC sweep needs gmin stepping at every point,
 * ~5 s each).
-.include cells/nepra_ana.spice
-.include $ROOT/benches/load.spice
-.param iload=5e-3
+* Run by scripts/opstart.tcl dropout: the .op starts from the node voltages of
+* benches/settle.spice (@NODESET@) and must need no transient fallback.
+.include @HEADER@
+.include @NETLIST@
+.include @ANA@
+.include @LOAD@
+.include @NODESET@
+@PARAMS@
 vvin vin 0 {vdd}
 vvddl vddl 0 {vddl}
 vrefs vref_s 0 1.2
@@ -19,7 +24,14 @@ xload vout isink iref 0 nepra_load
 iref 0 iref {iload/10}
 .control
 set num_threads=1
+* Newton on the boost's gigaohm gates needs more than the default 100 iterations at
+* ss, -40 C (else ngspice falls back to a transient op there)
+option itl1=2000
 set numdgt=15
+op
+let vout_op_v = v(vout)
+let vg_op_v = v(xdut.vg)
+print vout_op_v vg_op_v
 alter vvin dc=3.0
 op
 * as uV from 1.8 V: a variable holds six digits

@@ -1,9 +1,14 @@
 NEPRA noise: output noise of nepra_ana, enabled, 10 Hz to 100 kHz at {iload}
 * bias_en, pass_en and boost_en at vddl, vpd tied to vout; vref and ibias behind
 * 10 kOhm, whose thermal noise reaches vout as the chip's source would.
-.include cells/nepra_ana.spice
-.include $ROOT/benches/load.spice
-.param iload=5e-3
+* Run by scripts/opstart.tcl noise: the .op starts from the node voltages of
+* benches/settle.spice (@NODESET@) and must need no transient fallback.
+.include @HEADER@
+.include @NETLIST@
+.include @ANA@
+.include @LOAD@
+.include @NODESET@
+@PARAMS@
 vvin vin 0 {vdd}
 vvddl vddl 0 {vddl}
 vrefs vref_s 0 dc 1.2 ac 1
@@ -17,6 +22,9 @@ xload vout isink iref 0 nepra_load
 iref 0 iref {iload/10}
 .control
 set num_threads=1
+* Newton on the boost's gigaohm gates needs more than the default 100 iterations at
+* ss, -40 C (else ngspice falls back to a transient op there)
+option itl1=2000
 set numdgt=15
 * KLU breaks .noise
 option sparse
@@ -24,6 +32,10 @@ option sparse
 * channel noise, which the root of a device's share hides as nan; each share goes to
 * noise_shares.txt for benches/meas/post.tcl noise
 set sqrnoise
+op
+let vout_op_v = v(vout)
+let vg_op_v = v(xdut.vg)
+print vout_op_v vg_op_v
 noise v(vout) vrefs dec 20 10 100k 1
 let noise_uv = sqrt(onoise_total)*1e6
 print noise_uv

@@ -2,9 +2,14 @@ NEPRA zout: output impedance of nepra_ana against frequency at 5 mA and 0.1 mA
 * bias_en, pass_en and boost_en at vddl, vpd tied to vout; vref and ibias behind
 * 10 kOhm; the chip's mirror sink carries the load. An AC current of 1 A into vout:
 * |v(vout)| reads as ohms.
-.include cells/nepra_ana.spice
-.include $ROOT/benches/load.spice
-.param iload=5e-3
+* Run by scripts/opstart.tcl zout: the .op starts from the node voltages of
+* benches/settle.spice (@NODESET@) and must need no transient fallback.
+.include @HEADER@
+.include @NETLIST@
+.include @ANA@
+.include @LOAD@
+.include @NODESET@
+@PARAMS@
 vvin vin 0 {vdd}
 vvddl vddl 0 {vddl}
 vrefs vref_s 0 1.2
@@ -19,8 +24,15 @@ iref 0 iref {iload/10}
 iz 0 vout dc 0 ac 1
 .control
 set num_threads=1
-* 5 mA
+* Newton on the boost's gigaohm gates needs more than the default 100 iterations at
+* ss, -40 C (else ngspice falls back to a transient op there)
+option itl1=2000
+* the operating point, 5 mA
 alter iref dc=500u
+op
+let vout_op_v = v(vout)
+let vg_op_v = v(xdut.vg)
+print vout_op_v vg_op_v
 ac dec 20 1k 10meg
 meas ac z_5ma_10k_ohm find vm(vout) at=10e3
 meas ac z_5ma_100k_ohm find vm(vout) at=100e3

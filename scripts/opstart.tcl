@@ -1,4 +1,4 @@
-# loop and psrr from a regulating operating point, one corner: benches/settle.spice
+# benches from a regulating operating point, one corner: benches/settle.spice
 # enables nepra_ana in the sequencer's order, its node voltages become the .nodeset of
 # the bench's own deck, whose .op must converge without ngspice's transient fallback
 
@@ -68,6 +68,17 @@ proc printed {log names} {
     return $out
 }
 
+# Every "name = number" line of an ngspice log, in order, as a flat list.
+proc all_printed {log} {
+    set out {}
+    foreach line [split $log \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name val] && [meas::number $val]} {
+            lappend out $name $val
+        }
+    }
+    return $out
+}
+
 # A fault in an ngspice log: an error, an aborted analysis, or the operating point
 # reached only by the transient fallback. Returns "" if none.
 proc log_fault {log} {
@@ -99,7 +110,8 @@ proc run_deck {dir name map} {
 
 proc main {bench} {
     global root env
-    if {$bench ni {loop psrr}} { error "usage: tclsh scripts/opstart.tcl loop|psrr" }
+    set benches {loop psrr zout noise reg dropout}
+    if {$bench ni $benches} { error "usage: tclsh scripts/opstart.tcl [join $benches |]" }
     foreach var {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($var)] || $env($var) eq ""} { error "$var is not set" }
     }
@@ -125,12 +137,22 @@ proc main {bench} {
     spit $ns [nodeset_lines [slurp [file join $dir settle.ic]] $alias]
     lappend map @NODESET@ $ns
     set log [run_deck $dir $bench $map]
-    if {$bench eq "loop"} {
-        lappend figs {*}[printed $log {vout_op_v vg_op_v vout_held_op_v vg_held_op_v}]
-    } else {
-        lappend figs {*}[printed $log {vout_op_v vg_op_v}]
+    switch -- $bench {
+        loop {
+            lappend figs {*}[printed $log {vout_op_v vg_op_v vout_held_op_v vg_held_op_v}]
+            lappend figs {*}[meas::loop $dir]
+        }
+        psrr {
+            lappend figs {*}[printed $log {vout_op_v vg_op_v}]
+            lappend figs {*}[meas::psrr $dir]
+        }
+        default {
+            # the deck's own figures, as signoff reads a plain deck's
+            printed $log {vout_op_v vg_op_v}
+            lappend figs {*}[all_printed $log]
+            if {$bench eq "noise"} { lappend figs {*}[meas::noise $dir] }
+        }
     }
-    lappend figs {*}[meas::$bench $dir]
     return $figs
 }
 

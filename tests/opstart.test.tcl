@@ -41,3 +41,8 @@ test opstart_printed_figures {
     fails {printed $log {vout_op_v}} {*no figure 'vout_op_v'*}
     fails {printed "vout_op_v = nan\n" {vout_op_v}} {*no figure*}
 }
+
+test opstart_all_printed_in_order {
+    set log "Note: x = 1 y\nz_5ma_10k_ohm       =  1.25e-01\nnoise_uv = 5.5e+01\nbad = nan\n  indented = 3\n"
+    same [all_printed $log] {z_5ma_10k_ohm 1.25e-01 noise_uv 5.5e+01} "figures"
+}
