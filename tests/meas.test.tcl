@@ -1038,7 +1038,10 @@ test short_known_return_time {
     near [dict get $f pg_out_us] 0 1e-12 pg_out_us
     near [dict get $f boost_out_us] 0 1e-12 boost_out_us
     near [dict get $f vout_peak_after_v] 2.8 1e-9 vout_peak_after_v
-    post_prints short $d {t_back_us pg_out_us boost_out_us vout_peak_after_v}
+    # pg and boost_en drop 1 us into the short (5-15 us, vout out from 5 us)
+    near [dict get $f pg_in_short_us] 1.0 0.02 pg_in_short_us
+    near [dict get $f boost_in_short_us] 1.0 0.02 boost_in_short_us
+    post_prints short $d {t_back_us pg_out_us boost_out_us vout_peak_after_v pg_in_short_us boost_in_short_us}
 }
 
 test short_undershoot_side_reads_the_low_edge {
@@ -1067,6 +1070,7 @@ test short_pg_never_dropping_counts_from_the_release {
     set want [expr {26.0 - 0.54 - 15.0 - 0.108 / 2.75}]
     near [dict get $f pg_out_us] $want 0.02 pg_out_us
     near [dict get $f boost_out_us] $want 0.02 boost_out_us
+    near [dict get $f pg_in_short_us] 10.0 0.02 "pg_in_short_us (high through the 10 us short)"
 }
 
 test short_pg_low_at_the_short_fails {

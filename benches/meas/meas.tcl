@@ -736,15 +736,16 @@ proc meas::back_in_band {t v t0 lo hi} {
     return [expr {$t0k + ($t1k - $t0k) * ($edge - $v0k) / ($v1k - $v0k) - $t0}]
 }
 
-# Time after trel during which the logic signal v is above half of vddl while
+# Time in [t0, t1] during which the logic signal v is above half of vddl while
 # vout is outside [lo, hi], taken at each sample interval's midpoint.
-proc meas::high_out_of_band {t vout v vddl trel lo hi} {
+proc meas::high_out_of_band {t vout v vddl t0 lo hi {t1 Inf}} {
     set out 0.0
     for {set i 1} {$i < [llength $t]} {incr i} {
         set ta [lindex $t [expr {$i - 1}]]
         set tb [lindex $t $i]
-        if {$tb <= $trel} continue
-        set ta [expr {max($ta, $trel)}]
+        if {$tb <= $t0 || $ta >= $t1} continue
+        set ta [expr {max($ta, $t0)}]
+        set tb [expr {min($tb, $t1)}]
         set tm [expr {0.5 * ($ta + $tb)}]
         set vm [meas::value_at $t $vout $tm]
         if {[meas::value_at $t $v $tm] > 0.5 * $vddl && ($vm < $lo || $vm > $hi)} {
@@ -763,7 +764,10 @@ proc meas::high_out_of_band {t vout v vddl trel lo hi} {
 #  pg_out_us         = time after the release with pg high while vout is outside
 #                      the window;
 #  boost_out_us      = the same for boost_en;
-#  vout_peak_after_v = max vout from the release to the end.
+#  vout_peak_after_v = max vout from the release to the end;
+#  pg_in_short_us, boost_in_short_us = time during the short with pg, boost_en
+#                      high while vout is outside the window (the drop filter's
+#                      delay included).
 proc meas::short {dir {lo 1.746} {hi 1.854}} {
     set tab [meas::load $dir short.dat]
     meas::need $tab {vout pg boost_en sw vddl}
@@ -791,7 +795,9 @@ proc meas::short {dir {lo 1.746} {hi 1.854}} {
     return [list t_back_us [expr {1e6 * [meas::back_in_band $t $vout $trel $lo $hi]}] \
                 pg_out_us [expr {1e6 * [meas::high_out_of_band $t $vout $pg $vddl $trel $lo $hi]}] \
                 boost_out_us [expr {1e6 * [meas::high_out_of_band $t $vout $ben $vddl $trel $lo $hi]}] \
-                vout_peak_after_v [meas::window_max $t $vout $trel [lindex $t end]]]
+                vout_peak_after_v [meas::window_max $t $vout $trel [lindex $t end]] \
+                pg_in_short_us [expr {1e6 * [meas::high_out_of_band $t $vout $pg $vddl $tsh $lo $hi $trel]}] \
+                boost_in_short_us [expr {1e6 * [meas::high_out_of_band $t $vout $ben $vddl $tsh $lo $hi $trel]}]]
 }
 
 # pgstay.dat (time, pg, vddl): pg_max_v = max pg over the record.
