@@ -892,8 +892,8 @@ test pgstay_known_peak {
 
 # holdhigh.dat, 0-10 us: pg rises at 2 us and falls at pgoff (us, Inf: never),
 # boost_en rises at 1.5 us and falls at boff; boost_en also dips from bdip to
-# bdip + 0.2 us (Inf: never); iload steps 0.5 -> 5 mA at 2.5 us and back at
-# 5 us; vout 1.8 V with a 1.95 V spike at 3 us (after the first step) and a
+# bdip + 0.2 us (Inf: never); iload rises from 0 to 0.5 mA over 0.5-1.5 us (the
+# load at start-up), steps to 5 mA at 2.5 us (mid-edge 2.6 us) and back at 5 us; vout 1.8 V with a 1.95 V spike at 3 us (after the first step) and a
 # 2.5 V one at 1 us (before it, not counted). vddl 1.8 V.
 proc gen_holdhigh {dir pgoff boff {bdip Inf} {pgon 2.0}} {
     write_record [file join $dir holdhigh.dat] 10 0.01 {vout pg boost_en iload vddl} \
@@ -906,7 +906,7 @@ proc holdhigh_point {pgoff boff bdip pgon t} {
     set b [logic $t 1.5 $boff]
     if {$bdip < Inf} { set b [expr {min($b, 1.8 - [logic $t $bdip [expr {$bdip + 0.2}]])}] }
     list $v [logic $t $pgon $pgoff] $b \
-        [expr {$t < 4 ? [ramp $t 2.5 0.2 0.5e-3 5e-3] : [ramp $t 5.0 0.2 5e-3 0.5e-3]}] 1.8
+        [expr {$t < 2 ? [ramp $t 0.5 1.0 0.0 0.5e-3] : $t < 4 ? [ramp $t 2.5 0.2 0.5e-3 5e-3] : [ramp $t 5.0 0.2 5e-3 0.5e-3]}] 1.8
 }
 
 test holdhigh_no_drop {

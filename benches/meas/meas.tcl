@@ -808,9 +808,10 @@ proc meas::pgstay {dir} {
 }
 
 # holdhigh.dat (time, vout, pg, boost_en, iload, vddl): legal load steps after
-# power-good; pg and boost_en judged against vddl. Both must be high before the
-# first load step (iload's first rise by 1% of its swing), so that every step
-# is judged. From that step to the end of the record:
+# power-good; pg and boost_en judged against vddl. Both must be high at the
+# first load step (iload's first rise through the middle of its range: the
+# load's own rise from 0 with vout at start-up stays below it), so that every
+# step is judged. From that step to the end of the record:
 #  pg_drops, boost_drops = how many times pg, boost_en fall through half of vddl;
 #  vout_max_after_v      = largest vout.
 proc meas::holdhigh {dir} {
@@ -825,7 +826,7 @@ proc meas::holdhigh {dir} {
     set lo [tcl::mathfunc::min {*}$iload]
     set hi [tcl::mathfunc::max {*}$iload]
     if {$hi <= $lo} { error "holdhigh.dat: iload has no step" }
-    set tstep [meas::first_crossing $t $iload [expr {$lo + 0.01 * ($hi - $lo)}] rise]
+    set tstep [meas::first_crossing $t $iload [expr {0.5 * ($lo + $hi)}] rise]
     if {$tstep eq ""} { error "holdhigh.dat: iload never steps up" }
     set n {}
     foreach name {pg boost_en} v [list $pg $ben] {
