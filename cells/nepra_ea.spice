@@ -47,6 +47,8 @@ xmnc1 d1 vcn e1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 xmnc2 vg vcn e2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmm1 e1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmm2 e2 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* d1 to vss while the bias is off (it would float)
+xmm1o d1 bias_en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ramp: 0.5 uA into 2.4 pF (~0.3 V/us at vout), held at 0 while pass_en_h is low
 xmss ss pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcss ss vss sky130_fd_pr__cap_mim_m3_1 w=20 l=30 m=2
@@ -59,7 +61,12 @@ xmn3 vcl nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xmcl kp vcl vg vg sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpre1 kp pass_en_b kq vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpre2 kq nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* bias out: ib_boost 2 uA, ib_cmp 1 uA
-xmib ib_boost pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias out: ib_boost 2 uA from its own W/L 4 branch, ib_cmp 1 uA
+* ib_boost sits ~1.8 V up at ss 125 C: at W/L 1 its source kept 0.44 V against a
+* 0.34 V saturation voltage at vin 2.2 V and followed vin's ripple
+xmn4 ibd nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmibd ibd ibd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmibo ibd bias_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmib ib_boost ibd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmic ib_cmp pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends nepra_ea
