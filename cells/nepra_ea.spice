@@ -67,7 +67,7 @@ xmpre2 kq nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24
 * at ss -40 C, vin 3.6 V and too little boost at 125 C, vin 2.2 V.
 xq1 nt1 nt1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq2 ibd nt1 nt2 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrq nt2 vss vss sky130_fd_pr__res_high_po w=0.35 l=96
+xrq nt2 vss vss sky130_fd_pr__res_high_po w=0.35 l=116
 xqp1 nt1 ibd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmibd ibd ibd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * start-up ~0.1 uA from the bias mirror; off: ibd to vin, nt1 to vss
