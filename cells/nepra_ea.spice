@@ -61,24 +61,13 @@ xmn3 vcl nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xmcl kp vcl vg vg sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpre1 kp pass_en_b kq vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpre2 kq nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* bias out: ib_boost from a constant-gm branch plus a fixed part from nb, ib_cmp 1 uA
-* The branch carries n UT ln(8) / R (near PTAT), so ib_boost rises ~25% from -40 to
-* 125 C (1.65 to 2.0 uA at ss): less boost gain where the loop is fastest (5 mA, -40 C,
-* vin 3.6 V), more where the pass is near triode (125 C, vin 2.2 V). The fixed part
-* holds the boost's bias stack up when cold: at 1.3 uA its gates left their replicas.
-xq1 nt1 nt1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xq2 ibd nt1 nt2 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrq nt2 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
-xqp1 nt1 ibd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmibd ibd ibd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn4 ibd nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* start-up ~0.1 uA from the bias mirror; off: ibd to vin, nt1 to vss
-xqsu nt1 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* bias out: ib_boost 2 uA from its own W/L 4 branch, ib_cmp 1 uA
+* ib_boost sits ~1.8 V up at ss 125 C: at W/L 1 its source kept 0.44 V against a
+* 0.34 V saturation voltage at vin 2.2 V and followed vin's ripple
+xmn4 ibd nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmibd ibd ibd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmibo ibd bias_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xqo nt1 bias_en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* output W/L 4.5 for headroom: ib_boost sits ~1.8 V up at 125 C, and at W/L 1 its
-* source kept 0.44 V at vin 2.2 V and followed vin's ripple
-xmib ib_boost ibd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmib ib_boost ibd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * ib_boost to vss, ~2.3 pF of gate: the node is ~0.4 MOhm, and without it vin's ripple through
 * xmib's drain capacitance reached vx at 100 kHz (13%); it also holds vx in a burst
 xcib vss ib_boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -27,10 +27,10 @@ xp23 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6
 xp24 vpd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 nrd=0.00725 nrs=0.00725
 * off pull-up, weak on purpose
 xpu vg pass_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* rz ~3.0 kOhm at 27 C: undershoot against the 5 mA margin (its pole with the gate)
+* rz ~2.9 kOhm at 27 C: undershoot against the 5 mA margin (its pole with the gate)
 * p+ diffusion for its temperature coefficient (+25% from -40 to 125 C, poly +9%):
 * lower where the loop is fastest (cold), higher where the pass is near triode (hot)
-xrz vg nz vin sky130_fd_pr__res_generic_pd__hv w=1 l=16
+xrz vg nz vin sky130_fd_pr__res_generic_pd__hv w=1 l=15.5
 * cz 40 pF, 22 MIM units, top plate on nz: zero under the 0.1 mA crossover
 xcz nz vin sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 * current limit: sense unit over 0.3 MOhm, clamp onto vg
