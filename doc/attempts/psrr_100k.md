@@ -48,3 +48,21 @@ length modulation the fast_hot undershoot depends on; more current closes the he
 again (5a). Not yet tried: a lower ib_boost node (the boost's bias stack), which gives
 the EA's source its headroom; attempt 5 then applies.
 Attempt 4 also costs the 1 MHz stretch figure: slow_cold 15.4 -> 13.2 dB, tt 17.8 -> 16.6 dB.
+
+Later attempts at ss, 125 C, vin 2.2 V (`signoff sim signoff/nepra.toml psrr --corner
+slow_cold --at vdd=2.2 --at temp=125`, extracted core):
+
+| attempt | change | ss 125 C, 2.2 V | ff 125 C, 2.2 V |
+|---|---|---|---|
+| 7 | ib_boost from its own branch: nb into a W 16 / L 4 PMOS diode, W 16 / L 4 output (W/L 4, ~0.1 V of saturation voltage at 2 uA) | 26.31 dB | - |
+| 8 | ib_boost from a near-PTAT constant-gm cell, ~2.3 uA at 125 C | 20.82 dB (ib_boost ~1.95 V up) | - |
+| 9 | as 8 at ~1.85 uA | 25.17 dB | - |
+| 10 | as 9 with 3 pF (ideal) from ib_boost to vss, then 2.3 pF of 5 V NMOS gate (W 40 / L 20) | 28.41 / 27.36 dB | 28.44 dB |
+| 11 | attempt 7 with the 2.3 pF of attempt 10 (this design) | 28.68 dB | 29.61 dB |
+
+Cause of the rest, from AC probes of the extracted run: ib_boost is a ~0.4 MOhm node (the
+boost's bias resistor over its diode) and the output device's drain capacitance couples
+the ripple of its gate (which follows vin) into it; vx follows ib_boost through the native
+followers, 13% of vin at 100 kHz against 7% at 1 kHz. The capacitor to vss holds it, and
+also holds vx during a burst (about 7 mV less undershoot at 125 C, vin 2.2 V). A W 40 /
+L 25 gate failed in ngspice: the kit's 5 V NMOS has no model bin at L 25.
