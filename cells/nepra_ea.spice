@@ -68,8 +68,9 @@ xmn4 ibd nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xmibd ibd ibd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmibo ibd bias_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmib ib_boost ibd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* ib_boost to vss, ~2.3 pF of gate: the node is ~0.4 MOhm, and without it vin's ripple through
-* xmib's drain capacitance reached vx at 100 kHz (13%); it also holds vx in a burst
+* ib_boost to vss, ~2.3 pF of gate: the node is ~0.4 MOhm, and without it vin's
+* ripple through xmib's drain capacitance reached vx at 100 kHz (13%); it also holds
+* vx in a burst. L 20: the kit has no 5 V NMOS bin at L 25.
 xcib vss ib_boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmic ib_cmp pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends nepra_ea
