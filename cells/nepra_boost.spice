@@ -3,9 +3,8 @@
 xi1p ben_b boost_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi1n ben_b boost_en_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bias stack on ib_boost (2 uA)
-* 425 kOhm over the rn diode: the port sits ~1.85 V up at ss -40 C, leaving the EA's
-* source ~0.35 V at vin 2.2 V
-xrb ib_boost rn vss sky130_fd_pr__res_high_po w=0.35 l=425
+* native diode over the rn diode: the port's height tracks the devices, not the poly sheet
+xmrb ib_boost ib_boost rn vss sky130_fd_pr__nfet_05v0_nvt w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrn rn rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * rail vx: native followers, 3 x W 80 for droop
 xmfo1 vin ib_boost vx vss sky130_fd_pr__nfet_05v0_nvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=4.64 ps=24.64
@@ -49,24 +48,37 @@ xqp2 gp bpp mp rp sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=
 xqp3 bnp bnp rp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W 2 / L 0.25: lowest drop at pA, bpp ~0.11 V above vss at ss -40 C
 xqp4 bpp bpp rp rp sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* iset floor: 2 uA divided down to ~3-13 pA
-* stacked minimum units rather than long devices, whose ratio drifts with temperature
-xk1a kp rn k1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk1b k1 rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk2 kp kp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xk3a kf kp k3a vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk3b k3a kp k3b vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk3c k3b kp k3c vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk3d k3c kp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk4 kf kf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xk5a kq kf k5a vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk5b k5a kf k5b vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk5c k5b kf k5c vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk5d k5c kf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* iset floor: 2 uA divided down by unit counts to ~2.5 pA
+* W 1 / L 1 units, a stage's diode W 32 or 16 against a stack of units: the W/L ratio
+* sets it (narrow 0.42 units put a Vt step into every ratio)
+* 2 uA / 64 into kp
+xk1a kp rn k1a vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk1b k1a rn k1b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk1c k1b rn k1c vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk1d k1c rn k1d vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk1e k1d rn k1e vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk1f k1e rn k1f vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk1g k1f rn k1g vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk1h k1g rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk2 kp kp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
+* / 256 into kf
+xk3a kf kp k3a vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk3b k3a kp k3b vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk3c k3b kp k3c vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk3d k3c kp k3d vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk3e k3d kp k3e vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk3f k3e kp k3f vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk3g k3f kp k3g vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk3h k3g kp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk4 kf kf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+* / 48 into kq
+xk5a kq kf k5a vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk5b k5a kf k5b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk5c k5b kf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * iset leakage part: junction replica
-* an off NMOS used as an n+ junction, ~200x the gate node's (the precharge switch's),
-* so iset rises with the nodes' own leakage: ~0.55 nA at 125 C, shift < 2 mV
-xk6 kq vss kq vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* an off NMOS used as an n+ junction, many times the gate nodes' own (clamps and
+* precharge switches), so iset rises with the leakage it must hold at 125 C
+xk6 kq vss kq vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 ad=232 as=232 pd=1600.58 ps=1600.58
 * iset mirrors, 1:1
 xk7 kq kq vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk8 bnn kq vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -78,10 +90,11 @@ xk13 bpp kn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 * precharge switches, minimum size
 xsp gp ben_b rp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsn gn ben_b rn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* gp clamp: mbp is thin oxide
-* With vout shorted Cc would pull gp ~1.6 V down, to vx - gp > 1.8 V; gated by rn, this
-* holds gp above ~0 V and is off (Vgs <= 0.4 V) in normal swings
-xcl vx rn gp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* gate clamps for a shorted vout: Cc pulls each gate ~1.7 V down in ~20 ns
+* lvt with the gate on vss and the drain on vx: on once a gate is a Vt below vss (vx - gp
+* <= 1.95 V on mbp's thin oxide), off by -0.8 V of Vgs in regulation
+xclp vx vss gp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcln vx vss gn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * pull-up mirror into vg, W 8 for its pole: at 32 um2 it cost 10 deg at 5 mA
 * mpm2 7.5% wide: offsets the pull-down side's excess at 125 C (mbp's DIBL), about
 * 0.35 uA into vg at 27 C
