@@ -91,10 +91,11 @@ xk13 bpp kn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 xsp gp ben_b rp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsn gn ben_b rn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gate clamps for a shorted vout: Cc pulls each gate ~1.7 V down in ~20 ns
-* lvt with the gate on vss and the drain on vx: on once a gate is a Vt below vss (vx - gp
-* <= 1.95 V on mbp's thin oxide), off by -0.8 V of Vgs in regulation
-xclp vx vss gp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcln vx vss gn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* lvt, gate on vss: on once a gate is a Vt below vss (vx - gp <= 1.95 V on mbp's thin
+* oxide). Drains on rp, the replica's stiff node, which sits within mV of gp in
+* regulation (no channel current) and keeps the clamps' own Vds under 1.5 V
+xclp rp vss gp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcln rp vss gn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * pull-up mirror into vg, W 8 for its pole: at 32 um2 it cost 10 deg at 5 mA
 * mpm2 7.5% wide: offsets the pull-down side's excess at 125 C (mbp's DIBL), about
 * 0.35 uA into vg at 27 C
