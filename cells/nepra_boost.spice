@@ -108,19 +108,25 @@ xmnm1 dp dp ns1 vss sky130_fd_pr__nfet_05v0_nvt w=24 l=3 ad=6.96 as=6.96 pd=48.5
 xmnc1 din din dp vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnm2 dc dp ns2 vss sky130_fd_pr__nfet_05v0_nvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmnc2 vg din dc vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* displacement guard: a displaced gate pair outvotes the EA (8 uA) on vg and relaxes only
-* at iset, so a net pull-up into vg that lasts resets the gates to their replicas
-* net sense on xs: 1/16 copies of the pull-up and pull-down mirrors, 3 uA of offset
-* pull-up copy three W 1 units in series: W 1 pfets carry ~1.4x their share of the W 8 diode
-xgu1 gua dn vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgu2 gub dn gua vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgu3 xs dn gub vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgd xs dp ns1 vss sky130_fd_pr__nfet_05v0_nvt w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xgo xs rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* displacement guard: gates displaced upward outvote the EA (8 uA) on vg and relax only
+* at iset, so an upward displacement that lasts resets the gates to their replicas
+* sense: native pairs, gate against replica, summed on gy / o2; the replica halves are
+* 1.25x wide, so gy falls once the mean displacement passes ~8 mV (n UT ln 1.25)
+xgt1 sa rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgt2 sb rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xga1 gy gn sa vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xga2 o2 rn sa vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgb1 gy gp sb vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgb2 o2 rp sb vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgl1 o2 o2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgl2 gy o2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gy sits near vin until then; xs is its rail-to-rail copy (high = displaced)
+xgxp xs gy vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgxn xs rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgdis xs ben_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* timer: cf drains at ~80 nA net while xs is high (0.1 uA down, 25 nA up from kp), so
-* only an excess held for ~5 us trips (a legal release burst lasts < 1 us)
-xgtr cf kp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* timer: cf drains at ~0.1 uA while xs is high and refills at once when it falls, so
+* only a displacement held for ~5 us trips (a legal release burst lasts < 1 us)
+xgtr cf xs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgtd cf xs gtd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgts gtd rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgtp cf boost_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
