@@ -34,7 +34,7 @@ xmbn4 dk gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 * cascode holds mbn's drain near rn's (DIBL)
 xmbc dn ib_boost dk vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * coupling, top plate on the gate; gp two units: its swing sets the burst at 125 C, vin 2.2 V
-xccp gp vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+xccp gp vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 xccn gn vout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * pseudo-resistors: nfet and pfet in series
 * Each gate is set by a diode replica carrying iset, so the pair's resistance is
@@ -114,12 +114,12 @@ xmnc2 vg din dc vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58
 * 1.25x wide, so gy falls once the mean displacement passes ~8 mV (n UT ln 1.25)
 xgt1 sa rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgt2 sb rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xga1 gy gn sa vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xga2 o2 rn sa vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgb1 gy gp sb vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgb2 o2 rp sb vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgl1 o2 o2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgl2 gy o2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xga1 gy gn sa vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xga2 o2 rn sa vss sky130_fd_pr__nfet_05v0_nvt w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xgb1 gy gp sb vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xgb2 o2 rp sb vss sky130_fd_pr__nfet_05v0_nvt w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xgl1 o2 o2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgl2 gy o2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gy sits near vin until then; xs is its rail-to-rail copy (high = displaced)
 xgxp xs gy vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgxn xs rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -127,12 +127,12 @@ xgxn xs rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 p
 * sagging replicas); xs2 high = displaced down
 xgt3 sc rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgt4 sd rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgc1 o3 gn sc vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgc2 gz rn sc vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgd1 o3 gp sd vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgd2 gz rp sd vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgl3 o3 o3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgl4 gz o3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgc1 o3 gn sc vss sky130_fd_pr__nfet_05v0_nvt w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xgc2 gz rn sc vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xgd1 o3 gp sd vss sky130_fd_pr__nfet_05v0_nvt w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xgd2 gz rp sd vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xgl3 o3 o3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgl4 gz o3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgzp xs2 gz vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgzn xs2 rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgdis2 xs2 ben_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
