@@ -35,7 +35,7 @@ xmbn4 dk gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 xmbc dn ib_boost dk vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * coupling, top plate on the gate; gp two units: its swing sets the burst at 125 C, vin 2.2 V
 xccp gp vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
-xccn gn vout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xccn gn vout sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * pseudo-resistors: nfet and pfet in series
 * Each gate is set by a diode replica carrying iset, so the pair's resistance is
 * about 2 UT / iset: iset from kn and kq below. pfet bodies on the replica node.
