@@ -530,3 +530,87 @@ block's nodes off, not analysed. The top leaves the block out again (it is off w
 boost runs; v2_gmin 0.026 mV) and the case stands in signoff/pending (ovr_gmin). The
 rehearsal after both fixes (`bash .ci/run` on a clean clone of 217d370) ended exit 0 in
 43.9 minutes.
+
+## Fifth round: the boost's bias, its gates after an event, shorts, the hot low-supply step
+
+Figures from the schematic (`signoff sim signoff/nepra.toml BENCH --schematic --corner
+C`); the core was not redrawn in this round, so none is from the extracted core.
+
+**ib_boost rested on one poly resistor (X3).** ib_boost sat at the rn diode plus 2 uA
+through 425 kOhm of res_high_po, so vx, rp and bpp moved with the sheet (-15 / +14 %).
+Fix: a native diode (nfet_05v0_nvt W 1 / L 11, gate and drain on ib_boost, source on rn).
+It keeps the levels of the resistor at tt and at ss, -40 C (ib_boost 1.690 / 1.818 V
+against 1.677 / 1.808 V) and drops more at 125 C, where the EA's xmib had least room: at
+ss, 125 C, vin 2.2 V xmib keeps 0.551 V against a 0.359 V saturation voltage (0.506 V
+before); at ss, -40 C, vin 2.2 V 0.382 V against 0.249 V; bpp 0.133 V there.
+
+**The set-current floor was not set by its ratio (X3).** By W/L the old chain gave 0.09 pA;
+it measured 6 pA at tt, 27 C (scratch .op). Narrow units carry a Vt step: a W 1 5 V pfet
+carries about 1.4x its share of a W 32 diode, and at L 1 the stack's top unit added DIBL
+(a W 32 / L 4 diode against eight W 1 / L 4 units in series gave 1/43 for 1/256). Fix:
+W 1 units throughout, the diodes as one device of W 1 fingers (nf 32 and 16) and the
+outputs as stacks of units: 2 uA / 64 / 256 / 48, 2.6 pA at tt 27 C (2.0 at ss, 4.2 at ff).
+The junction replica xk6 is W 800, for the clamps' junctions on the gates, so iset is
+~8.8 nA at 125 C. The first try drew the diodes as m copies; the layout script draws
+each copy with its own guard ring in one row, and the core grew to 325 um wide.
+
+| corner, temperature | pseudo-resistor gn / gp | iset |
+|---|---|---|
+| tt, 27 C | 21 / 25 GOhm | 2.6 pA |
+| ss, -40 C | 36 / 41 GOhm | 1.7 pA |
+| ss, 27 C | 28 / 32 GOhm | 2.0 pA |
+| ff, 27 C | 12 / 15 GOhm | 4.2 pA |
+| ss and ff, 125 C | 8 - 12 MOhm | 8.8 nA |
+
+(scratch .op with a 1 A AC test current at 10 uHz on the gate node; `signoff sim` with the
+corner's models.) At 125 C the pair's corner is ~8 kHz with Cc; the gates sit 2-4 mV under
+their replicas there (boost_bias), 0.9-1.2 mV at 27 C.
+
+**vx - gp on the thin-oxide pull-down during a short (X6, W4).** benches/boost_short.spice
+shorts vout through 1 Ohm for 2 us with 5 ns edges from a regulating .op. With the old W
+0.42 clamp gated by rn: 2.138 V at slow_cold, 1.929 V at tt. Fix: lvt clamps with the gate
+on vss on each coupled gate, on from a Vt under vss. First try with their drains on vx:
+1.857 V, but the clamp itself then took 2.2 V from drain to source. The drains are now on
+rp, which sits within mV of the gates in regulation (no channel current, only junction)
+and keeps each clamp's Vds under 1.05 V. W 80 on gp read 1.891 V at ss, vin 3.6 V but its
+leakage broke R8 (0.90 uA at ff, 125 C) and R9 (2.23 mV at ss, 27 C); W 40 kept. Now
+1.766 / 1.902 / 1.573 V at tt / slow_cold / fast_hot and 1.934 V at ss, -40 C, vin 3.6 V
+(the three coupling units move gp further than one did: 1.873 V with two).
+
+**A displaced gate pair held vout out of its window (X1, W3).** The gates store the vout
+at which they last sat at their replicas, and the class-AB stage's current grows
+exponentially with the displacement while the EA sinks at most 8 uA, so the boost holds
+vout near that stored value; the pair relaxes only at iset. With boost_en held high a
+2 us short left vout at 1.398 V (tt), 1.642 V (slow_cold) and 1.144 V (fast_hot) 37 us
+after the release, gp 348 / 612 mV above its replica at tt / slow_cold (the clamps move
+charge onto the gates; scratch copy of boost_short run to 40 us). The slow_cold load
+step's 0.96 V state is the same stored charge, left by ngspice's transient operating point.
+Fix: a displacement guard in the boost. Native pairs compare each gate with its replica
+(the replica halves 1.375x wide, so it acts on a mean displacement of ~11 mV at 27 C,
+8 mV at -40 C and 15 mV at 125 C, either way); a held displacement drains a 0.5 pF timer
+at 0.1 uA, so only one that lasts ~5 us trips (a legal release burst takes the timer 0.35 V
+of its ~1 V); the trip closes two switches from the gates to their replicas and holds them
+while its line decays at 26 nA into 0.5 pF (~40 us at vin 3.0 V), so vout is back before
+the gates are let go. benches/boost_dip.spice (2 us short, or vin sagging to 1.9 V for
+100 us): at 200 us every case reads vout 1.7925-1.8034 V, gates within 3.5 mV of their
+replicas, and the guard released. Met on the way:
+- sensing the net current with 1/16 copies of the two mirrors: W 1 pfet copies carry
+  1.4x their share (tripped at DC), and a stack of three W 1 units is 1/24 of the W 8
+  diode in strong inversion, so at fast_hot (40 uA up, 32 uA down, 7 uA net) it missed;
+- the pairs' summing node sits a pair-source above vss (0.6-0.9 V), enough to hold the
+  timer's NMOS on at DC: a second stage gives a rail-to-rail decision;
+- W 8 / L 2 pairs and a W 2 / L 2 mirror load gave 4.7-5.5 mV of offset (sigma, 30 samples,
+  scratch deck of the comparator) against a 7 mV threshold, and 7 of 13 samples sat
+  tripped at DC; W 16 / 22 at L 4 and a W 2 / L 8 load: 1.1-2.4 mV, 3-sigma ends above
+  +2 mV at every corner;
+- sensing gn alone missed the tt short (gn 12.6 mV, gp 50.9 mV above their replicas);
+- a release during a 1.9 V brown-out stored the sagging replicas, 23.8 mV under them
+  after vin returned at slow_cold: a second, downward comparator.
+The pairs load the gates (~0.3 pF each): with two coupling units on gp the undershoot at
+125 C, 2.2 V grew 7 mV; gp has three units now and gn 27 x 27 um.
+
+**Undershoot at 125 C, vin 2.2 V (X2).** 263.9 / 261.9 mV at ss / ff (schematic, before
+this round). Doubling gp's coupling gave 254.4 / 247.9 mV; a faster native mirror (W 16 /
+L 2) changed nothing (254.2 / 247.5 mV), so the burst is set by gp's swing, not the mirror.
+With the guard and three units 254.8 / 248.7 mV. With Rz at l 9.5 and Cz at 20 units in the
+pass (a scratch copy, not in this round's pass) 238.8 / 236.0 mV (with the W 8 guard).
