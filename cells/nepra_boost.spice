@@ -93,7 +93,7 @@ xsn gn ben_b rn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.121
 * gate clamps for a shorted vout: Cc pulls each gate ~1.7 V down in ~20 ns
 * lvt, gate on vss: on once a gate is a Vt below vss (vx - gp <= 1.95 V on mbp's thin
 * oxide). Drains on rp, the replica's stiff node, which sits within mV of gp in
-* regulation (no channel current) and keeps the clamps' own Vds under 1.5 V
+* regulation (no channel current) and keeps the clamps' own Vds near 1 V
 xclp rp vss gp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xcln rp vss gn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * pull-up mirror into vg, W 8 for its pole: at 32 um2 it cost 10 deg at 5 mA
@@ -108,10 +108,10 @@ xmnm1 dp dp ns1 vss sky130_fd_pr__nfet_05v0_nvt w=24 l=3 ad=6.96 as=6.96 pd=48.5
 xmnc1 din din dp vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnm2 dc dp ns2 vss sky130_fd_pr__nfet_05v0_nvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmnc2 vg din dc vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* displacement guard: gates displaced upward outvote the EA (8 uA) on vg and relax only
-* at iset, so an upward displacement that lasts resets the gates to their replicas
-* sense: native pairs, gate against replica, summed on gy / o2; the replica halves are
-* 1.25x wide, so gy falls once the mean displacement passes ~8 mV (n UT ln 1.25)
+* displacement guard: displaced gates outvote the EA (8 uA) on vg and relax only at
+* iset, so a displacement that lasts resets the gates to their replicas
+* upward: native pairs, gate against replica, summed on gy / o2; the replica halves are
+* 1.375x wide, so gy falls once the mean displacement passes n UT ln 1.375 (~11 mV)
 xgt1 sa rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgt2 sb rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xga1 gy gn sa vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -147,7 +147,7 @@ xgts gtd rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 
 xgtp cf boost_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcgf cf vin sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * rst snaps high once cf is a |Vtp| down, then decays at ~26 nA into 0.5 pF (~10 us of
-* hold at vin 2.2 V) so vout recovers before the gates are let go
+* hold at vin 2.2 V, ~40 us at 3.6 V) so vout recovers before the gates are let go
 xgip rst cf vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgis rst rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgid rst ben_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
