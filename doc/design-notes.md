@@ -614,3 +614,10 @@ this round). Doubling gp's coupling gave 254.4 / 247.9 mV; a faster native mirro
 L 2) changed nothing (254.2 / 247.5 mV), so the burst is set by gp's swing, not the mirror.
 With the guard and three units 254.8 / 248.7 mV. With Rz at l 9.5 and Cz at 20 units in the
 pass (a scratch copy, not in this round's pass) 238.8 / 236.0 mV (with the W 8 guard).
+
+**The guard's decision nodes floated with the bias off.** gy and gz (gates of the
+rail-to-rail stage) had no path while the tails were off; a PMOS from vin, on while
+boost_en_h is low, holds each. The system and stepsys benches (sequencer, transistor level)
+did not finish within their 20 and 30 minutes at tt in this round, with this cell and, in a
+scratch copy stopped at 13.5 us, with the cell as it was before the round (over 10 minutes
+for either), so their rows were not read.
