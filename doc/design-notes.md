@@ -613,7 +613,7 @@ The pairs load the gates (~0.3 pF each): with two coupling units on gp the under
 this round). Doubling gp's coupling gave 254.4 / 247.9 mV; a faster native mirror (W 16 /
 L 2) changed nothing (254.2 / 247.5 mV), so the burst is set by gp's swing, not the mirror.
 With the guard and three units 254.8 / 248.7 mV. With Rz at l 9.5 and Cz at 20 units in the
-pass (a scratch copy, not in this round's pass) 238.8 / 236.0 mV (with the W 8 guard).
+pass (a scratch copy, not in this round's pass) 237.6 / 233.7 mV with the final boost.
 
 **The guard's decision nodes floated with the bias off.** gy and gz (gates of the
 rail-to-rail stage) had no path while the tails were off; a PMOS from vin, on while
