@@ -18,12 +18,37 @@ xr45 n45 n44 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr44 n44 n43 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr43 n43 n42 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr42 n42 n41 vss sky130_fd_pr__res_high_po w=0.35 l=6
-* pgtap_h, 40.5/57: falling trip 1.689 V
-* half units of two in parallel
-xr41a n41 pgtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
-xr41b n41 pgtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
-xr41c pgtap_h pgtap vss sky130_fd_pr__res_high_po w=0.35 l=6
-xr41d pgtap_h pgtap vss sky130_fd_pr__res_high_po w=0.35 l=6
+* pgtap_h, 40.45/57: falling trip 1.691 V
+* 19 mV by the taps: the comparator adds ~4 mV, and its 30 samples then stay in 18-28 mV
+* quarter, fifth and tenth units (4, 5, 10 in parallel): 0.55 above pgtap_h, 0.45 below
+xr411a n41 h1 vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr411b n41 h1 vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr411c n41 h1 vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr411d n41 h1 vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr412a h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr412b h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr412c h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr412d h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr412e h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr413a h2 pgtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr413b h2 pgtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr413c h2 pgtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr413d h2 pgtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr413e h2 pgtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr413f h2 pgtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr413g h2 pgtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr413h h2 pgtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr413i h2 pgtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr413j h2 pgtap_h vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr414a pgtap_h h3 vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr414b pgtap_h h3 vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr414c pgtap_h h3 vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr414d pgtap_h h3 vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr415a h3 pgtap vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr415b h3 pgtap vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr415c h3 pgtap vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr415d h3 pgtap vss sky130_fd_pr__res_high_po w=0.35 l=6
+xr415e h3 pgtap vss sky130_fd_pr__res_high_po w=0.35 l=6
 * pgtap, 40/57: rising trip 1.710 V
 xr40 pgtap n39 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xr39 n39 fb vss sky130_fd_pr__res_high_po w=0.35 l=6

@@ -12,7 +12,7 @@ xmpe enb bias_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 a
 xmne enb bias_en_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xmnbd ib_cmp enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * hysteresis: tail steered to the pgtap_h pair while good
-* (40.5/57, 21 mV at vout); no switch on a gate, no kick
+* (40.45/57, 19 mV at vout); no switch on a gate, no kick
 xsa ta ga tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xsb tb gb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 * native pairs, weak inversion, 160 um2 each; halves drawn ABBA
