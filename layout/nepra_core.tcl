@@ -90,8 +90,13 @@ proc gen {name model nodes pr} {
         dict set p l [expr {$l / $n}]; dict set p nx $n; set units 1
     } else {
         set nf [expr {$nf * int(ceil($w / $nf / $WMAX))}]
-        dict set p w [expr {$w / $nf}]; dict set p l $l; dict set p nf $nf; dict set p botc 0
         set units [dict get $pr m]
+        # below L 0.26 the generator staggers the gate contacts top and bottom: a gate
+        # on its body net ties them to the ring, any other is drawn a finger a unit
+        if {$nf > 1 && $l < 0.26 && [lindex $nodes 1] ne [lindex $nodes end]} {
+            set units [expr {$units * $nf}]; set w [expr {$w / $nf}]; set nf 1
+        }
+        dict set p w [expr {$w / $nf}]; dict set p l $l; dict set p nf $nf; dict set p botc 0
     }
     for {set i 0} {$i < $units} {incr i} {
         set inst ${name}_[incr k]
@@ -202,7 +207,18 @@ proc terms {c} {
             lappend t [list [lindex $nodes [expr {$j % 2 ? 2 : 0}]] $x [expr {min($y, [lindex $q 1] + 26)}] down m1]
             incr j
         }
-        foreach q [lay $r polycont] {lappend t [list [lindex $nodes 1] {*}[ctr $q] up m1]}
+        set pc [lay $r polycont]
+        if {[llength [lmap q $pc {if {[lindex $q 1] < 0} {set q} else continue}]]} {
+            set rg [lay $r {(mv)?[np]subdiffcont}]
+            set ybot [tcl::mathfunc::min {*}[lmap q $rg {lindex $q 1}]]
+            set ytop [tcl::mathfunc::max {*}[lmap q $rg {lindex $q 3}]]
+            foreach q $pc {
+                lassign [ctr $q] x y
+                lappend t [list "" $x $y tie li [expr {$y < 0 ? $ybot : $ytop}]]
+            }
+        } else {
+            foreach q $pc {lappend t [list [lindex $nodes 1] {*}[ctr $q] up m1]}
+        }
     }
     return $t
 }
@@ -225,7 +241,7 @@ foreach row $rows {
         dict set px $i $x
         foreach t [terms [lindex $cells $i]] {
             lassign $t net tx ty d
-            if {$d ne "jump"} {dict lappend xs [list $ri.$d $net] [expr {$tx - $dx + $x}]}
+            if {$d ni {jump tie}} {dict lappend xs [list $ri.$d $net] [expr {$tx - $dx + $x}]}
         }
         incr x $w
     }
@@ -301,6 +317,11 @@ foreach row $rows {
             lassign $t net tx ty0 d kind a b
             set tx [expr {$tx + $ox}]; set ty0 [expr {$ty0 + $oy}]
             if {$d eq "jump"} {rc metal1 $tx $ty0 [expr {$a + $ox}] [expr {$b + $oy}]; continue}
+            if {$d eq "tie"} {
+                # the contact's own metal 1 is under the minimum area
+                rc locali [expr {$tx - 17}] $ty0 [expr {$tx + 17}] [expr {$a + $oy}]
+                rc metal1 [expr {$tx - 40}] [expr {$ty0 - 23}] [expr {$tx + 40}] [expr {$ty0 + 23}]; continue
+            }
             switch $kind {
                 li {sq viali $tx $ty0 34; v1 $tx $ty0}
                 m1 {v1 $tx $ty0}
