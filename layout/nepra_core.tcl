@@ -6,7 +6,7 @@ set GAP [u 2.2]   ;# between guard rings (hv nwell spacing)
 # tracks on met3 (pitch 0.63) and met1 (pitch 0.44) share a channel's height
 set slots [lsort -integer -index 1 [concat [lmap j [lrepeat 80 0] {list 3 [expr {[incr j3] * [u 0.63] - [u 0.3]}]}] [lmap j [lrepeat 110 0] {list 1 [expr {[incr j1] * [u 0.44] - [u 0.2]}]}]]]
 set SP [u 0.52]   ;# met2 spine pitch
-set ROWW [u 180]
+set ROWW [u 140]   ;# narrow rows: the spines' width counts once a row
 set WMAX 10.0     ;# finger width cap, wider devices folded
 
 # netlist: subcircuits, their devices and instances
@@ -80,8 +80,8 @@ proc gen {name model nodes pr} {
     set p [sky130::${g}_defaults]
     set w [expr {double([dict get $pr w])}]; set l [expr {double([dict get $pr l])}]; set nf [dict get $pr nf]
     if {[string match *cap_mim* $model]} {
-        # units at most 30 um wide and 16 um tall, in parallel
-        set nw [expr {int(ceil($w / 30.0))}]; set nl [expr {int(ceil($l / 16.0))}]
+        # units at most 30 x 30 um, in parallel
+        set nw [expr {int(ceil($w / 30.0))}]; set nl [expr {int(ceil($l / 30.0))}]
         dict set p w [expr {$w / $nw}]; dict set p l [expr {$l / $nl}]
         set units [expr {$nw * $nl * [dict get $pr m]}]
     } elseif {[string match *res* $model]} {
@@ -263,9 +263,32 @@ foreach n [lsort [dict keys $nch]] {
     }
     if {$l < $r} {lappend left $n} {lappend right $n}
 }
-set X0 [expr {([llength $left] + 2 + 2 * [llength [lmap n $left {if {$n in $quiet} {set n} else continue}]]) * $SP}]
-set i 0; foreach n $left {dict set spx $n [expr {[incr i [expr {$n in $quiet ? 2 : 1}]] * $SP}]; if {$n in $quiet} {incr i}}
-set i 1; foreach n $right {dict set spx $n [expr {$X0 + $xmax + [incr i [expr {$n in $quiet ? 2 : 1}]] * $SP}]; if {$n in $quiet} {incr i}}
+# spine columns shared by nets whose channels lie a row apart; the quiet nets alone
+# with an empty column either side
+proc chn {key} {lassign [split [lindex $key 0] .] ri d; expr {2 * $ri + ($d eq "up")}}
+dict for {key v} $xs {dict lappend chs [lindex $key 1] [chn $key]}
+proc cols {nets} {
+    global chs quiet
+    set col {}; set c {}
+    foreach n [lsort -command {apply {{p q} {
+        expr {($q in $::quiet) - ($p in $::quiet) ? ($q in $::quiet) - ($p in $::quiet) : [tcl::mathfunc::min {*}[dict get $::chs $p]] - [tcl::mathfunc::min {*}[dict get $::chs $q]]}
+    }}} $nets] {
+        set a [tcl::mathfunc::min {*}[dict get $chs $n]]; set b [tcl::mathfunc::max {*}[dict get $chs $n]]
+        if {$n in $quiet} {
+            lappend c {q 1000} [list $n $b] {q 1000}; dict set col $n [expr {[llength $c] - 2}]; continue
+        }
+        set k 0
+        foreach e $c {if {[lindex $e 1] + 2 <= $a} break; incr k}
+        if {$k == [llength $c]} {lappend c {}}
+        lset c $k [list $n $b]; dict set col $n $k
+    }
+    list $col [llength $c]
+}
+lassign [cols $left] lc nl
+lassign [cols $right] rc nr
+set X0 [expr {($nl + 2) * $SP}]
+dict for {n k} $lc {dict set spx $n [expr {($k + 1) * $SP}]}
+dict for {n k} $rc {dict set spx $n [expr {$X0 + $xmax + ($k + 2) * $SP}]}
 set spines [concat $left $right]
 
 # tracks by left edge; a net in several channels runs to its spine
@@ -279,20 +302,27 @@ dict for {key v} $xs {
     lappend ivs [list $key $lo $hi]
 }
 set last {}; set ntr {}
+proc free {s lo hi} {
+    if {![dict exists $::last $s]} {return 1}
+    foreach q [dict get $::last $s] {
+        if {[lindex $q 0] < $hi + [u 0.8] && $lo < [lindex $q 1] + [u 0.8]} {return 0}
+    }
+    return 1
+}
 set ivs [concat [lmap iv $ivs {if {[lindex $iv 0 1] in $quiet} {set iv} else continue}] [lsort -integer -index 1 [lmap iv $ivs {if {[lindex $iv 0 1] ni $quiet} {set iv} else continue}]]]
 foreach iv $ivs {
     lassign $iv key lo hi
     set ch [lindex $key 0]
     set k 0
     if {[lindex $key 1] in $quiet} {
-        # a met3 slot with its neighbours within 0.9 um left empty
-        while {[lindex $slots $k 0] != 3 || [llength [lmap j [dict keys $last $ch.*] {if {abs([lindex $slots [lindex [split $j .] end] 1] - [lindex $slots $k 1]) < [u 0.9]} {set j} else continue}]]} {incr k}
+        # a met3 slot with its neighbours within 0.9 um left empty along the track
+        while {[lindex $slots $k 0] != 3 || [llength [lmap j [dict keys $last $ch.*] {if {abs([lindex $slots [lindex [split $j .] end] 1] - [lindex $slots $k 1]) < [u 0.9] && ![free $ch.[lindex [split $j .] end] $lo $hi]} {set j} else continue}]]} {incr k}
         for {set j 0} {$j < [llength $slots]} {incr j} {
-            if {$j != $k && abs([lindex $slots $j 1] - [lindex $slots $k 1]) < [u 0.9]} {dict set last $ch.$j 1000000000}
+            if {$j != $k && abs([lindex $slots $j 1] - [lindex $slots $k 1]) < [u 0.9]} {dict lappend last $ch.$j [list [expr {$lo - [u 0.9]}] [expr {$hi + [u 0.9]}]]}
         }
     }
-    while {[dict exists $last $ch.$k] && [dict get $last $ch.$k] + [u 0.8] > $lo} {incr k}
-    dict set last $ch.$k $hi
+    while {![free $ch.$k $lo $hi]} {incr k}
+    dict lappend last $ch.$k [list $lo $hi]
     dict set trk $key $k
     dict set ntr $ch [expr {max([dg $ntr $ch], $k + 1)}]
 }
