@@ -116,7 +116,7 @@ proc gen {name model nodes pr} {
         lappend cells [list $inst $model $nodes $r [expr {$x1 - $gx + $fx}] [expr {$y1 - $gy + $fy}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     }
 }
-foreach d $devs {gen {*}$d}
+foreach d $devs {if {![string match *cap_mim* [lindex $d 1]]} {gen {*}$d}}
 foreach g $groups {
     if {"dum" ni $g} continue
     set ref [lsearch -inline -index 0 $devs [lindex $g 1]]
@@ -130,7 +130,7 @@ set ci 0
 foreach c $cells {dict lappend byname [regsub {_\d+$} [lindex $c 0] ""] $ci; incr ci}
 foreach d $devs {
     set n [lindex $d 0]
-    if {$n in $seen} continue
+    if {$n in $seen || [string match *cap_mim* [lindex $d 1]]} continue
     set g [list $n]
     foreach gg $groups {if {$n in $gg} {set g $gg}}
     set it {}; set nd 0
@@ -232,13 +232,13 @@ proc v3 {x y} {sq metal3 $x $y 76; sq metal4 $x $y 76; sq via3 $x $y 64}
 # x placement; down-stubs (drains, sources, bottom plates) run to a channel below the row, up-stubs above
 proc dg {d k} {if {[dict exists $d $k]} {dict get $d $k} {return 0}}
 set ports [lindex $sub(nepra_core) 0]
-set ri 0; set xmax 0
-foreach row $rows {
+proc xplace {ri row} {
+    global cells px rowof xs xmax
     set x 0; set prev ""
     foreach i $row {
         lassign [lindex $cells $i] inst model nodes r dx dy w
         if {$prev ne ""} {incr x [gap $prev $i]}; set prev $i
-        dict set px $i $x
+        dict set px $i $x; dict set rowof $i $ri
         foreach t [terms [lindex $cells $i]] {
             lassign $t net tx ty d
             if {$d ni {jump tie}} {dict lappend xs [list $ri.$d $net] [expr {$tx - $dx + $x}]}
@@ -246,8 +246,84 @@ foreach row $rows {
         incr x $w
     }
     set xmax [expr {max($xmax, $x)}]
+}
+set xmax 0
+set ri 0; foreach row $rows {xplace $ri $row; incr ri}
+
+# capacitors over the rows (metal 3 and 4 above the devices' metal 2), a row's units as
+# tall as it allows, their plates' tabs between its stubs; none over the matched pairs.
+# What finds no room gets rows of its own on top
+set pairs [concat {*}[lmap g $groups {if {"dum" in $g} {set g} else continue}]]
+set orows {}; set ovl {}; set ri 0
+foreach row $rows {
+    set lu [expr {[tcl::mathfunc::max {*}[lmap i $row {lindex $cells $i 7}]] - [u 3.0]}]
+    set ok [expr {$lu >= [u 4]}]
+    foreach i $row {if {[regsub {_\d+$} [lindex $cells $i 0] ""] in $pairs || [string match *_dum_* [lindex $cells $i 0]]} {set ok 0}}
+    if {$ok} {lappend orows [list $ri $lu [blk $row]]; dict set cur $ri 0}
     incr ri
 }
+dict for {key v} $xs {dict lappend sxs [lindex [split [lindex $key 0] .] 0] {*}$v}
+proc tab {ri lo hi} {
+    for {set t $lo} {$t <= $hi} {incr t 20} {
+        if {[tcl::mathfunc::min [u 9] {*}[lmap q [dict get $::sxs $ri] {expr {abs($q - $t)}}]] >= [u 0.6]} {return $t}
+    }
+    return ""
+}
+set mims [lsort -real -decreasing -index end [lmap d $devs {
+    if {![string match *cap_mim* [lindex $d 1]]} continue
+    set pr [lindex $d 3]; list {*}$d [expr {[dict get $pr w] * [dict get $pr l] * [dict get $pr m]}]
+}]]
+set spill {}; set nr0 [llength $rows]
+foreach d $mims {
+    lassign $d name model nodes pr a
+    set b [lsearch {xea xboost xpg} [lindex [split $name _] 0]]
+    foreach o [concat [lmap o $orows {if {[lindex $o 2] == $b} {set o} else continue}] [lmap o $orows {if {[lindex $o 2] != $b} {set o} else continue}]] {
+        lassign $o ri lu
+        set l [expr {$lu / 200.0}]
+        while {$a > 0.01} {
+            set w [expr {$a / $l <= 30 ? $a / $l : $a / $l < 32 ? $a / $l - 2 : 30.0}]
+            set ll $l
+            if {$w < 2} {set w 2.0; set ll [expr {$a / 2.0}]}
+            gen $name $model $nodes [list w $w l $ll m 1 nf 1]
+            set i [expr {[llength $cells] - 1}]
+            lassign [lindex $cells $i] inst - - r dx dy cw
+            lassign [lindex [lay $r mimcapcontact] 0] ca - cc
+            set m3 [lay $r metal3]
+            set m1 [tcl::mathfunc::min {*}[lmap q $m3 {lindex $q 0}]]; set m2 [tcl::mathfunc::max {*}[lmap q $m3 {lindex $q 2}]]
+            for {set x [dict get $cur $ri]} {$x + $cw <= $xmax} {incr x [u 0.5]} {
+                set tt [tab $ri [expr {$ca - $dx + $x + [u 0.6]}] [expr {$cc - $dx + $x - [u 0.6]}]]
+                set tb [tab $ri [expr {$m1 - $dx + $x + [u 0.6]}] [expr {$m2 - $dx + $x - [u 0.6]}]]
+                if {$tt ne "" && $tb ne ""} break
+            }
+            if {$x + $cw > $xmax} {
+                select clear; select cell $inst; delete
+                set cells [lrange $cells 0 end-1]
+                break
+            }
+            dict set cur $ri [expr {$x + $cw + [u 1.45]}]
+            dict lappend ovl $ri [list $i $x $tt $tb]
+            dict set px $i $x; dict set rowof $i $ri
+            dict lappend sxs $ri $tt $tb
+            dict lappend xs [list $ri.up [lindex $nodes 0]] $tt
+            dict lappend xs [list $ri.down [lindex $nodes 1]] $tb
+            set a [expr {$a - $w * $ll}]
+        }
+        if {$a <= 0.01} break
+    }
+    if {$a > 0.01} {
+        set k0 [llength $cells]
+        gen $name $model $nodes [expr {$a >= 60 ? [list w 30.0 l [expr {$a / 30.0}] m 1 nf 1] : [list w [expr {$a / 2.0}] l 2.0 m 1 nf 1]}]
+        set it {}; for {set j $k0} {$j < [llength $cells]} {incr j} {lappend it $j}
+        lappend spill $it
+    }
+}
+foreach it $spill {
+    set w [tcl::mathop::+ {*}[lmap i $it {expr {[lindex $cells $i 6] + $GAP}}]]
+    if {[lindex $rc end] eq "pas" && [lindex $rw end] + $w <= $ROWW} {
+        lset rows end [concat [lindex $rows end] $it]; lset rw end [expr {[lindex $rw end] + $w}]
+    } else {lappend rows $it; lappend rw $w; lappend rc pas}
+}
+for {set ri $nr0} {$ri < [llength $rows]} {incr ri} {xplace $ri [lindex $rows $ri]}
 
 # spines: nets in several channels, and ports, on the side with the shorter tracks;
 # the boost's gate nets keep a free spine and track on either side
@@ -363,6 +439,22 @@ foreach row $rows {
             dict lappend stubs [list $ri.$d $net] [list $tx $ty0]
         }
         set hmax [expr {max($hmax, $hh + 2 * $ext)}]
+    }
+    foreach o [expr {[dict exists $ovl $ri] ? [dict get $ovl $ri] : {}}] {
+        lassign $o i x tt tb
+        lassign [lindex $cells $i] inst model nodes r dx dy
+        select clear; select cell $inst
+        move to [expr {$X0 + $x}] [expr {$y + [u 1.05]}]
+        set ox [expr {$X0 + $x - $dx}]; set oy [expr {$y + [u 1.05] - $dy}]
+        set m3 [lay $r metal3]
+        set y1 [expr {[tcl::mathfunc::min {*}[lmap q $m3 {lindex $q 1}]] + $oy}]
+        set y2 [expr {[tcl::mathfunc::max {*}[lmap q $m3 {lindex $q 3}]] + $oy}]
+        set tx [expr {$X0 + $tt}]; set ty [expr {$y2 + [u 1.6]}]
+        rc metal4 [expr {$tx - 100}] [expr {$y2 - 200}] [expr {$tx + 100}] $ty; sq metal3 $tx $ty 100; v3 $tx $ty; v2 $tx $ty
+        dict lappend stubs [list $ri.up [lindex $nodes 0]] [list $tx $ty]
+        set tx [expr {$X0 + $tb}]; set ty [expr {$y1 - [u 0.8]}]
+        rc metal3 [expr {$tx - 100}] [expr {$ty - 35}] [expr {$tx + 100}] [expr {$y1 + 10}]; v2 $tx $ty
+        dict lappend stubs [list $ri.down [lindex $nodes 1]] [list $tx $ty]
     }
     set y [expr {$y + $hmax + [u 0.4]}]
     dict set cb $ri.up $y
