@@ -254,15 +254,37 @@ set ri 0; foreach row $rows {xplace $ri $row; incr ri}
 # tall as it allows, their plates' tabs between its stubs; none over the matched pairs.
 # What finds no room gets rows of its own on top
 set pairs [concat {*}[lmap g $groups {if {"dum" in $g} {set g} else continue}]]
-set orows {}; set ovl {}; set ri 0
+set orows {}; set ovl {}; set occ {}; set ri 0
 foreach row $rows {
     set lu [expr {[tcl::mathfunc::max {*}[lmap i $row {lindex $cells $i 7}]] - [u 3.0]}]
-    set ok [expr {$lu >= [u 4]}]
-    foreach i $row {if {[regsub {_\d+$} [lindex $cells $i 0] ""] in $pairs || [string match *_dum_* [lindex $cells $i 0]]} {set ok 0}}
-    if {$ok} {lappend orows [list $ri $lu [blk $row]]; dict set cur $ri 0}
+    foreach i $row {
+        if {[regsub {_\d+$} [lindex $cells $i 0] ""] in $pairs || [string match *_dum_* [lindex $cells $i 0]]} {
+            dict lappend pxs $ri [expr {[dict get $px $i] - [u 2]}] [expr {[dict get $px $i] + [lindex $cells $i 6] + [u 2]}]
+        }
+    }
+    if {$lu >= [u 4]} {lappend orows [list $ri $lu [blk $row]]}
     incr ri
 }
-dict for {key v} $xs {dict lappend sxs [lindex [split [lindex $key 0] .] 0] {*}$v}
+# a plate on vout or vin stays off the high-impedance nodes: the pseudo-resistors and
+# their bias, the guard, the timers, the loop's and comparator's inputs, vg
+set hot {vg vref fb pgtap pgtap_h ovtap ovtap_h dptap xea_ss xboost_gp xboost_gn xboost_mn xboost_mp xboost_bnn
+    xboost_bpn xboost_bnp xboost_bpp xboost_kq xboost_kn xboost_kf xboost_kp xboost_gy xboost_gz xboost_o2
+    xboost_o3 xboost_cf xboost_rst}
+dict for {key v} $xs {
+    set r [lindex [split [lindex $key 0] .] 0]
+    dict lappend sxs $r {*}$v
+    if {[lindex $key 1] in $hot} {dict lappend hxs $r {*}$v}
+}
+proc offpairs {ri lo hi {d pxs}} {
+    if {![dict exists [set ::$d] $ri]} {return 1}
+    foreach {a b} [dict get [set ::$d] $ri] {if {$a < $hi && $lo < $b} {return 0}}
+    return 1
+}
+proc cool {ri lo hi} {
+    if {![dict exists $::hxs $ri]} {return 1}
+    foreach q [dict get $::hxs $ri] {if {$q > $lo - [u 1] && $q < $hi + [u 1]} {return 0}}
+    return 1
+}
 proc tab {ri lo hi} {
     for {set t $lo} {$t <= $hi} {incr t 20} {
         if {[tcl::mathfunc::min [u 9] {*}[lmap q [dict get $::sxs $ri] {expr {abs($q - $t)}}]] >= [u 0.6]} {return $t}
@@ -290,17 +312,18 @@ foreach d $mims {
             lassign [lindex [lay $r mimcapcontact] 0] ca - cc
             set m3 [lay $r metal3]
             set m1 [tcl::mathfunc::min {*}[lmap q $m3 {lindex $q 0}]]; set m2 [tcl::mathfunc::max {*}[lmap q $m3 {lindex $q 2}]]
-            for {set x [dict get $cur $ri]} {$x + $cw <= $xmax} {incr x [u 0.5]} {
+            for {set x 0} {$x + $cw <= $xmax} {incr x [u 0.5]} {
+                if {![offpairs $ri $x [expr {$x + $cw}] occ]} continue
                 set tt [tab $ri [expr {$ca - $dx + $x + [u 0.6]}] [expr {$cc - $dx + $x - [u 0.6]}]]
                 set tb [tab $ri [expr {$m1 - $dx + $x + [u 0.6]}] [expr {$m2 - $dx + $x - [u 0.6]}]]
-                if {$tt ne "" && $tb ne ""} break
+                if {$tt ne "" && $tb ne "" && [offpairs $ri $x [expr {$x + $cw}]] && ([lindex $nodes 1] eq "vss" || [cool $ri $x [expr {$x + $cw}]])} break
             }
             if {$x + $cw > $xmax} {
                 select clear; select cell $inst; delete
                 set cells [lrange $cells 0 end-1]
                 break
             }
-            dict set cur $ri [expr {$x + $cw + [u 1.45]}]
+            dict lappend occ $ri [expr {$x - [u 1.45]}] [expr {$x + $cw + [u 1.45]}]
             dict lappend ovl $ri [list $i $x $tt $tb]
             dict set px $i $x; dict set rowof $i $ri
             dict lappend sxs $ri $tt $tb
@@ -312,7 +335,8 @@ foreach d $mims {
     }
     if {$a > 0.01} {
         set k0 [llength $cells]
-        gen $name $model $nodes [expr {$a >= 60 ? [list w 30.0 l [expr {$a / 30.0}] m 1 nf 1] : [list w [expr {$a / 2.0}] l 2.0 m 1 nf 1]}]
+        # 10 um tall: a short row
+        gen $name $model $nodes [expr {$a >= 20 ? [list w [expr {$a / 10.0}] l 10.0 m 1 nf 1] : [list w [expr {$a / 2.0}] l 2.0 m 1 nf 1]}]
         set it {}; for {set j $k0} {$j < [llength $cells]} {incr j} {lappend it $j}
         lappend spill $it
     }
