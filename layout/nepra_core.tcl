@@ -265,11 +265,13 @@ foreach row $rows {
     if {$lu >= [u 4]} {lappend orows [list $ri $lu [blk $row]]}
     incr ri
 }
-# a plate on vout or vin stays off the high-impedance nodes: the pseudo-resistors and
-# their bias, the guard, the timers, the loop's and comparator's inputs, vg
-set hot {vg vref fb pgtap pgtap_h ovtap ovtap_h dptap xea_ss xboost_gp xboost_gn xboost_mn xboost_mp xboost_bnn
-    xboost_bpn xboost_bnp xboost_bpp xboost_kq xboost_kn xboost_kf xboost_kp xboost_gy xboost_gz xboost_o2
-    xboost_o3 xboost_cf xboost_rst}
+# a plate on vout or vin stays off the high-impedance nodes and the bias lines: the
+# pseudo-resistors and their bias, the guard, the timers, the amplifier's and the
+# comparator's inputs and first stages, vg
+set hot {vg vref fb pgtap pgtap_h ovtap ovtap_h dptap ibias ib_boost ib_cmp xea_ss xea_f1 xea_f2 xea_e2 xea_s1
+    xea_s2 xea_tl xea_pb xea_nb xea_vcp xea_vcn xboost_gp xboost_gn xboost_mn xboost_mp xboost_bnn xboost_bpn
+    xboost_bnp xboost_bpp xboost_kq xboost_kn xboost_kf xboost_kp xboost_gy xboost_gz xboost_o2 xboost_o3
+    xboost_cf xboost_rst xboost_rn xboost_rp xpg_x xpg_y xpg_xo xpg_yo xpg_ta xpg_tb xpg_toa xpg_tob}
 dict for {key v} $xs {
     set r [lindex [split [lindex $key 0] .] 0]
     dict lappend sxs $r {*}$v
@@ -295,7 +297,7 @@ set mims [lsort -real -decreasing -index end [lmap d $devs {
     if {![string match *cap_mim* [lindex $d 1]]} continue
     set pr [lindex $d 3]; list {*}$d [expr {[dict get $pr w] * [dict get $pr l] * [dict get $pr m]}]
 }]]
-set spill {}; set nr0 [llength $rows]
+set spill {}; set left {}; set nr0 [llength $rows]
 foreach d $mims {
     lassign $d name model nodes pr a
     set b [lsearch {xea xboost xpg} [lindex [split $name _] 0]]
@@ -333,17 +335,23 @@ foreach d $mims {
         }
         if {$a <= 0.01} break
     }
-    if {$a > 0.01} {
-        set k0 [llength $cells]
-        # 10 um tall: a short row
-        gen $name $model $nodes [expr {$a >= 20 ? [list w [expr {$a / 10.0}] l 10.0 m 1 nf 1] : [list w [expr {$a / 2.0}] l 2.0 m 1 nf 1]}]
-        set it {}; for {set j $k0} {$j < [llength $cells]} {incr j} {lappend it $j}
-        lappend spill $it
-    }
+    if {$a > 0.01} {lappend left [list $name $model $nodes $a]}
+}
+# the rest in one row as wide as the others if it can, at least 10 um tall
+for {set l 10.0} {$l < 30.0} {set l [expr {$l + 0.5}]} {
+    set wt [tcl::mathop::+ 0 {*}[lmap d $left {expr {[lindex $d 3] / $l + 4.2 * ceil([lindex $d 3] / $l / 30.0)}}]]
+    if {$wt <= $xmax / 200.0} break
+}
+foreach d $left {
+    lassign $d name model nodes a
+    set k0 [llength $cells]
+    gen $name $model $nodes [expr {$a >= 2 * $l ? [list w [expr {$a / $l}] l $l m 1 nf 1] : [list w [expr {$a / 2.0}] l 2.0 m 1 nf 1]}]
+    set it {}; for {set j $k0} {$j < [llength $cells]} {incr j} {lappend it $j}
+    lappend spill $it
 }
 foreach it $spill {
     set w [tcl::mathop::+ {*}[lmap i $it {expr {[lindex $cells $i 6] + $GAP}}]]
-    if {[lindex $rc end] eq "pas" && [lindex $rw end] + $w <= $ROWW} {
+    if {[lindex $rc end] eq "pas" && [lindex $rw end] + $w <= $xmax + $GAP} {
         lset rows end [concat [lindex $rows end] $it]; lset rw end [expr {[lindex $rw end] + $w}]
     } else {lappend rows $it; lappend rw $w; lappend rc pas}
 }
