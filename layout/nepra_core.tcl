@@ -251,8 +251,9 @@ set xmax 0
 set ri 0; foreach row $rows {xplace $ri $row; incr ri}
 
 # capacitors over the rows (metal 3 and 4 above the devices' metal 2), a row's units as
-# tall as it allows, their plates' tabs between its stubs; none over the matched pairs.
-# What finds no room gets rows of its own on top
+# tall as it allows, their plates' tabs between its stubs; none over the matched pairs,
+# and the boost's coupling capacitors (plates on vout, the quiet gates) never. What is
+# left gets a row of its own on top
 set pairs [concat {*}[lmap g $groups {if {"dum" in $g} {set g} else continue}]]
 set orows {}; set ovl {}; set occ {}; set ri 0
 foreach row $rows {
@@ -301,6 +302,7 @@ set spill {}; set left {}; set nr0 [llength $rows]
 foreach d $mims {
     lassign $d name model nodes pr a
     set b [lsearch {xea xboost xpg} [lindex [split $name _] 0]]
+    if {[lindex $nodes 1] eq "vout"} {lappend left [list $name $model $nodes $a]; continue}
     foreach o [concat [lmap o $orows {if {[lindex $o 2] == $b} {set o} else continue}] [lmap o $orows {if {[lindex $o 2] != $b} {set o} else continue}]] {
         lassign $o ri lu
         set l [expr {$lu / 200.0}]
