@@ -6,7 +6,7 @@ set GAP [u 2.2]   ;# between guard rings (hv nwell spacing)
 # tracks on met3 (pitch 0.63) and met1 (pitch 0.44) share a channel's height
 set slots [lsort -integer -index 1 [concat [lmap j [lrepeat 80 0] {list 3 [expr {[incr j3] * [u 0.63] - [u 0.3]}]}] [lmap j [lrepeat 110 0] {list 1 [expr {[incr j1] * [u 0.44] - [u 0.2]}]}]]]
 set SP [u 0.52]   ;# met2 spine pitch
-set ROWW [u 180]
+set ROWW [u 140]   ;# narrow rows: the spines' width counts once a row
 set WMAX 10.0     ;# finger width cap, wider devices folded
 
 # netlist: subcircuits, their devices and instances
@@ -80,8 +80,8 @@ proc gen {name model nodes pr} {
     set p [sky130::${g}_defaults]
     set w [expr {double([dict get $pr w])}]; set l [expr {double([dict get $pr l])}]; set nf [dict get $pr nf]
     if {[string match *cap_mim* $model]} {
-        # units at most 30 um wide and 16 um tall, in parallel
-        set nw [expr {int(ceil($w / 30.0))}]; set nl [expr {int(ceil($l / 16.0))}]
+        # units at most 30 x 30 um, in parallel
+        set nw [expr {int(ceil($w / 30.0))}]; set nl [expr {int(ceil($l / 30.0))}]
         dict set p w [expr {$w / $nw}]; dict set p l [expr {$l / $nl}]
         set units [expr {$nw * $nl * [dict get $pr m]}]
     } elseif {[string match *res* $model]} {
@@ -90,8 +90,13 @@ proc gen {name model nodes pr} {
         dict set p l [expr {$l / $n}]; dict set p nx $n; set units 1
     } else {
         set nf [expr {$nf * int(ceil($w / $nf / $WMAX))}]
-        dict set p w [expr {$w / $nf}]; dict set p l $l; dict set p nf $nf; dict set p botc 0
         set units [dict get $pr m]
+        # below L 0.26 the generator staggers the gate contacts top and bottom: a gate
+        # on its body net ties them to the ring, any other is drawn a finger a unit
+        if {$nf > 1 && $l < 0.26 && [lindex $nodes 1] ne [lindex $nodes end]} {
+            set units [expr {$units * $nf}]; set w [expr {$w / $nf}]; set nf 1
+        }
+        dict set p w [expr {$w / $nf}]; dict set p l $l; dict set p nf $nf; dict set p botc 0
     }
     for {set i 0} {$i < $units} {incr i} {
         set inst ${name}_[incr k]
@@ -111,7 +116,7 @@ proc gen {name model nodes pr} {
         lappend cells [list $inst $model $nodes $r [expr {$x1 - $gx + $fx}] [expr {$y1 - $gy + $fy}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     }
 }
-foreach d $devs {gen {*}$d}
+foreach d $devs {if {![string match *cap_mim* [lindex $d 1]]} {gen {*}$d}}
 foreach g $groups {
     if {"dum" ni $g} continue
     set ref [lsearch -inline -index 0 $devs [lindex $g 1]]
@@ -125,7 +130,7 @@ set ci 0
 foreach c $cells {dict lappend byname [regsub {_\d+$} [lindex $c 0] ""] $ci; incr ci}
 foreach d $devs {
     set n [lindex $d 0]
-    if {$n in $seen} continue
+    if {$n in $seen || [string match *cap_mim* [lindex $d 1]]} continue
     set g [list $n]
     foreach gg $groups {if {$n in $gg} {set g $gg}}
     set it {}; set nd 0
@@ -202,7 +207,18 @@ proc terms {c} {
             lappend t [list [lindex $nodes [expr {$j % 2 ? 2 : 0}]] $x [expr {min($y, [lindex $q 1] + 26)}] down m1]
             incr j
         }
-        foreach q [lay $r polycont] {lappend t [list [lindex $nodes 1] {*}[ctr $q] up m1]}
+        set pc [lay $r polycont]
+        if {[llength [lmap q $pc {if {[lindex $q 1] < 0} {set q} else continue}]]} {
+            set rg [lay $r {(mv)?[np]subdiffcont}]
+            set ybot [tcl::mathfunc::min {*}[lmap q $rg {lindex $q 1}]]
+            set ytop [tcl::mathfunc::max {*}[lmap q $rg {lindex $q 3}]]
+            foreach q $pc {
+                lassign [ctr $q] x y
+                lappend t [list "" $x $y tie li [expr {$y < 0 ? $ybot : $ytop}]]
+            }
+        } else {
+            foreach q $pc {lappend t [list [lindex $nodes 1] {*}[ctr $q] up m1]}
+        }
     }
     return $t
 }
@@ -216,22 +232,132 @@ proc v3 {x y} {sq metal3 $x $y 76; sq metal4 $x $y 76; sq via3 $x $y 64}
 # x placement; down-stubs (drains, sources, bottom plates) run to a channel below the row, up-stubs above
 proc dg {d k} {if {[dict exists $d $k]} {dict get $d $k} {return 0}}
 set ports [lindex $sub(nepra_core) 0]
-set ri 0; set xmax 0
-foreach row $rows {
+proc xplace {ri row} {
+    global cells px rowof xs xmax
     set x 0; set prev ""
     foreach i $row {
         lassign [lindex $cells $i] inst model nodes r dx dy w
         if {$prev ne ""} {incr x [gap $prev $i]}; set prev $i
-        dict set px $i $x
+        dict set px $i $x; dict set rowof $i $ri
         foreach t [terms [lindex $cells $i]] {
             lassign $t net tx ty d
-            if {$d ne "jump"} {dict lappend xs [list $ri.$d $net] [expr {$tx - $dx + $x}]}
+            if {$d ni {jump tie}} {dict lappend xs [list $ri.$d $net] [expr {$tx - $dx + $x}]}
         }
         incr x $w
     }
     set xmax [expr {max($xmax, $x)}]
+}
+set xmax 0
+set ri 0; foreach row $rows {xplace $ri $row; incr ri}
+
+# capacitors over the rows (metal 3 and 4 above the devices' metal 2), a row's units as
+# tall as it allows, their plates' tabs between its stubs; none over the matched pairs,
+# and the boost's coupling capacitors (plates on vout, the quiet gates) never. What is
+# left gets a row of its own on top
+set pairs [concat {*}[lmap g $groups {if {"dum" in $g} {set g} else continue}]]
+set orows {}; set ovl {}; set occ {}; set ri 0
+foreach row $rows {
+    set lu [expr {[tcl::mathfunc::max {*}[lmap i $row {lindex $cells $i 7}]] - [u 3.0]}]
+    foreach i $row {
+        if {[regsub {_\d+$} [lindex $cells $i 0] ""] in $pairs || [string match *_dum_* [lindex $cells $i 0]]} {
+            dict lappend pxs $ri [expr {[dict get $px $i] - [u 2]}] [expr {[dict get $px $i] + [lindex $cells $i 6] + [u 2]}]
+        }
+    }
+    if {$lu >= [u 4]} {lappend orows [list $ri $lu [blk $row]]}
     incr ri
 }
+# a plate on vout or vin stays off the high-impedance nodes and the bias lines: the
+# pseudo-resistors and their bias, the guard, the timers, the amplifier's and the
+# comparator's inputs and first stages, vg
+set hot {vg vref fb pgtap pgtap_h ovtap ovtap_h dptap ibias ib_boost ib_cmp xea_ss xea_f1 xea_f2 xea_e2 xea_s1
+    xea_s2 xea_tl xea_pb xea_nb xea_vcp xea_vcn xboost_gp xboost_gn xboost_mn xboost_mp xboost_bnn xboost_bpn
+    xboost_bnp xboost_bpp xboost_kq xboost_kn xboost_kf xboost_kp xboost_gy xboost_gz xboost_o2 xboost_o3
+    xboost_cf xboost_rst xboost_rn xboost_rp xpg_x xpg_y xpg_xo xpg_yo xpg_ta xpg_tb xpg_toa xpg_tob}
+dict for {key v} $xs {
+    set r [lindex [split [lindex $key 0] .] 0]
+    dict lappend sxs $r {*}$v
+    if {[lindex $key 1] in $hot} {dict lappend hxs $r {*}$v}
+}
+proc offpairs {ri lo hi {d pxs}} {
+    if {![dict exists [set ::$d] $ri]} {return 1}
+    foreach {a b} [dict get [set ::$d] $ri] {if {$a < $hi && $lo < $b} {return 0}}
+    return 1
+}
+proc cool {ri lo hi} {
+    if {![dict exists $::hxs $ri]} {return 1}
+    foreach q [dict get $::hxs $ri] {if {$q > $lo - [u 1] && $q < $hi + [u 1]} {return 0}}
+    return 1
+}
+proc tab {ri lo hi} {
+    for {set t $lo} {$t <= $hi} {incr t 20} {
+        if {[tcl::mathfunc::min [u 9] {*}[lmap q [dict get $::sxs $ri] {expr {abs($q - $t)}}]] >= [u 0.6]} {return $t}
+    }
+    return ""
+}
+set mims [lsort -real -decreasing -index end [lmap d $devs {
+    if {![string match *cap_mim* [lindex $d 1]]} continue
+    set pr [lindex $d 3]; list {*}$d [expr {[dict get $pr w] * [dict get $pr l] * [dict get $pr m]}]
+}]]
+set spill {}; set left {}; set nr0 [llength $rows]
+foreach d $mims {
+    lassign $d name model nodes pr a
+    set b [lsearch {xea xboost xpg} [lindex [split $name _] 0]]
+    if {[lindex $nodes 1] eq "vout"} {lappend left [list $name $model $nodes $a]; continue}
+    foreach o [concat [lmap o $orows {if {[lindex $o 2] == $b} {set o} else continue}] [lmap o $orows {if {[lindex $o 2] != $b} {set o} else continue}]] {
+        lassign $o ri lu
+        set l [expr {$lu / 200.0}]
+        while {$a > 0.01} {
+            set w [expr {$a / $l <= 30 ? $a / $l : $a / $l < 32 ? $a / $l - 2 : 30.0}]
+            set ll $l
+            if {$w < 2} {set w 2.0; set ll [expr {$a / 2.0}]}
+            gen $name $model $nodes [list w $w l $ll m 1 nf 1]
+            set i [expr {[llength $cells] - 1}]
+            lassign [lindex $cells $i] inst - - r dx dy cw
+            lassign [lindex [lay $r mimcapcontact] 0] ca - cc
+            set m3 [lay $r metal3]
+            set m1 [tcl::mathfunc::min {*}[lmap q $m3 {lindex $q 0}]]; set m2 [tcl::mathfunc::max {*}[lmap q $m3 {lindex $q 2}]]
+            for {set x 0} {$x + $cw <= $xmax} {incr x [u 0.5]} {
+                if {![offpairs $ri $x [expr {$x + $cw}] occ]} continue
+                set tt [tab $ri [expr {$ca - $dx + $x + [u 0.6]}] [expr {$cc - $dx + $x - [u 0.6]}]]
+                set tb [tab $ri [expr {$m1 - $dx + $x + [u 0.6]}] [expr {$m2 - $dx + $x - [u 0.6]}]]
+                if {$tt ne "" && $tb ne "" && [offpairs $ri $x [expr {$x + $cw}]] && ([lindex $nodes 1] eq "vss" || [cool $ri $x [expr {$x + $cw}]])} break
+            }
+            if {$x + $cw > $xmax} {
+                select clear; select cell $inst; delete
+                set cells [lrange $cells 0 end-1]
+                break
+            }
+            dict lappend occ $ri [expr {$x - [u 1.45]}] [expr {$x + $cw + [u 1.45]}]
+            dict lappend ovl $ri [list $i $x $tt $tb]
+            dict set px $i $x; dict set rowof $i $ri
+            dict lappend sxs $ri $tt $tb
+            dict lappend xs [list $ri.up [lindex $nodes 0]] $tt
+            dict lappend xs [list $ri.down [lindex $nodes 1]] $tb
+            set a [expr {$a - $w * $ll}]
+        }
+        if {$a <= 0.01} break
+    }
+    if {$a > 0.01} {lappend left [list $name $model $nodes $a]}
+}
+# the rest in one row as wide as the others if it can, at least 10 um tall
+for {set l 10.0} {$l < 30.0} {set l [expr {$l + 0.5}]} {
+    set wt [tcl::mathop::+ 0 {*}[lmap d $left {expr {[lindex $d 3] / $l + 4.2 * ceil([lindex $d 3] / $l / 30.0)}}]]
+    if {$wt <= $xmax / 200.0} break
+}
+foreach d $left {
+    lassign $d name model nodes a
+    set k0 [llength $cells]
+    gen $name $model $nodes [expr {$a >= 2 * $l ? [list w [expr {$a / $l}] l $l m 1 nf 1] : [list w [expr {$a / 2.0}] l 2.0 m 1 nf 1]}]
+    set it {}; for {set j $k0} {$j < [llength $cells]} {incr j} {lappend it $j}
+    lappend spill $it
+}
+foreach it $spill {
+    set w [tcl::mathop::+ {*}[lmap i $it {expr {[lindex $cells $i 6] + $GAP}}]]
+    if {[lindex $rc end] eq "pas" && [lindex $rw end] + $w <= $xmax + $GAP} {
+        lset rows end [concat [lindex $rows end] $it]; lset rw end [expr {[lindex $rw end] + $w}]
+    } else {lappend rows $it; lappend rw $w; lappend rc pas}
+}
+for {set ri $nr0} {$ri < [llength $rows]} {incr ri} {xplace $ri [lindex $rows $ri]}
 
 # spines: nets in several channels, and ports, on the side with the shorter tracks;
 # the boost's gate nets keep a free spine and track on either side
@@ -247,9 +373,32 @@ foreach n [lsort [dict keys $nch]] {
     }
     if {$l < $r} {lappend left $n} {lappend right $n}
 }
-set X0 [expr {([llength $left] + 2 + 2 * [llength [lmap n $left {if {$n in $quiet} {set n} else continue}]]) * $SP}]
-set i 0; foreach n $left {dict set spx $n [expr {[incr i [expr {$n in $quiet ? 2 : 1}]] * $SP}]; if {$n in $quiet} {incr i}}
-set i 1; foreach n $right {dict set spx $n [expr {$X0 + $xmax + [incr i [expr {$n in $quiet ? 2 : 1}]] * $SP}]; if {$n in $quiet} {incr i}}
+# spine columns shared by nets whose channels lie a row apart; the quiet nets alone
+# with an empty column either side
+proc chn {key} {lassign [split [lindex $key 0] .] ri d; expr {2 * $ri + ($d eq "up")}}
+dict for {key v} $xs {dict lappend chs [lindex $key 1] [chn $key]}
+proc cols {nets} {
+    global chs quiet
+    set col {}; set c {}
+    foreach n [lsort -command {apply {{p q} {
+        expr {($q in $::quiet) - ($p in $::quiet) ? ($q in $::quiet) - ($p in $::quiet) : [tcl::mathfunc::min {*}[dict get $::chs $p]] - [tcl::mathfunc::min {*}[dict get $::chs $q]]}
+    }}} $nets] {
+        set a [tcl::mathfunc::min {*}[dict get $chs $n]]; set b [tcl::mathfunc::max {*}[dict get $chs $n]]
+        if {$n in $quiet} {
+            lappend c {q 1000} [list $n $b] {q 1000}; dict set col $n [expr {[llength $c] - 2}]; continue
+        }
+        set k 0
+        foreach e $c {if {[lindex $e 1] + 2 <= $a} break; incr k}
+        if {$k == [llength $c]} {lappend c {}}
+        lset c $k [list $n $b]; dict set col $n $k
+    }
+    list $col [llength $c]
+}
+lassign [cols $left] lc nl
+lassign [cols $right] rc nr
+set X0 [expr {($nl + 2) * $SP}]
+dict for {n k} $lc {dict set spx $n [expr {($k + 1) * $SP}]}
+dict for {n k} $rc {dict set spx $n [expr {$X0 + $xmax + ($k + 2) * $SP}]}
 set spines [concat $left $right]
 
 # tracks by left edge; a net in several channels runs to its spine
@@ -263,20 +412,27 @@ dict for {key v} $xs {
     lappend ivs [list $key $lo $hi]
 }
 set last {}; set ntr {}
+proc free {s lo hi} {
+    if {![dict exists $::last $s]} {return 1}
+    foreach q [dict get $::last $s] {
+        if {[lindex $q 0] < $hi + [u 0.8] && $lo < [lindex $q 1] + [u 0.8]} {return 0}
+    }
+    return 1
+}
 set ivs [concat [lmap iv $ivs {if {[lindex $iv 0 1] in $quiet} {set iv} else continue}] [lsort -integer -index 1 [lmap iv $ivs {if {[lindex $iv 0 1] ni $quiet} {set iv} else continue}]]]
 foreach iv $ivs {
     lassign $iv key lo hi
     set ch [lindex $key 0]
     set k 0
     if {[lindex $key 1] in $quiet} {
-        # a met3 slot with its neighbours within 0.9 um left empty
-        while {[lindex $slots $k 0] != 3 || [llength [lmap j [dict keys $last $ch.*] {if {abs([lindex $slots [lindex [split $j .] end] 1] - [lindex $slots $k 1]) < [u 0.9]} {set j} else continue}]]} {incr k}
+        # a met3 slot with its neighbours within 0.9 um left empty along the track
+        while {[lindex $slots $k 0] != 3 || [llength [lmap j [dict keys $last $ch.*] {if {abs([lindex $slots [lindex [split $j .] end] 1] - [lindex $slots $k 1]) < [u 0.9] && ![free $ch.[lindex [split $j .] end] $lo $hi]} {set j} else continue}]]} {incr k}
         for {set j 0} {$j < [llength $slots]} {incr j} {
-            if {$j != $k && abs([lindex $slots $j 1] - [lindex $slots $k 1]) < [u 0.9]} {dict set last $ch.$j 1000000000}
+            if {$j != $k && abs([lindex $slots $j 1] - [lindex $slots $k 1]) < [u 0.9]} {dict lappend last $ch.$j [list [expr {$lo - [u 0.9]}] [expr {$hi + [u 0.9]}]]}
         }
     }
-    while {[dict exists $last $ch.$k] && [dict get $last $ch.$k] + [u 0.8] > $lo} {incr k}
-    dict set last $ch.$k $hi
+    while {![free $ch.$k $lo $hi]} {incr k}
+    dict lappend last $ch.$k [list $lo $hi]
     dict set trk $key $k
     dict set ntr $ch [expr {max([dg $ntr $ch], $k + 1)}]
 }
@@ -301,6 +457,11 @@ foreach row $rows {
             lassign $t net tx ty0 d kind a b
             set tx [expr {$tx + $ox}]; set ty0 [expr {$ty0 + $oy}]
             if {$d eq "jump"} {rc metal1 $tx $ty0 [expr {$a + $ox}] [expr {$b + $oy}]; continue}
+            if {$d eq "tie"} {
+                # the contact's own metal 1 is under the minimum area
+                rc locali [expr {$tx - 17}] $ty0 [expr {$tx + 17}] [expr {$a + $oy}]
+                rc metal1 [expr {$tx - 40}] [expr {$ty0 - 23}] [expr {$tx + 40}] [expr {$ty0 + 23}]; continue
+            }
             switch $kind {
                 li {sq viali $tx $ty0 34; v1 $tx $ty0}
                 m1 {v1 $tx $ty0}
@@ -312,6 +473,22 @@ foreach row $rows {
             dict lappend stubs [list $ri.$d $net] [list $tx $ty0]
         }
         set hmax [expr {max($hmax, $hh + 2 * $ext)}]
+    }
+    foreach o [expr {[dict exists $ovl $ri] ? [dict get $ovl $ri] : {}}] {
+        lassign $o i x tt tb
+        lassign [lindex $cells $i] inst model nodes r dx dy
+        select clear; select cell $inst
+        move to [expr {$X0 + $x}] [expr {$y + [u 1.05]}]
+        set ox [expr {$X0 + $x - $dx}]; set oy [expr {$y + [u 1.05] - $dy}]
+        set m3 [lay $r metal3]
+        set y1 [expr {[tcl::mathfunc::min {*}[lmap q $m3 {lindex $q 1}]] + $oy}]
+        set y2 [expr {[tcl::mathfunc::max {*}[lmap q $m3 {lindex $q 3}]] + $oy}]
+        set tx [expr {$X0 + $tt}]; set ty [expr {$y2 + [u 1.6]}]
+        rc metal4 [expr {$tx - 100}] [expr {$y2 - 200}] [expr {$tx + 100}] $ty; sq metal3 $tx $ty 100; v3 $tx $ty; v2 $tx $ty
+        dict lappend stubs [list $ri.up [lindex $nodes 0]] [list $tx $ty]
+        set tx [expr {$X0 + $tb}]; set ty [expr {$y1 - [u 0.8]}]
+        rc metal3 [expr {$tx - 100}] [expr {$ty - 35}] [expr {$tx + 100}] [expr {$y1 + 10}]; v2 $tx $ty
+        dict lappend stubs [list $ri.down [lindex $nodes 1]] [list $tx $ty]
     }
     set y [expr {$y + $hmax + [u 0.4]}]
     dict set cb $ri.up $y
