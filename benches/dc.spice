@@ -8,18 +8,19 @@ NEPRA dc: output voltage of nepra_ana, enabled, at {vdd} and {iload}
 * ss, -40 C). vout_drift_mv, vout's move over the last 50 us, shows that the run has
 * settled (its rows hold it under 0.2 mV).
 * enables through 1 kOhm with 5 ns edges
-vbias bias_s 0 pwl(0 0 0.5u 0 0.505u {vddl})
+vbias bias_s 0 pwl(0 0 2u 0 2.005u {vddl})
 rbias bias_s bias_en 1k
-vpass pass_s 0 pwl(0 0 2u 0 2.005u {vddl})
+vpass pass_s 0 pwl(0 0 3.5u 0 3.505u {vddl})
 rpass pass_s pass_en 1k
 vboost boost_s 0 pwl(0 0 40u 0 40.005u {vddl})
 rboost boost_s boost_en 1k
 .include cells/nepra_ana.spice
 .include $ROOT/benches/load.spice
 .param iload=5e-3
-vvin vin 0 {vdd}
-vvddl vddl 0 {vddl}
-vrefs vref_s 0 1.2
+* from no supply (uic): supplies and reference up in 1 us, as benches/settle.spice
+vvin vin 0 pwl(0 0 1u {vdd})
+vvddl vddl 0 pwl(0 0 1u {vddl})
+vrefs vref_s 0 pwl(0 0 1u 1.2)
 rref vref_s vref 10k
 iib 0 ib_s 2u
 rib ib_s ibias 10k
@@ -32,7 +33,7 @@ iref 0 iref {iload/10}
 set num_threads=1
 option klu method=gear
 save v(vout) v(xdut.vg) i(vsense)
-tran 10n 150u 0 1u
+tran 10n 150u 0 1u uic
 meas tran vout_v find v(vout) at=150u
 meas tran vout_100u find v(vout) at=100u
 meas tran vg_v find v(xdut.vg) at=150u

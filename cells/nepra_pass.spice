@@ -31,9 +31,9 @@ xpu vg pass_en_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.1
 * p+ diffusion for its temperature coefficient (+25% from -40 to 125 C, poly +9%):
 * lower where the loop is fastest (cold), higher where the pass is near triode (hot)
 xrz vg nz vin sky130_fd_pr__res_generic_pd__hv w=1 l=15.5
-* cz 36 pF, 20 MIM units, top plate on nz: zero under the 0.1 mA crossover; 22 units
-* cost 12 mV of undershoot at ss, 125 C, vin 2.2 V, 20 leave 47 deg at ff, 125 C, 0.1 mA
-xcz nz vin sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=20
+* cz 40 pF, 22 MIM units, top plate on nz: zero under the 0.1 mA crossover; 20 units
+* gave 249.8 mV at ss, 125 C, vin 2.2 V but 44.9 deg at ff, 125 C, 0.1 mA (extracted core)
+xcz nz vin sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 * current limit: sense unit over 0.3 MOhm, clamp onto vg
 * It trips at a pass vsg of about two PMOS thresholds, so the limit falls with
 * temperature (ilim ~9 mA at ff 125 C, ~23 mA at tt 27 C); at ss -40 C, vin 2.2 V the

@@ -621,3 +621,86 @@ boost_en_h is low, holds each. The system and stepsys benches (sequencer, transi
 did not finish within their 20 and 30 minutes at tt in this round, with this cell and, in a
 scratch copy stopped at 13.5 us, with the cell as it was before the round (over 10 minutes
 for either), so their rows were not read.
+
+**A short shorter than the pg filter left pg high and the boost displaced (W3, X6).** pg
+and boost_en fell only after four synchronised low samples of pgc (~5-6 us), so a 2 us
+short at tt left vout at 1.446 V after its release with pg and boost_en high for 4 us,
+and a 10 us short at slow_cold held pg high for 7.5 us with vout at 0. Fix: a deep-dip
+comparator in nepra_pgcmp (native pair W 4 / L 2 on a 51/57 divider tap, dptap, against
+vref, 0.5 uA; trip at vout ~1.33 V falling, ~1.38 V rising) whose output dip clears
+pg, boost_en and the pgc synchroniser in nepra_seq at once, unfiltered. Every flop it
+clears has a low D input while vout is below the pg trip, so the clear's release is not
+a timing hazard. After the dip the boost stays precharged until pgc has been seen on two
+samples and is released on the third edge, as at start-up: this is the hold of about the
+recovery time that the first look at W3 asked for. Legal load steps keep the 4-cycle
+filter: the worst undershoot (<= 250 mV) leaves vout above 1.55 V, 0.2 V above the trip.
+In a scratch copy of the short bench at tt (2 us, 1 Ohm, applied at 28 us with pg high,
+schematic core) pg and boost_en fell within one clock of the short, vout was back at
+1.78 V 1 us after the release with a 1.795 V peak, and boost_en and pg rose again at
+34.0 and 35.0 us. The comparator's own bench (dip, rows x6_dip_*) reads trips of
+1.327-1.328 V falling and 1.364-1.396 V rising and 47-74 ns from a 10 ns short edge at
+every corner and at ss/ff, 125 C, vin 3.6 V (`signoff sim signoff/nepra.toml dip
+--corner tt,slow_cold,fast_hot --schematic`).
+
+**nepra_ovr's input had no DC path while the boost runs (X4, ovr_gmin).** Its pair's gate
+x is held by ovtap through rx and two native switches, both off while the boost runs,
+so its operating point was the simulator's: boost_gmin at 1000x lower gmin moved vout by
+847 mV with the block in the DC top. Fix: 1 MOhm (res_high_po, l 1000) from ovtap to rx,
+beside the switches; it leads the divider by ~6% of what rx and cx did, which the
+switches were there to remove. With the block back in the DC top (benches/ana_sch.spice)
+v2_gmin reads 0.026 mV at slow_cold (`signoff sim signoff/nepra.toml boost_gmin --corner
+slow_cold`).
+
+**The error amplifier's ib_boost output had no headroom at 125 C, vin 2.2 V (X2).** The
+W/L 1 output shared the fold's PMOS diode; at ss, 125 C, 2.2 V it kept 0.44 V against its
+0.34 V saturation voltage and the boost's bias followed vin (24.35 dB at 100 kHz, 5 mA).
+Fix: a 2 uA branch of its own at L 4 (xmn4 into the diode xmibd, output xmib, W 16 / L 4,
+switched off with the bias), and 2.3 pF of 5 V NMOS gate (xcib) from ib_boost to vss: ib_boost
+is a ~0.4 MOhm node, and xmib's drain capacitance carried vin's ripple onto it and through
+the native followers onto vx (13% of vin at 100 kHz). 28.7 / 29.6 dB at ss / ff, 125 C, vin
+2.2 V (extracted core of that round). A current that tracks temperature (a constant-gm cell,
+alone or with a fixed part) gained 2-3 deg at ss, -40 C, vin 3.6 V but either starved the
+boost's bias stack at -40 C (r8 2.65 uA) or spread ~30% between ss and ff and moved vout
+past its mismatch window at ff, 125 C, 0.1 mA; records in doc/attempts/psrr_100k.md and
+doc/attempts/phase_margin_cold_high.md. The EA's d1 (gate of xmm1, xmm2) floated with
+the bias off (X4): xmm1o pulls it to vss then.
+
+**The 5 mA margin at ss, -40 C, vin 3.6 V was 38.4 deg (X2).** The crossover there is
+~25 MHz, where the boost's mirror poles sit. Fix: Rz in p+ diffusion (res_generic_pd__hv,
+w 1 / l 15.5, ~2.9 kOhm at 27 C), whose resistance rises ~25% from -40 to 125 C against
+~9% for res_high_po: lower where the loop is fastest, higher where the pass is near triode.
+45.96 deg with the previous boost; with the new boost's larger coupling Cz went from 22 to
+20 units (36 pF) for the step at 125 C, vin 2.2 V: 246.5 mV there, 47.4 deg at ff, 125 C,
+0.1 mA and 50.5 deg at ss, -40 C, 3.6 V, 5 mA (schematic core, `signoff sim
+signoff/nepra.toml loadstep|loop --schematic`); 21 units read 252.8 mV.
+
+**Benches read figures from states that were not regulating (X1).** The slow_cold load
+step started from ngspice's transient operating point with vout at 0.72-0.96 V. Now the
+load step, dc and the model's step enable from shutdown in the sequencer's order through
+1 kOhm with 5 ns edges and print vout and vg before the step (rows loadstep_op,
+loadstep_op_hot_low, model_op, dc_settled); loop, psrr, zout, noise, reg and dropout take
+their .op from a .nodeset written by a settle deck (benches/settle.spice, scripts/opstart.tcl)
+and fail on the transient fallback (rows loop_op, loop_held_op, psrr_op and the datasheet
+benches' own). Three failures on the way: the settle deck's shutdown .op itself needed the
+fallback at ss, -40 C, 0.1 mA (it now starts from no supply with uic and ramps vin, vddl
+and vref in 1 us); the loop's nodeset alone still fell back and once landed on the 0.96 V
+state, and the held half converged silently at vout 0.396 V, until the .op had 2000 Newton
+iterations (itl1); and the held margin at slow_cold, 5 mA (47.7 deg) had come from the
+transient op: 53.7 deg from a regulating state.
+
+**Logic levels were judged against the signal's own extremes (X5).** meas::logic now
+takes its thresholds from vddl and fails unless each high stretch reaches 0.9 vddl and each
+low one 0.1 vddl; recover fails if pg never drops, holdhigh if pg and boost_en are not
+high at the first step, short if pg is not high when the short comes; every column a deck
+writes is required (meas::need); shdn and the system's Iq take each rail on its own
+(|ivin| + |ivddl|). Each rule has a test with a case in tests/cases/ (dead pgc, half
+swing, dead pg, missing gate2 columns, rails of opposite sign, pg stuck low).
+
+**The hysteresis spread past its own row over the samples (X8).** Judged over pgcmp's 30
+mismatch samples at each corner, v5_hyst_flat read 23.1-31.1 mV (13 of 90 outside 18-28;
+sigma 1.4 mV, means 25.5-27.1 mV), as the review expected. The two pairs' offsets move the
+two trips apart, so the spread stays; the centre moved instead: the falling tap at
+40.45/57 in place of 40.5/57 (fifth, quarter and tenth units), 19.2-25.0 mV over the 90
+samples (`signoff sim signoff/nepra.toml pgcmp --corner tt,slow_cold,fast_hot
+--schematic`). 40.4/57 overshot (17.2-23.0 mV): the comparator turns a tap's move into
+~1.5 times as much at vout.
