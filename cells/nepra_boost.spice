@@ -93,7 +93,8 @@ xsn gn ben_b rn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.121
 * gate clamps for a shorted vout: Cc pulls each gate ~1.7 V down in ~20 ns
 * lvt, gate on vss: on once a gate is a Vt below vss (vx - gp <= 1.95 V on mbp's thin
 * oxide). Drains on rp, the replica's stiff node, which sits within mV of gp in
-* regulation (no channel current) and keeps the clamps' own Vds near 1 V
+* regulation (no channel current) and keeps the clamps' own Vds near 1 V; gn sits
+* ~0.2 V from rp, so xcln carries a little subthreshold current (gn -2.4 mV at ff, 125 C)
 xclp rp vss gp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xcln rp vss gn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * pull-up mirror into vg, W 8 for its pole: at 32 um2 it cost 10 deg at 5 mA

@@ -6,7 +6,11 @@ the second reading of the plan, V0-V7 from the review of the first landing, W1-W
 a reading of the changed design (the boost's bias, the set-current pseudo-resistors, the
 release rule and the current limit) by a reviewer with no part in them, with two runs of
 its own (overload at fast_hot, short at slow_cold); the rest of W1-W7 is by reading and
-hand arithmetic; W1 and W2 are fixed, W3-W7 open or stated. Each row
+hand arithmetic; W1-W4 are fixed, W5-W7 open or stated. X1-X8 are from the review of the
+signed-off figures at the worst legal conditions; Y1-Y4 from a reading of the changed design
+(the boost's bias and guard, nepra_ovr's DC path, the deep-dip response, the EA's ib_boost
+branch and the pass's Rz) by a reviewer with no part in them, with eleven runs of its own on
+the schematic core. Each row
 gives the failing case as it was found, its severity, what was done, and the run or row
 that covers it today. Figures are from the schematic (hand-written SPICE with estimated
 wire loads, the core extracted where a bench runs through signoff/nepra.toml) unless marked; a run is ``signoff sim signoff/nepra.toml BENCH --corner C``,
@@ -151,13 +155,13 @@ row is not met it stands in signoff/pending with its figure.
    * - W3
      - a short shorter than the pg filter leaves the boost's gates displaced with boost_en high (clamps dump charge one way): vout can sit ~1.74 V with pg high for the pseudo-resistor's time constant
      - moderate
-     - open, not attempted; suggested: a deep-dip detector (vout below ~1.3 V) that drops boost_en at once, held for the recovery time (doc/attempts/review_w3.md)
-     - none yet (pending, review_w3)
+     - fixed (see X6 and X1): a deep-dip comparator clears pg, boost_en and the pgc samples at once below vout ~1.33 V, and the boost stays precharged until pgc is seen again; a displacement guard in the boost resets gates displaced for ~5 us
+     - short at ``--at tshort=2e-6`` (x6_short2_*), boost_dip (x1_dip_*), dip (x6_dip_*)
    * - W4
      - on a fast short edge at ss, -40 C the thin-oxide pull-down sees vx - gp of about 2.3 V for 0.1-0.3 us before the gp clamp (W 0.42) catches up
      - moderate
-     - open, not attempted; suggested: size the clamp for the edge current (~0.17 mA); print max(vx - gp) on the short bench (doc/attempts/review_w4.md)
-     - none yet (pending, review_w4)
+     - fixed: lvt clamps with the gate on vss on each coupled gate (xclp W 40, xcln W 16), drains on rp; vx - gp 1.766 / 1.902 / 1.573 V at tt / slow_cold / fast_hot, 1.934 V at ss, -40 C, vin 3.6 V (schematic)
+     - boost_short, x6_vxgp_short (<= 1.95 V) at every corner
    * - W5
      - pg stays high for 5-6 us with vout at 0 (N_DROP = 4 plus the synchroniser); the plan says two cycles, the RTL header ~1.6 us
      - minor
@@ -173,3 +177,63 @@ row is not met it stands in signoff/pending with its figure.
      - minor
      - open: a kick drew through rn and rp; a preset of kq on kp while the boost is held settled the gates on their conducting side at tt and slow_cold, but extracted it needed the layout's quiet nets (core 52,180 um2, over the 0.05 mm2 budget) and bnp still blocked at fast_hot; not merged (doc/attempts/review_w7.md)
      - none yet (pending, review_w7); the dc bench's 5 ms enable transient reads vout after the gates have settled
+   * - X1
+     - the slow_cold load step (and the held-boost loop at 5 mA) measured on a regulator that was not regulating: ngspice's transient op left vout at 0.96 V, the boost's gates 20 / 9 mV above their replicas
+     - serious
+     - benches: loadstep, dc and the model's step enable after power-up in the sequencer's order and print vout and vg before the stimulus; loop, psrr and the datasheet benches take a .nodeset from a settle deck and fail on the transient fallback. Circuit: the state is the boost's stored gate charge out-pulling the EA's 8 uA (a 2 us short left vout at 1.398 / 1.642 / 1.144 V at tt / slow_cold / fast_hot with boost_en held high); a displacement guard resets gates displaced for ~5 us, and the deep-dip response re-precharges the boost after any short
+     - loadstep_op, loadstep_op_hot_low, loop_op, loop_held_op, psrr_op, model_op, dc_settled (every corner); boost_dip x1_dip_disp, x1_dip_op
+   * - X2
+     - three binding rows failed at legal conditions outside CI's three corners (undershoot at 125 C, 2.2 V; margin at ss, -40 C, 3.6 V; PSRR at ss, 125 C, 2.2 V)
+     - serious
+     - margin: Rz in p+ diffusion (rises ~25% over temperature): 46.07 deg at ss, -40 C, 3.6 V, 5 mA (extracted, this round); PSRR: the EA's ib_boost from its own L 4 branch and 2.3 pF on ib_boost: 30.35 dB at ss, 125 C, 2.2 V (extracted); undershoot: gp's coupling tripled, gn 27 x 27, but still ~262 mV at ss, 125 C with Cz 22 (Cz 20 met it at 249.76 mV and cost the 0.1 mA margin at ff, 125 C, 44.90 deg); doc/attempts/undershoot_hot_low.md, phase_margin_cold_high.md, psrr_100k.md
+     - locked undershoot_hot_low (pending), phase_margin_cold_high, psrr_100k_hot_low
+   * - X3
+     - the boost's bias rested on one absolute poly resistor; the pseudo-resistors' pA set current was not set by its ratio
+     - serious
+     - a native diode (W 1 / L 11) in place of xrb: xmib keeps 0.551 V against 0.359 V at ss, 125 C, 2.2 V; a unit-ratio chain of W 1 units, 2.6 / 2.0 / 4.2 pA at tt / ss / ff, 27 C; resistance 21-41 GOhm at 27 C and -40 C, 8-12 MOhm at 125 C (table in the design notes); the crossings with low and high sheet were not rerun
+     - boost_bias (r8, r9, boost_bias_leakage), boost_gmin (v2_gmin) at every corner; crossings pending
+   * - X4
+     - nepra_ovr's input x had no DC path while the boost runs; the EA's d1 floated in shutdown; the DC top left nepra_ovr out
+     - serious
+     - 1 MOhm from ovtap to rx beside the switches; xmm1o pulls d1 to vss with the bias off; nepra_ovr back in benches/ana_sch.spice: v2_gmin 0.026 mV at slow_cold (0.127 mV with the final boost, schematic)
+     - boost_gmin v2_gmin, boost_bias, r8, r9 on the product's top
+   * - X5
+     - logic levels judged against the signal's own extremes: a dead comparator passed pg_rising and pg_hysteresis
+     - serious
+     - thresholds from vddl with a full swing required; an expected drop that does not come fails; every column required; each rail's current on its own; a test per rule (dead pgc, half swing, dead pg, missing gate2 columns, rails of opposite sign, pg stuck low)
+     - make test (tests/meas.test.tcl, 153 cases)
+   * - X6
+     - thin-oxide gate stress on a short, and a short shorter than the pg filter left pg high with vout at 0
+     - serious
+     - lvt gate clamps (W4 row); a deep-dip comparator (51/57 tap against vref, trip 1.327-1.328 V falling, 47-74 ns from a 10 ns edge) clears pg, boost_en and the pgc samples unfiltered; 2 us short at tt and slow_cold after pg: pg and boost_en never high out of the window, back in 0.58 / 5.41 us, peak 1.795 / 1.793 V (extracted core of the previous layout with the deep dip)
+     - boost_short x6_vxgp_short; dip x6_dip_*; short x6_short*, x6_short2_*, v4_short_*
+   * - X7
+     - CI took 37 minutes for a new user
+     - moderate
+     - the dc bench reads vout after a 150 us enable from power-up (no 5 ms run), benches ordered longest first, make test beside the sign-off runs; the system bench steps small only on the schematic core (10 min a run alone) and not on the extracted one (3.6 min)
+     - the whole CI on a clean clone, timed in the README
+   * - X8
+     - smaller items: r12 at tt only; ideal enables; ilim held the boost; v5_hyst_flat on the nominal run only
+     - minor
+     - r12 rows at every corner; enables through 1 kOhm with 5 ns edges; ilim releases boost_en as the sequencer would; v5_hyst_flat over the 30 samples, which then missed (23.1-31.1 mV) and was met by moving the falling tap to 40.45/57 (19.2-25.0 mV, schematic)
+     - system r12_*, ilim, pgcmp v5_hyst_flat (30 samples, every corner)
+   * - Y1
+     - the locked start-up, Iq and post-pg step rows were unread with the new boost (system and stepsys did not finish on the schematic core)
+     - moderate
+     - the system bench on the extracted core: 3.6 min a run at tt (10 min on the schematic core, whose nodes carry no wiring capacitance); its rows are read in the whole CI run
+     - system and stepsys rows, every corner, in CI
+   * - Y2
+     - vout sinks about 36 uA with en low when backdriven to 2.0 V (tt, schematic); the divider and load explain ~6 uA
+     - minor
+     - open, not analysed
+     - none yet (pending, review_y2)
+   * - Y3
+     - the guard's downward comparator at ff, 125 C, 2.2 V, 5 mA: the gates sit 4.8-5.5 mV under their replicas against a ~15 mV threshold, with 3-sigma offset up to ~7 mV from a separate deck
+     - minor
+     - open: no mismatch row yet that the guard's flags stay low at DC
+     - none yet (pending, review_y3)
+   * - Y4
+     - margins without rows: the guard's timer drops 0.33-0.36 V per legal burst against a trip near |Vtp|; a 0.1 to 5 mA step at ff, 125 C, 2.2 V leaves 89 mV above the deep-dip trip
+     - minor
+     - open: no row on the timer's drop; the dip margin is noted here
+     - none yet (pending, review_y4)

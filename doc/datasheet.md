@@ -82,6 +82,11 @@ from its corner's, and the tables say at which corners each row was run.
 
 ## Where the figures come from
 
+The tables below were generated from the previous design's CI run and were not regenerated
+after this round's changes (the boost's bias and displacement guard, the deep-dip response,
+the EA's ib_boost branch, Rz in p+ diffusion, the redrawn core at 47,577 um2); the figures
+of this round are in the design notes and the README's CI run.
+
 Every figure is a transistor-level ngspice simulation except the model bench's
 undershoot_model_mv, which comes from the real-number model (model/nepra.sv) with its
 parameters from block runs at the same corner. In every bench of signoff/nepra.toml but
@@ -301,6 +306,7 @@ clock edge after the event.
 | | 3 | boost_en high (two synchronised samples high, pass on) |
 | | 4 | pg high |
 | pgc low for 4 synchronised cycles | | boost_en and pg low (boost re-precharged); shorter dips, load steps included, leave them; with the two-flop synchroniser pg stays high for up to about 6 us after vout falls below the trip (design review W5) |
+| dip high (vout below about 1.33 V, deep-dip comparator in nepra_pgcmp) | at once (asynchronous) | boost_en, pg and the pgc synchroniser low; after the dip boost_en returns on the third edge after pgc rises, pg on the fourth (a short of any length, design review X6) |
 
 The system run checks edges 3 and 4 (rows r12_boost_edge, r12_pg_edge); the
 start-up figure above shows the order.

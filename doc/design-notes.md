@@ -534,7 +534,8 @@ rehearsal after both fixes (`bash .ci/run` on a clean clone of 217d370) ended ex
 ## Fifth round: the boost's bias, its gates after an event, shorts, the hot low-supply step
 
 Figures from the schematic (`signoff sim signoff/nepra.toml BENCH --schematic --corner
-C`); the core was not redrawn in this round, so none is from the extracted core.
+C`) unless a paragraph names the extracted core; the core was redrawn at the end of the
+round (last paragraphs).
 
 **ib_boost rested on one poly resistor (X3).** ib_boost sat at the rn diode plus 2 uA
 through 425 kOhm of res_high_po, so vx, rp and bpp moved with the sheet (-15 / +14 %).
@@ -669,10 +670,11 @@ the bias off (X4): xmm1o pulls it to vss then.
 ~25 MHz, where the boost's mirror poles sit. Fix: Rz in p+ diffusion (res_generic_pd__hv,
 w 1 / l 15.5, ~2.9 kOhm at 27 C), whose resistance rises ~25% from -40 to 125 C against
 ~9% for res_high_po: lower where the loop is fastest, higher where the pass is near triode.
-45.96 deg with the previous boost; with the new boost's larger coupling Cz went from 22 to
-20 units (36 pF) for the step at 125 C, vin 2.2 V: 246.5 mV there, 47.4 deg at ff, 125 C,
-0.1 mA and 50.5 deg at ss, -40 C, 3.6 V, 5 mA (schematic core, `signoff sim
-signoff/nepra.toml loadstep|loop --schematic`); 21 units read 252.8 mV.
+45.96 deg with the previous boost, 46.07 deg with the final one on the redrawn core. Cz at
+20 units (36 pF) gave the step at 125 C, vin 2.2 V 246.5 mV on the schematic core and
+249.76 mV extracted, but the 0.1 mA margin at ff, 125 C fell to 44.90 deg extracted (47.4
+on the schematic), a locked row that was met; Cz stays at 22 units and undershoot_hot_low
+stays open at about 262 mV (doc/attempts/undershoot_hot_low.md).
 
 **Benches read figures from states that were not regulating (X1).** The slow_cold load
 step started from ngspice's transient operating point with vout at 0.72-0.96 V. Now the
@@ -704,3 +706,25 @@ two trips apart, so the spread stays; the centre moved instead: the falling tap 
 samples (`signoff sim signoff/nepra.toml pgcmp --corner tt,slow_cold,fast_hot
 --schematic`). 40.4/57 overshot (17.2-23.0 mV): the comparator turns a tap's move into
 ~1.5 times as much at vout.
+
+**The drawn core shorted the boost's gates to vss.** The clamps' staggered gate contacts
+(lvt, L 0.15, several fingers) put a via at each bottom contact over the drain and source
+vias on metal 2, so gp, gn and rp met vss, and an extracted run read vout 2.18 V and PSRR
+-0.07 dB. Gates on their body net are now tied to the ring in local interconnect; any other
+gate at that length is drawn a finger a unit.
+
+**The core came out at 79,000 um2 against its 50,000 um2 budget.** The devices are a
+fifth of it; the rest was channels, spines and rows filled to half their height. Fix, in
+the one script: nets whose channels lie a row apart share a spine column (gp and gn keep
+theirs with an empty column each side); tracks kept as interval lists; capacitors whose
+bottom plate is on vss or vin drawn on metal 3/4 over the device rows (which carry only
+local interconnect, metal 1 and metal 2), 2 um off the matched pairs, 1.45 um apart (capm
+to unrelated metal 3 is 1.34 um), those on vin 1 um off the high-impedance nodes and bias
+lines; rows 140 um wide. 161.7 x 294.3 um = 47,577 um2, DRC, LVS and PEX clean (`signoff
+run signoff/nepra_core.toml --only drawn`). Two failures on the way: metal 4 spines over
+the rows (75,400 um2: a metal 4 spine lands only on a metal 3 track, which cost the mixed
+metal 1 / metal 3 packing), and the coupling capacitors (plates on vout) over the rows as
+well, which coupled vout to the pseudo-resistors' bias (bpp 9.3 fF, ib_boost 20.1 fF) and
+cost 2-4 mV of undershoot; they keep a row of their own. Extracted, against the unshrunk
+layout: fast_hot undershoot 232.3 mV (238.5), PSRR at ss, 125 C, 2.2 V 30.35 dB (30.09).
+
