@@ -13,7 +13,7 @@ vrefs vref_s 0 1.2
 rref vref_s vref 10k
 iib 0 ib_s 2u
 rib ib_s ibias 10k
-xdut vin 0 vout vout vddl vref ibias vddl vddl vddl pgc nepra_ana_sch
+xdut vin 0 vout vout vddl vref ibias vddl vddl vddl pgc dip nepra_ana_sch
 cpgc pgc 0 5f
 vsense vout isink 0
 xload vout isink iref 0 nepra_load

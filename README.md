@@ -104,20 +104,16 @@ circuits) are recorded in doc/crossings.md, failures included: the load step and
 125 C with vin 2.2 V, the 5 mA margin at ss, -40 C with vin 3.6 V, and the boost's balance
 with low-resistance poly are still open there.
 
-The whole CI (`bash .ci/run` on a clean clone with an empty HOME and a read-only copy
-of the requirement folder beside it, 8 cores) took 38.8 minutes on commit ae808c3 (that
-run failed on two rows fixed in the next commit: the model bench did not list nepra_ovr
-among its cells, and boost_gmin's bench top with nepra_ovr in it; see design notes,
-fourth round). That is over the 30 minutes the plan aims at. make test now runs beside
-the two sign-off runs, and the model bench's block transient steps at 40 ns; what is
-left is simulation: the dc bench's 372 runs (about 8 s of each is ngspice reading the
-kit's models), the benches with the sequencer at transistor level (a flop's switching
-forces ~100 time points a clock edge), the 30-sample comparator runs and the model
-bench with its fault. The rehearsal of commit 217d370 (those two fixes) ended with exit 0 in 43.9
-minutes: make test passed, SIGNOFF PASS for nepra_core.toml, SIGNOFF OPEN for nepra.toml
-(model_agreement 3.6 / 2.1 / 5.1 %, v2_gmin 0.026 mV, everything failing on the pending
-list). Rerun on commit 6434876 (documents and signoff/pending changed since):
-exit 0 in 41.0 minutes, the same verdicts.
+The whole CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) of commit
+04a2b08, the design of this round (boost bias by a native diode, displacement guard, deep-dip
+response, the EA's own ib_boost branch, Rz in p+ diffusion, the core redrawn at 47,577 um2),
+took 35.2 minutes (aim 30) and ended with exit 2: make test passed, SIGNOFF PASS for
+nepra_core.toml (core_undershoot met on the redrawn core), SIGNOFF FAIL for nepra.toml.
+Its failures stand in signoff/pending with their figures: startup_time 25.50 us at
+slow_cold, ilim_op 1.704 V at slow_cold, dc_settled 0.733 mV at fast_hot, the model bench
+at fast_hot, and, from slips fixed in the commit after it but not rerun in CI, the two new
+boost benches (a missing port) and two fault patches (not rebased on the changed cells).
+The results table above is from the previous design's rehearsal and was not regenerated.
 
 ## Commands
 
