@@ -2,6 +2,7 @@
 
 set root [pwd]
 source [file join $root benches meas model.tcl]
+source [file join $root scripts files.tcl]
 
 proc fail {msg} {
     puts stderr "model_bench: $msg"
@@ -22,25 +23,7 @@ foreach tool {ngspice verilator} {
     if {[auto_execok $tool] eq ""} { fail "$tool is not on the path" }
 }
 
-proc slurp {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
-proc spit {path text} {
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
-}
-
-# nepra_ana's subcircuit alone: its .include lines would replace the extracted core
-set ana [slurp [file join $root cells nepra_ana.spice]]
-set a [string first "\n.subckt nepra_ana " "\n$ana"]
-set b [string first "\n.ends nepra_ana" "\n$ana"]
-if {$a < 0 || $b < $a} { fail "cells/nepra_ana.spice: no .subckt nepra_ana ... .ends nepra_ana" }
-set sub "[string range $ana $a [expr {$b - 1}]]\n.ends nepra_ana"
+if {[catch {ana_only [slurp [file join $root cells nepra_ana.spice]]} sub]} { fail $sub }
 spit [file join $dir ana.spice] "* nepra_ana from cells/nepra_ana.spice, without its includes\n$sub\n"
 
 # the simulator's settings as signoff's own runs have them
