@@ -8,9 +8,11 @@ NEPRA short: vout shorted to ground through 1 Ohm for {tshort} after power-good,
 .param iload=5e-3
 .param tshort=10u
 .option method=gear trtol=1 chgtol=1e-16 klu
-vvin vin 0 {vdd}
-vvddl vddl 0 {vddl}
-vrefs vref_s 0 1.2
+* from no supply (uic): supplies and reference up in 1 us, reset released at 1 us; the
+* record starts at 1.5 us, with the supplies steady
+vvin vin 0 pwl(0 0 1u {vdd})
+vvddl vddl 0 pwl(0 0 1u {vddl})
+vrefs vref_s 0 pwl(0 0 1u 1.2)
 rref vref_s vref 10k
 iib 0 ib_s 2u
 rib ib_s ibias 10k
@@ -34,7 +36,7 @@ xshort vs2 sw 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=40 ad=580 as=580 
 .control
 set num_threads=1
 * 26 us after the release of the longest short
-tran 2n 64u 0 20n
+tran 2n 64u 1.5u 20n uic
 meas tran ishort_a avg i(vshort) from=28.1u to=29.9u
 let ishort_ma = ishort_a * 1000
 echo "ishort_ma = $&ishort_ma"

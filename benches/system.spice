@@ -7,12 +7,14 @@ NEPRA system: the macro with its sequencer, enabled from reset, at {iload}
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param iload=5e-3
 .option method=gear trtol=1 chgtol=1e-16 klu
-vvin vin_s 0 {vdd}
+* from no supply (uic): supplies and reference up in 1 us, reset released at 1 us; the
+* record starts at 1.5 us, with the supplies steady
+vvin vin_s 0 pwl(0 0 1u {vdd})
 * pin currents
 vmvin vin_s vin 0
-vvddl vddl_s 0 {vddl}
+vvddl vddl_s 0 pwl(0 0 1u {vddl})
 vmvddl vddl_s vddl 0
-vrefs vref_s 0 1.2
+vrefs vref_s 0 pwl(0 0 1u 1.2)
 rref vref_s vref 10k
 iib 0 ib_s 2u
 rib ib_s ibias 10k
@@ -31,7 +33,7 @@ iref 0 iref {iload/10}
 .include $ROOT/benches/load.spice
 .control
 set num_threads=1
-tran 2n 40u 0 20n
+tran 2n 40u 1.5u 20n uic
 let vout = v(vout)
 let en = v(en)
 let pg = v(pg)

@@ -180,8 +180,8 @@ row is not met it stands in signoff/pending with its figure.
    * - X1
      - the slow_cold load step (and the held-boost loop at 5 mA) measured on a regulator that was not regulating: ngspice's transient op left vout at 0.96 V, the boost's gates 20 / 9 mV above their replicas
      - serious
-     - benches: loadstep, dc and the model's step enable after power-up in the sequencer's order and print vout and vg before the stimulus; loop, psrr and the datasheet benches take a .nodeset from a settle deck and fail on the transient fallback. Circuit: the state is the boost's stored gate charge out-pulling the EA's 8 uA (a 2 us short left vout at 1.398 / 1.642 / 1.144 V at tt / slow_cold / fast_hot with boost_en held high); a displacement guard resets gates displaced for ~5 us, and the deep-dip response re-precharges the boost after any short
-     - loadstep_op, loadstep_op_hot_low, loop_op, loop_held_op, psrr_op, model_op, dc_settled (every corner); boost_dip x1_dip_disp, x1_dip_op
+     - benches: loadstep, dc and the model's step enable after power-up in the sequencer's order and print vout and vg before the stimulus; loop, psrr and the datasheet benches take a .nodeset from a settle deck and fail on the transient fallback. system, short, ilim and pgcmp start from no supply as well (their operating points had needed the transient fallback; two system runs at slow_cold started from vout 0 V and 2.09 V). Circuit: the state is the boost's stored gate charge out-pulling the EA's 8 uA (a 2 us short left vout at 1.398 / 1.642 / 1.144 V at tt / slow_cold / fast_hot with boost_en held high); a displacement guard resets gates displaced for ~5 us, and the deep-dip response re-precharges the boost after any short
+     - loadstep_op, loadstep_op_hot_low, loop_op, loop_held_op, psrr_op, model_op, ilim_op, dc_settled (every corner); boost_dip x1_dip_disp, x1_dip_op
    * - X2
      - three binding rows failed at legal conditions outside CI's three corners (undershoot at 125 C, 2.2 V; margin at ss, -40 C, 3.6 V; PSRR at ss, 125 C, 2.2 V)
      - serious

@@ -105,14 +105,16 @@ circuits) are recorded in doc/crossings.md, failures included: the load step and
 with low-resistance poly are still open there.
 
 The whole CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) of commit
-04a2b08, the design of this round (boost bias by a native diode, displacement guard, deep-dip
-response, the EA's own ib_boost branch, Rz in p+ diffusion, the core redrawn at 47,577 um2),
-took 35.2 minutes (aim 30) and ended with exit 2: make test passed, SIGNOFF PASS for
-nepra_core.toml (core_undershoot met on the redrawn core), SIGNOFF FAIL for nepra.toml.
-Its failures stand in signoff/pending with their figures: startup_time 25.50 us at
-slow_cold, ilim_op 1.704 V at slow_cold, dc_settled 0.733 mV at fast_hot, the model bench
-at fast_hot, and, from slips fixed in the commit after it but not rerun in CI, the two new
-boost benches (a missing port) and two fault patches (not rebased on the changed cells).
+0b4bf4d (the design of the round before: boost bias by a native diode, displacement guard,
+deep-dip response, the EA's own ib_boost branch, Rz in p+ diffusion, the core redrawn at
+47,577 um2) took 29.7 minutes, with single ngspice runs of this project beside it, and
+ended with exit 2: make test passed, SIGNOFF PASS for nepra_core.toml, SIGNOFF FAIL for
+nepra.toml. Its failures stand in signoff/pending with their figures: undershoot_hot_low
+262.26 mV, startup_time 25.50 us at slow_cold, ilim_op 1.704 V at slow_cold, dc_settled
+0.733 mV at fast_hot, x6_vxgp_short 1.992 V at slow_cold, the model bench at fast_hot, and
+the cc_tenth fault, not judged while the model has no value there. Four benches (system,
+short, ilim, pgcmp) have started from no supply since then; the CI run after that change
+is not recorded here.
 The results table above is from the previous design's rehearsal and was not regenerated.
 
 ## Commands

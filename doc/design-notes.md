@@ -728,3 +728,27 @@ well, which coupled vout to the pseudo-resistors' bias (bpp 9.3 fF, ib_boost 20.
 cost 2-4 mV of undershoot; they keep a row of their own. Extracted, against the unshrunk
 layout: fast_hot undershoot 232.3 mV (238.5), PSRR at ss, 125 C, 2.2 V 30.35 dB (30.09).
 
+## Sixth round: where the benches start, start-up at ss, -40 C
+
+**Four benches started from a state the simulator chose.** system, short, ilim and pgcmp
+began at a .op that converged only by ngspice's transient fallback, and the state it left
+depended on the run: two runs of the same system deck at slow_cold, 5 mA (stop time 40 and
+26 us) started at vout 0 V and at 2.09 V with the pass gate at 0.63 V. ilim read vout
+1.704 V before its load ramp at slow_cold (ilim_op). Fix: each starts from no supply (uic),
+supplies and reference up in 1 us; system and short release reset at 1 us and record from
+1.5 us, ilim enables in the sequencer's order and ramps its load at 50 us, pgcmp enables
+its bias at 2 us and records from 4 us. ilim_op then read 1.791 V at slow_cold (`signoff
+sim signoff/nepra.toml ilim --corner slow_cold`, schematic cells around the extracted
+core); system gave its rows at slow_cold, tt and fast_hot, short and pgcmp theirs at slow_cold.
+
+**Start-up at ss, -40 C, 2.2 V, 5 mA stays at 25.50 us (limit 25).** From no supply it
+reads as from the fallback: vout leaves 0 V 7 us after en and rises at 0.12-0.13 V/us.
+Doubling the soft-start current (1 uA into 2.4 pF) left it at 25.50 us and took 1 us off at
+tt, so the ramp there is the error amplifier slewing the pass gate, not the soft start;
+the change was not kept. doc/attempts/startup_time.md.
+
+**The model bench has no value at fast_hot.** The boost's lvt gate clamps hold the p gate
+within 16 mV of its rest while vout rises 0.65 V (blocks_tran.dat), so the fit's check for
+a swing past +50 mV fails and the model takes no parameters there. The fit has no form for
+a clamped side yet; model_agreement, model_op and model_undershoot are open at fast_hot.
+
