@@ -744,8 +744,11 @@ core); system gave its rows at slow_cold, tt and fast_hot, short and pgcmp their
 **Start-up at ss, -40 C, 2.2 V, 5 mA stays at 25.50 us (limit 25).** From no supply it
 reads as from the fallback: vout leaves 0 V 7 us after en and rises at 0.12-0.13 V/us.
 Doubling the soft-start current (1 uA into 2.4 pF) left it at 25.50 us and took 1 us off at
-tt, so the ramp there is the error amplifier slewing the pass gate, not the soft start;
-the change was not kept. doc/attempts/startup_time.md.
+tt. With the nodes written out, ss reaches vin by 13 us while fb is at 0.35 V, and vg sits
+at the error amplifier's output floor, 0.83-0.77 V, the 0.770 V it holds in regulation at
+5 mA there: the 960 um pass in saturation gives about 13 uA over the load, which is the
+ramp. The change was not kept; a lower floor for vg or a wider pass are the next tries.
+doc/attempts/startup_time.md.
 
 **The model bench has no value at fast_hot.** The boost's lvt gate clamps hold the p gate
 within 16 mV of its rest while vout rises 0.65 V (blocks_tran.dat), so the fit's check for

@@ -15,9 +15,14 @@ Where the time goes in attempt 1 at ss, -40 C, 2.2 V (system.dat): en at 2 us, v
 boost_en follows on the third clock edge (26.5 us) and pg on the fourth (27.5 us),
 25.50 us after en.
 
-Attempt 2 left the ss, -40 C, 2.2 V figure where it was and took 1 us off at tt, so at
-that corner the ramp is not the soft start's: the error amplifier's output is slewing
-the pass gate, with the load's mirror in triode while vout is low. It was not kept (the
-change was not run through the rest of the benches). Not yet tried: a start-up sink on
-vg while pgc is low and the soft start runs, out of the quiescent current once pg is high
-(iq_typical reads 119.98 uA at fast_hot, 5 mA, against its 120 uA).
+Attempt 2 left the ss, -40 C, 2.2 V figure where it was and took 1 us off at tt. A run of
+attempt 2's system deck with vg, ss, fb and the load current written out (same corner)
+shows why: ss reaches vin by 13 us and fb is still 0.35 V, so the error amplifier pulls
+vg down as far as it can, and vg sits at 0.83-0.77 V from 14 us on, the same 0.770 V it
+holds in regulation at 5 mA afterwards. At that gate the 960 um pass is in saturation and
+gives about 5.01-5.03 mA whatever vout is, so Cout and the load's mirror share some 13 uA
+of surplus (vout 0.13 V/us). The start at this corner is set by the error amplifier's
+output floor against the pass's current at vin 2.2 V, not by the soft start; the change
+was not kept (it was not run through the rest of the benches). Not yet tried: a lower
+floor for vg (the pull-down's cascode bias) or a wider pass, each against PSRR, the
+loop's margins and the pass's area.
