@@ -105,16 +105,16 @@ circuits) are recorded in doc/crossings.md, failures included: the load step and
 with low-resistance poly are still open there.
 
 The whole CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) of commit
-0b4bf4d (the design of the round before: boost bias by a native diode, displacement guard,
-deep-dip response, the EA's own ib_boost branch, Rz in p+ diffusion, the core redrawn at
-47,577 um2) took 29.7 minutes, with single ngspice runs of this project beside it, and
-ended with exit 2: make test passed, SIGNOFF PASS for nepra_core.toml, SIGNOFF FAIL for
-nepra.toml. Its failures stand in signoff/pending with their figures: undershoot_hot_low
-262.26 mV, startup_time 25.50 us at slow_cold, ilim_op 1.704 V at slow_cold, dc_settled
-0.733 mV at fast_hot, x6_vxgp_short 1.992 V at slow_cold, the model bench at fast_hot, and
-the cc_tenth fault, not judged while the model has no value there. Four benches (system,
-short, ilim, pgcmp) have started from no supply since then; the CI run after that change
-is not recorded here.
+d3463e4 (boost bias by a native diode, displacement guard, deep-dip response, the EA's own
+ib_boost branch, Rz in p+ diffusion, the core redrawn at 47,577 um2, system, short, ilim and
+pgcmp from no supply; signoff noted no operating point by ngspice's transient fallback) took 32.2 minutes (aim 30; one single-thread ngspice
+run of this project ran beside it for about two minutes) and ended with exit 0: make test
+passed, SIGNOFF PASS for nepra_core.toml, SIGNOFF OPEN for nepra.toml, whose open rows all
+stand in signoff/pending with their figures: undershoot_hot_low 262.26 mV, startup_time
+25.50 us at slow_cold, dc_settled 0.733 mV at fast_hot (0.961 mV over the mismatch
+samples), x6_vxgp_short 1.992 V at slow_cold, the model bench at fast_hot (no value), and
+the cc_tenth fault, not judged while the model has no value there. SIGNOFF OPEN is not a
+sign-off.
 The results table above is from the previous design's rehearsal and was not regenerated.
 
 ## Commands
