@@ -104,17 +104,17 @@ circuits) are recorded in doc/crossings.md, failures included: the load step and
 125 C with vin 2.2 V, the 5 mA margin at ss, -40 C with vin 3.6 V, and the boost's balance
 with low-resistance poly are still open there.
 
-The whole CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) of commit
-d3463e4 (boost bias by a native diode, displacement guard, deep-dip response, the EA's own
-ib_boost branch, Rz in p+ diffusion, the core redrawn at 47,577 um2, system, short, ilim and
-pgcmp from no supply; signoff noted no operating point by ngspice's transient fallback) took 32.2 minutes (aim 30; one single-thread ngspice
-run of this project ran beside it for about two minutes) and ended with exit 0: make test
-passed, SIGNOFF PASS for nepra_core.toml, SIGNOFF OPEN for nepra.toml, whose open rows all
-stand in signoff/pending with their figures: undershoot_hot_low 262.26 mV, startup_time
-25.50 us at slow_cold, dc_settled 0.733 mV at fast_hot (0.961 mV over the mismatch
-samples), x6_vxgp_short 1.992 V at slow_cold, the model bench at fast_hot (no value), and
-the cc_tenth fault, not judged while the model has no value there. SIGNOFF OPEN is not a
-sign-off.
+The whole CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) of commit d3463e4
+(boost bias by a native diode, displacement guard, deep-dip response, the EA's own ib_boost
+branch, Rz in p+ diffusion, the core redrawn at 47,577 um2, system, short, ilim and pgcmp
+from no supply; signoff noted no operating point by ngspice's transient fallback) took 32.2
+minutes (aim 30; one single-thread ngspice run of this project ran beside it for about two
+minutes) and ended with exit 0: make test passed, SIGNOFF PASS for nepra_core.toml, SIGNOFF
+OPEN for nepra.toml, whose open rows all stand in signoff/pending with their figures:
+undershoot_hot_low 262.26 mV, startup_time 25.50 us at slow_cold, dc_settled 0.733 mV at
+fast_hot (0.961 mV over the mismatch samples), x6_vxgp_short 1.992 V at slow_cold, the model
+bench at fast_hot (no value), and the cc_tenth fault, not judged while the model has no
+value there. SIGNOFF OPEN is not a sign-off.
 The results table above is from the previous design's rehearsal and was not regenerated.
 
 ## Commands
