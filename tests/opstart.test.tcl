@@ -27,7 +27,7 @@ test opstart_nodeset_garbled_or_empty_fails {
 # the simulator's log
 
 test opstart_log_fault_transient_fallback {
-    set log [slurp tests/cases/op_fallback.log]
+    set log [slurp tests/cases/op_fallback_log.txt]
     if {![string match "*transient fallback*" [log_fault $log]]} { error "fallback not seen" }
     same [log_fault "Note: Compatibility modes selected: hs a\nvout_op_v = 1.79\n"] "" "clean log"
     if {[log_fault "Error: no such vector v(x)\n"] eq ""} { error "error not seen" }

@@ -751,7 +751,8 @@ ramp. The change was not kept; a lower floor for vg or a wider pass are the next
 doc/attempts/startup_time.md.
 
 **The model bench has no value at fast_hot.** The boost's lvt gate clamps hold the p gate
-within 16 mV of its rest while vout rises 0.65 V (blocks_tran.dat), so the fit's check for
+within 16 mV of its rest while vout rises 0.65 V (blocks_tran.dat of the model bench at
+fast_hot in the CI run of 0b4bf4d, extracted core), so the fit's check for
 a swing past +50 mV fails and the model takes no parameters there. The fit has no form for
 a clamped side yet; model_agreement, model_op and model_undershoot are open at fast_hot.
 
