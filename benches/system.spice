@@ -8,7 +8,7 @@ NEPRA system: the macro with its sequencer, enabled from reset, at {iload}
 .param iload=5e-3
 .option method=gear trtol=1 chgtol=1e-16 klu
 * from no supply (uic): supplies and reference up in 1 us, reset released at 1 us; the
-* record starts at 1.5 us, with the supplies steady
+* figures are read from 1.5 us, with the supplies steady, the thin-oxide record from 0
 vvin vin_s 0 pwl(0 0 1u {vdd})
 * pin currents
 vmvin vin_s vin 0
@@ -33,7 +33,7 @@ iref 0 iref {iload/10}
 .include $ROOT/benches/load.spice
 .control
 set num_threads=1
-tran 2n 40u 1.5u 20n uic
+tran 2n 40u 0 20n uic
 let vout = v(vout)
 let en = v(en)
 let pg = v(pg)
@@ -48,5 +48,14 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 wrdata system.dat vout en pg pgc boost_en clk ivin ivddl iload vddl
+* every net of the core's 1.8 V devices, named as in its extraction
+set lvnets = ( xpg_dpn xpg_pgn xboost_vx xboost_din xboost_gp xboost_gn xboost_rp xboost_rn
++ xboost_mp xboost_mn xboost_bnp xboost_bpp xboost_bnn xboost_bpn )
+foreach n $lvnets
+  let $n = v(xdut.xana.xcore.$n)
+end
+let vss = 0 * vout
+let dip = v(xdut.dip)
+wrdata lvstress.dat vddl vss pgc dip $lvnets
 .endc
 .end

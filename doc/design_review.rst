@@ -10,7 +10,8 @@ hand arithmetic; W1-W4 are fixed, W5-W7 open or stated. X1-X8 are from the revie
 signed-off figures at the worst legal conditions; Y1-Y4 from a reading of the changed design
 (the boost's bias and guard, nepra_ovr's DC path, the deep-dip response, the EA's ib_boost
 branch and the pass's Rz) by a reviewer with no part in them, with eleven runs of its own on
-the schematic core. Each row
+the schematic core. Z1 is from a run of the whole macro, extracted core, through its
+enables. Each row
 gives the failing case as it was found, its severity, what was done, and the run or row
 that covers it today. Figures are from the schematic (hand-written SPICE with estimated
 wire loads, the core extracted where a bench runs through signoff/nepra.toml) unless marked; a run is ``signoff sim signoff/nepra.toml BENCH --corner C``,
@@ -237,3 +238,8 @@ row is not met it stands in signoff/pending with its figure.
      - minor
      - open: no row on the timer's drop; the dip margin is noted here
      - none yet (pending, review_y4)
+   * - Z1
+     - each rising enable lifted the deep-dip node to 2.42 V on 1.8 V gates
+     - serious
+     - dpn, pgn, u4 between vddl tracks; pull-ups on 5 V devices
+     - system z1_lv_stress: 1.810 / 1.652 / 1.962 V, fast_hot pending

@@ -362,6 +362,11 @@ for {set ri $nr0} {$ri < [llength $rows]} {incr ri} {xplace $ri [lindex $rows $r
 # spines: nets in several channels, and ports, on the side with the shorter tracks;
 # the boost's gate nets keep a free spine and track on either side
 set quiet {xboost_gp xboost_gn}
+# The comparator's nodes held at vddl by nanoamps (its output inverters' inputs and the
+# pull-up node next to one): an edge beside them lifts the inverters' gates past their
+# 1.8 V rating, so each runs between vddl tracks, its spine between vddl columns.
+set shielded {xpg_dpn xpg_pgn xpg_u4}
+set lone [concat $quiet $shielded]
 dict for {key v} $xs {dict incr nch [lindex $key 1]; dict lappend all [lindex $key 1] {*}$v}
 set left {}; set right {}
 foreach n [lsort [dict keys $nch]] {
@@ -373,18 +378,19 @@ foreach n [lsort [dict keys $nch]] {
     }
     if {$l < $r} {lappend left $n} {lappend right $n}
 }
-# spine columns shared by nets whose channels lie a row apart; the quiet nets alone
-# with an empty column either side
+# spine columns shared by nets whose channels lie a row apart; the quiet and shielded
+# nets alone with a column either side, empty or vddl
 proc chn {key} {lassign [split [lindex $key 0] .] ri d; expr {2 * $ri + ($d eq "up")}}
 dict for {key v} $xs {dict lappend chs [lindex $key 1] [chn $key]}
+foreach n $shielded {dict lappend chs vddl {*}[dict get $chs $n]}
 proc cols {nets} {
-    global chs quiet
+    global chs lone
     set col {}; set c {}
     foreach n [lsort -command {apply {{p q} {
-        expr {($q in $::quiet) - ($p in $::quiet) ? ($q in $::quiet) - ($p in $::quiet) : [tcl::mathfunc::min {*}[dict get $::chs $p]] - [tcl::mathfunc::min {*}[dict get $::chs $q]]}
+        expr {($q in $::lone) - ($p in $::lone) ? ($q in $::lone) - ($p in $::lone) : [tcl::mathfunc::min {*}[dict get $::chs $p]] - [tcl::mathfunc::min {*}[dict get $::chs $q]]}
     }}} $nets] {
         set a [tcl::mathfunc::min {*}[dict get $chs $n]]; set b [tcl::mathfunc::max {*}[dict get $chs $n]]
-        if {$n in $quiet} {
+        if {$n in $lone} {
             lappend c {q 1000} [list $n $b] {q 1000}; dict set col $n [expr {[llength $c] - 2}]; continue
         }
         set k 0
@@ -419,11 +425,42 @@ proc free {s lo hi} {
     }
     return 1
 }
-set ivs [concat [lmap iv $ivs {if {[lindex $iv 0 1] in $quiet} {set iv} else continue}] [lsort -integer -index 1 [lmap iv $ivs {if {[lindex $iv 0 1] ni $quiet} {set iv} else continue}]]]
+set ivs [concat [lmap iv $ivs {if {[lindex $iv 0 1] in $quiet} {set iv} else continue}] [lmap iv $ivs {if {[lindex $iv 0 1] in $shielded} {set iv} else continue}] [lsort -integer -index 1 [lmap iv $ivs {if {[lindex $iv 0 1] ni $lone} {set iv} else continue}]]]
+set m3 [lsearch -all -index 0 $slots 3]
+set vx [expr {[dict get $spx vddl] - $X0}]
+set shs {}
+# a slot for a shield: free, or a shield already; a new one never beside another
+proc shok {ch i a b} {
+    set j [lindex $::m3 $i]
+    if {[dict exists $::shs $ch.$j]} {return 1}
+    if {![free $ch.$j $a $b]} {return 0}
+    foreach d {-1 1} {if {[dict exists $::shs $ch.[lindex $::m3 [expr {$i + $d}]]]} {return 0}}
+    return 1
+}
 foreach iv $ivs {
     lassign $iv key lo hi
     set ch [lindex $key 0]
     set k 0
+    if {[lindex $key 1] in $shielded} {
+        # a met3 slot between two met3 slots for vddl shields, which run on to the vddl
+        # spine, every slot between them free; a shield may serve two nets
+        set a [expr {min($lo, $vx) - [u 0.9]}]; set b [expr {max($hi, $vx) + [u 0.9]}]
+        for {set i 1} {1} {incr i} {
+            lassign [lrange $m3 [expr {$i - 1}] [expr {$i + 1}]] ka k kb
+            if {![shok $ch [expr {$i - 1}] $a $b] || ![shok $ch [expr {$i + 1}] $a $b]} continue
+            set j [expr {$ka + 1}]
+            while {$j < $kb && [free $ch.$j $a $b]} {incr j}
+            if {$j == $kb} break
+        }
+        for {set j [expr {$ka + 1}]} {$j < $kb} {incr j} {
+            if {$j != $k} {dict lappend last $ch.$j [list $a $b]}
+        }
+        foreach j [list $ka $kb] {
+            dict lappend last $ch.$j [list $a $b]
+            dict lappend shs $ch.$j [list [expr {$a + [u 0.9]}] [expr {$b - [u 0.9]}] [lindex $key 1]]
+        }
+        dict set ntr $ch [expr {max([dg $ntr $ch], $kb + 1)}]
+    }
     if {[lindex $key 1] in $quiet} {
         # a met3 slot with its neighbours within 0.9 um left empty along the track
         while {[lindex $slots $k 0] != 3 || [llength [lmap j [dict keys $last $ch.*] {if {abs([lindex $slots [lindex [split $j .] end] 1] - [lindex $slots $k 1]) < [u 0.9] && ![free $ch.[lindex [split $j .] end] $lo $hi]} {set j} else continue}]]} {incr k}
@@ -431,7 +468,8 @@ foreach iv $ivs {
             if {$j != $k && abs([lindex $slots $j 1] - [lindex $slots $k 1]) < [u 0.9]} {dict lappend last $ch.$j [list [expr {$lo - [u 0.9]}] [expr {$hi + [u 0.9]}]]}
         }
     }
-    while {![free $ch.$k $lo $hi]} {incr k}
+    # vddl's own met3 tracks keep their vias a slot away from the shields' on its spine
+    while {![free $ch.$k $lo $hi] || ([lindex $key 1] eq "vddl" && [lindex $slots $k 0] == 3 && [llength [lmap j [dict keys $shs $ch.*] {if {abs([lindex $slots [lindex [split $j .] end] 1] - [lindex $slots $k 1]) < [u 0.7]} {set j} else continue}]])} {incr k}
     dict lappend last $ch.$k [list $lo $hi]
     dict set trk $key $k
     dict set ntr $ch [expr {max([dg $ntr $ch], $k + 1)}]
@@ -515,12 +553,45 @@ dict for {key pts} $stubs {
         rc metal$ly [tcl::mathfunc::min {*}$xs] [expr {$yt - $hw}] [tcl::mathfunc::max {*}$xs] [expr {$yt + $hw}]
     }
 }
+# the shields, tied to the vddl spine and to the columns they cross; the spine widened
+# to the vias' pads where they stack
+dict for {key uses} $shs {
+    lassign [split $key .] ri d j
+    set yt [expr {[dict get $cb $ri.$d] + [u 0.5] + [lindex $slots $j 1]}]
+    set a [tcl::mathfunc::min {*}[lmap q $uses {lindex $q 0}]]; set b [tcl::mathfunc::max {*}[lmap q $uses {lindex $q 1}]]
+    set a [expr {$X0 + $a - ($a < $vx ? [u 0.5] : 35)}]; set b [expr {$X0 + $b + ($b > $vx ? [u 0.5] : 35)}]
+    rc metal3 $a [expr {$yt - 30}] $b [expr {$yt + 30}]
+    set vxs [list [dict get $spx vddl]]
+    foreach q $uses {
+        set n [lindex $q 2]
+        if {[dict exists $spx $n]} {foreach e {-1 1} {lappend vxs [expr {[dict get $spx $n] + $e * $SP}]}}
+        dict lappend shy $n $yt
+    }
+    # pads a column apart are joined, as the notch between them is under met3's spacing
+    set vxs [lsort -integer -unique $vxs]
+    foreach x $vxs {v2 $x $yt}
+    foreach x0 [lrange $vxs 0 end-1] x1 [lrange $vxs 1 end] {if {$x1 - $x0 < [u 0.7]} {rc metal3 $x0 [expr {$yt - 35}] $x1 [expr {$yt + 35}]}}
+    dict lappend sy vddl $yt
+    lappend vys $yt
+}
+if {[info exists vys]} {
+    set sx [dict get $spx vddl]
+    rc metal2 [expr {$sx - 37}] [expr {[tcl::mathfunc::min {*}$vys] - 100}] [expr {$sx + 37}] [expr {[tcl::mathfunc::max {*}$vys] + 100}]
+}
 foreach n $spines {
     set sx [dict get $spx $n]
     set ys [dict get $sy $n]
     set ytop [expr {[tcl::mathfunc::max {*}$ys] + 100}]
     rc metal2 [expr {$sx - 20}] [expr {[tcl::mathfunc::min {*}$ys] - 100}] [expr {$sx + 20}] $ytop
     if {$n in $ports} {box values [expr {$sx - 20}] [expr {$ytop - 40}] [expr {$sx + 20}] $ytop; label $n c metal2; port make}
+}
+foreach n $shielded {
+    if {![dict exists $spx $n]} continue
+    set ys [concat [dict get $sy $n] [dict get $shy $n]]
+    foreach d {-1 1} {
+        set x [expr {[dict get $spx $n] + $d * $SP}]
+        rc metal2 [expr {$x - 20}] [expr {[tcl::mathfunc::min {*}$ys] - 100}] [expr {$x + 20}] [expr {[tcl::mathfunc::max {*}$ys] + 100}]
+    }
 }
 select top cell
 lassign [box values] x1 y1 x2 y2

@@ -96,7 +96,7 @@ proc run_post {bench dir} {
     set outf [file join $::base post.out]
     set errf [file join $::base post.err]
     set rc 0
-    if {[catch {exec [info nameofexecutable] benches/meas/post.tcl $bench > $outf 2> $errf}]} {
+    if {[catch {exec [info nameofexecutable] benches/meas/post.tcl {*}$bench > $outf 2> $errf}]} {
         set rc [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : -1}]
     }
     set fh [open $outf]; set out [read $fh]; close $fh
@@ -279,6 +279,23 @@ proc system_point {tpg tboost idd t} {
     set ivddl [expr {$idd + 1e-6 * cos($ph)}]
     return [list $vout [logic $t 5.0] [logic $t $tpg] [logic $t 20.5] [logic $t $tboost] \
                 [clk $t] $ivin $ivddl 5e-3 1.8]
+}
+
+# lvstress.dat, 0-10 us, beside tests/cases/lvstress_cells.spice (X0 nfet_01v8:
+# d dip, g n1, s and b vss; X1 pfet_01v8_lvt: d vddl, g n3, s dip, b vddl; X2 a
+# 5 V device on vin and n2, not judged): vddl 1.8 V, dip 0, vin and n2 3.6 V; n1
+# a triangle from 0 at 2 us to n1pk (V) at 3 us and back to 0 at 4 us (X0's
+# largest: n1pk); n3 0.5 V with a triangle down to -0.2 V at 6 us (X1's largest:
+# |vg - vd| = 2.0 V, where vg - vd would read -2.0 and |vg - vs| 0.5).
+proc gen_lvstress {dir n1pk} {
+    copy_case lvstress_cells.spice $dir cells.spice
+    write_record [file join $dir lvstress.dat] 10 0.01 {vss vddl vin dip n1 n2 n3} \
+        [list lvstress_point $n1pk]
+}
+proc lvstress_point {n1pk t} {
+    set n1 [expr {$t < 3 ? [ramp $t 2 1 0.0 $n1pk] : [ramp $t 3 1 $n1pk 0.0]}]
+    set n3 [expr {$t < 6 ? [ramp $t 5 1 0.5 -0.2] : [ramp $t 6 1 -0.2 0.5]}]
+    list 0.0 1.8 3.6 0.0 $n1 3.6 $n3
 }
 
 # shdn.dat, 0-30 us: ivin = -0.6 uA + ripple (+1 mA before 15 us), ivddl =
@@ -712,6 +729,91 @@ test system_rails_of_opposite_sign {
     near [dict get [figs [meas::system $d]] iq_ua] 80.0 0.02 iq_ua
 }
 
+test system_read_from_1_5_us {
+    # vddl up from 0 over the first 1 us, pg and pgc high until 1.2 us: the same
+    # figures as the steady record
+    set d [scratch sy6]
+    write_record [file join $d system.dat] 60 0.005 \
+        {vout en pg pgc boost_en clk ivin ivddl iload vddl} \
+        {apply {t {
+            set r [system_point 23.45 22.65 2e-6 $t]
+            if {$t < 1.2} { lset r 2 [ramp $t 0 1 0.0 1.8]; lset r 3 [ramp $t 0 1 0.0 1.8] }
+            lset r end [ramp $t 0 1 0.0 1.8]
+            return $r
+        }}}
+    set f [figs [meas::system $d]]
+    near [dict get $f t_pg_us] [expr {23.45 - 5.0}] 1e-6 t_pg_us
+    near [dict get $f iq_ua] 52.0 0.02 iq_ua
+    same [dict get $f pg_edge] 4 pg_edge
+}
+
+test from_keeps_the_rows_from_t0 {
+    set d [scratch fr1]
+    write_record [file join $d r.dat] 1 0.25 {v} {apply {t {list [expr {10 * $t}]}}}
+    set tab [meas::from [meas::read_table [file join $d r.dat]] 0.5e-6]
+    same [dict get $tab rows] 3 rows
+    same [meas::col $tab v] {5.0 7.5 10.0} v
+    fails {meas::from [meas::read_table [file join $d r.dat]] -1e-6} {*starts at*after*}
+    fails {meas::from [meas::read_table [file join $d r.dat]] 1e-6} {*fewer than two rows*}
+}
+
+# thin-oxide stress
+
+test lvstress_known_worst_device_either_order {
+    set d [scratch lv1]
+    gen_lvstress $d 2.3
+    near [dict get [figs [meas::lvstress $d]] lv_stress_v] 2.3 1e-9 "lv_stress_v (X0 worst)"
+    set fh [open [file join $d lvstress.txt]]; set rep [split [string trim [read $fh]] \n]; close $fh
+    same [llength $rep] 3 "lvstress.txt lines"
+    same [lrange [lindex $rep 1] 0 1] {x0 sky130_fd_pr__nfet_01v8} "worst device first"
+    near [lindex $rep 1 end] 3e-6 1e-12 "time of X0's largest"
+    gen_lvstress $d 1.9
+    near [dict get [figs [meas::lvstress $d]] lv_stress_v] 2.0 1e-9 "lv_stress_v (X1 worst)"
+    set fh [open [file join $d lvstress.txt]]; set rep [split [string trim [read $fh]] \n]; close $fh
+    same [lindex $rep 1 0] x1 "worst device first"
+    same [lrange [lindex $rep 1] 6 9] {0.5 2 1.8 2} "X1: vgs vgd vds vgb"
+}
+
+test post_two_benches_print_both {
+    set d [scratch lv6]
+    gen_system $d
+    gen_lvstress $d 2.3
+    post_prints {system lvstress} $d {t_pg_us vout_peak_v vout_v iq_ua pg_edge boost_edge lv_stress_v}
+    file delete [file join $d lvstress.dat]
+    post_fails {system lvstress} $d {*lvstress.dat*missing*}
+}
+
+test lvstress_five_volt_devices_not_judged {
+    # X2 (5 V) sees 3.6 V; only the 1.8 V devices count
+    set d [scratch lv2]
+    gen_lvstress $d 1.0
+    near [dict get [figs [meas::lvstress $d]] lv_stress_v] 2.0 1e-9 lv_stress_v
+    post_prints lvstress $d {lv_stress_v}
+}
+
+test lvstress_hierarchical_core_fails {
+    set d [scratch lv3]
+    gen_lvstress $d 2.3
+    copy_case lvstress_cells_hier.spice $d cells.spice
+    post_fails lvstress $d {*xpg*must be flat*}
+}
+
+test lvstress_netlist_without_core_fails {
+    set d [scratch lv4]
+    gen_lvstress $d 2.3
+    copy_case lvstress_cells_nocore.spice $d cells.spice
+    post_fails lvstress $d {*0 subcircuits named nepra_core*}
+    file delete [file join $d cells.spice]
+    post_fails lvstress $d {*cells.spice*missing*}
+}
+
+test lvstress_device_without_bulk_fails {
+    set d [scratch lv5]
+    gen_lvstress $d 2.3
+    copy_case lvstress_cells_3nets.spice $d cells.spice
+    post_fails lvstress $d {*3 nets, four expected*}
+}
+
 test system_dead_pg_fails {
     # pg rises to 0.5 V only (a dead output judged against its own top would pass)
     set d [scratch sy5]
@@ -962,6 +1064,7 @@ set broken {
     loop       {{gen_loop_ok $d} loop_held.dat {loop_act.dat it2_im} loop_held.dat}
     psrr       {{gen_psrr $d} psrr.dat {psrr.dat vg_im} psrr.dat}
     system     {{gen_system $d} system.dat {system.dat vddl} system.dat}
+    lvstress   {{gen_lvstress $d 2.3} lvstress.dat {lvstress.dat n3} lvstress.dat}
     shdn       {{gen_shdn $d} shdn.dat {shdn.dat ivddl} shdn.dat}
     pgcmp      {{gen_pgcmp $d 1.71 1.69} pgcmp.dat {pgcmp.dat vddl} pgcmp.dat}
     boost_bias {{gen_boost $d {gate1 rep1 gate2 rep2 idc_vg} {1 1.01 1 1 1e-9}} boost_bias.dat {boost_bias.dat rep2} boost_bias.dat}

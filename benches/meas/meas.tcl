@@ -88,6 +88,30 @@ proc meas::check_scale {tab name} {
     return $x
 }
 
+# The rows of a table from time t0 on. Fails unless the record starts at or
+# before t0 and holds two rows from it.
+proc meas::from {tab t0} {
+    set t [meas::check_scale $tab time]
+    if {[lindex $t 0] > $t0} {
+        error "[dict get $tab file]: record starts at [lindex $t 0] s, after $t0 s"
+    }
+    set k 0
+    foreach x $t {
+        if {$x >= $t0} break
+        incr k
+    }
+    if {[llength $t] - $k < 2} {
+        error "[dict get $tab file]: fewer than two rows from $t0 s"
+    }
+    set cols [dict create]
+    foreach name [dict get $tab names] {
+        dict set cols $name [lrange [dict get $tab cols $name] $k end]
+    }
+    dict set tab cols $cols
+    dict set tab rows [expr {[dict get $tab rows] - $k}]
+    return $tab
+}
+
 # sampled signals
 
 # Linear interpolation of v(t) at time x; fails outside the record.
@@ -551,9 +575,9 @@ proc meas::count_edges {t clk thr tfrom tto} {
     return $n
 }
 
-# system.dat (time, vout, en, pg, pgc, boost_en, clk, ivin, ivddl, iload, vddl):
-# logic levels judged against vddl (meas::logic); every event is the first rise
-# after en's.
+# system.dat (time, vout, en, pg, pgc, boost_en, clk, ivin, ivddl, iload, vddl),
+# read from 1.5 us (the deck's supplies are up at 1 us): logic levels judged
+# against vddl (meas::logic); every event is the first rise after en's.
 #  t_pg_us     = pg's rise - en's rise;
 #  vout_peak_v = max vout from en's rise to the end;
 #  vout_v      = mean vout over the last 2 us;
@@ -563,7 +587,7 @@ proc meas::count_edges {t clk thr tfrom tto} {
 #  pg_edge     = rising clk edges after pgc's rise, up to pg's rise (inclusive);
 #  boost_edge  = the same, up to boost_en's rise.
 proc meas::system {dir} {
-    set tab [meas::load $dir system.dat]
+    set tab [meas::from [meas::load $dir system.dat] 1.5e-6]
     meas::need $tab {vout en pg pgc boost_en clk ivin ivddl iload vddl}
     set t [meas::check_scale $tab time]
     set vout [meas::col $tab vout]
@@ -593,6 +617,97 @@ proc meas::system {dir} {
                 iq_ua [expr {1e6 * $iq}] \
                 pg_edge [meas::count_edges $t $clk $thr $tr(pgc) $tr(pg)] \
                 boost_edge [meas::count_edges $t $clk $thr $tr(pgc) $tr(boost_en)]]
+}
+
+# thin-oxide stress
+
+# The 1.8 V devices (sky130_fd_pr__*fet_01v8*) of subcircuit cell in a SPICE
+# file, flat as an extraction writes it: a list of {name model d g s b}. Fails
+# on a missing file or subcircuit, an instance of anything but a kit device
+# (a hierarchical cell), a 1.8 V device without four nets, or no 1.8 V device.
+proc meas::thin_devices {path cell} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: file missing or unreadable"
+    }
+    set fh [open $path r]
+    set text [regsub -all {\n\+} [string map {"\r" ""} [read $fh]] " "]
+    close $fh
+    set in 0
+    set found 0
+    set out {}
+    foreach line [split $text \n] {
+        set tok [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $tok] == 0} continue
+        set head [lindex $tok 0]
+        if {$head eq ".subckt"} {
+            if {[lindex $tok 1] eq $cell} { set in 1; incr found }
+            continue
+        }
+        if {$head eq ".ends"} { set in 0; continue }
+        if {!$in || [string index $head 0] ni {x m}} continue
+        set i [lsearch -regexp $tok {^sky130_fd_pr__}]
+        if {$i < 0} {
+            error "$path: $cell holds $head, an instance of no kit device: the cell must be flat (extracted)"
+        }
+        if {![regexp {^sky130_fd_pr__[a-z]*fet_01v8} [lindex $tok $i]]} continue
+        if {$i != 5} {
+            error "$path: $head ([lindex $tok $i]) has [expr {$i - 1}] nets, four expected"
+        }
+        lappend out [list $head [lindex $tok $i] {*}[lrange $tok 1 4]]
+    }
+    if {$found != 1} { error "$path: $found subcircuits named $cell, one expected" }
+    if {[llength $out] == 0} { error "$path: no 1.8 V device in $cell" }
+    return $out
+}
+
+# Largest |a - b| over a record and the time where it falls: {max t}.
+proc meas::max_diff {t a b} {
+    set m -1.0
+    set tm ""
+    foreach ti $t x $a y $b {
+        set d [expr {abs($x - $y)}]
+        if {$d > $m} { set m $d; set tm $ti }
+    }
+    return [list $m $tm]
+}
+
+# lvstress.dat (time, then one column a net, named as in the core) and the
+# netlist the run simulated (cells.spice, which holds nepra_core extracted):
+# for every 1.8 V device of nepra_core, the largest |vg - vs|, |vg - vd|,
+# |vd - vs| and |vg - vb| over the whole record.
+#  lv_stress_v = the largest of them over every such device.
+# Writes lvstress.txt in the run folder: each device's four figures and the time
+# of its largest, worst first.
+proc meas::lvstress {dir} {
+    set devs [meas::thin_devices [file join $dir cells.spice] nepra_core]
+    set tab [meas::load $dir lvstress.dat]
+    set t [meas::check_scale $tab time]
+    set rows {}
+    set worst -1.0
+    foreach dev $devs {
+        lassign $dev name model d g s b
+        set row [list $name $model $d $g $s $b]
+        set top -1.0
+        set ttop ""
+        foreach {p q} [list $g $s $g $d $d $s $g $b] {
+            set key [lsort [list $p $q]]
+            if {![info exists pair($key)]} {
+                set pair($key) [meas::max_diff $t [meas::col $tab $p] [meas::col $tab $q]]
+            }
+            lassign $pair($key) m tm
+            lappend row $m
+            if {$m > $top} { set top $m; set ttop $tm }
+        }
+        lappend rows [list {*}$row $top $ttop]
+        if {$top > $worst} { set worst $top }
+    }
+    set fh [open [file join $dir lvstress.txt] w]
+    puts $fh "device model d g s b vgs vgd vds vgb largest at_s"
+    foreach row [lsort -real -decreasing -index 10 $rows] {
+        puts $fh [join [lmap x $row {expr {[string is double -strict $x] ? [format %.4g $x] : $x}}] " "]
+    }
+    close $fh
+    return [list lv_stress_v $worst]
 }
 
 # shdn.dat (time, ivin, ivddl, clk, vddl), shut down, clock running (judged
@@ -962,5 +1077,5 @@ proc meas::bode {f H} {
 
 # Bench names post.tcl accepts.
 proc meas::benches {} {
-    return {loadstep loop psrr system shdn pgcmp boost_bias run_vmax recover pgstay holdhigh short noise}
+    return {loadstep loop psrr system lvstress shdn pgcmp boost_bias run_vmax recover pgstay holdhigh short noise}
 }

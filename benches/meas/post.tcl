@@ -5,12 +5,13 @@ proc fail {msg} {
     exit 1
 }
 
-if {[llength $argv] != 1} {
-    fail "usage: tclsh benches/meas/post.tcl BENCH   (BENCH: [join [meas::benches] {, }])"
+if {[llength $argv] < 1} {
+    fail "usage: tclsh benches/meas/post.tcl BENCH...   (BENCH: [join [meas::benches] {, }])"
 }
-set bench [lindex $argv 0]
-if {$bench ni [meas::benches]} {
-    fail "unknown bench '$bench' (known: [join [meas::benches] {, }])"
+foreach bench $argv {
+    if {$bench ni [meas::benches]} {
+        fail "unknown bench '$bench' (known: [join [meas::benches] {, }])"
+    }
 }
 if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
     fail "SIGNOFF_DIR is not set: it must name the run folder"
@@ -20,12 +21,16 @@ if {![file isdirectory $env(SIGNOFF_DIR)]} {
 }
 
 # Every figure is computed before the first is printed.
-if {[catch {meas::$bench $env(SIGNOFF_DIR)} figures]} {
-    fail "$bench: $figures"
+set figures {}
+foreach bench $argv {
+    if {[catch {meas::$bench $env(SIGNOFF_DIR)} more]} {
+        fail "$bench: $more"
+    }
+    lappend figures {*}$more
 }
 foreach {name value} $figures {
     if {[catch {expr {abs(double($value)) < Inf}} finite] || !$finite} {
-        fail "$bench: figure $name is not a finite number ($value)"
+        fail "figure $name is not a finite number ($value)"
     }
 }
 foreach {name value} $figures {
