@@ -49,8 +49,9 @@ set wr_vecnames
 set numdgt=15
 wrdata system.dat vout en pg pgc boost_en clk ivin ivddl iload vddl
 * every net of the core's 1.8 V devices, named as in its extraction
-set lvnets = ( xpg_dpn xpg_pgn xboost_vx xboost_din xboost_gp xboost_gn xboost_rp xboost_rn
-+ xboost_mp xboost_mn xboost_bnp xboost_bpp xboost_bnn xboost_bpn )
+set lvnets = ( xpg_dpn xpg_du1 xpg_du2 xpg_pgn xpg_u1 xpg_u2 xpg_u3 xpg_u4 xpg_u5 xpg_u6
++ xpg_u7 xpg_u8 xpg_u9 xpg_u10 xpg_u11 xpg_u12 xboost_vx xboost_din xboost_gp xboost_gn
++ xboost_rp xboost_rn xboost_mp xboost_mn xboost_bnp xboost_bpp xboost_bnn xboost_bpn )
 foreach n $lvnets
   let $n = v(xdut.xana.xcore.$n)
 end

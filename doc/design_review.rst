@@ -241,5 +241,5 @@ row is not met it stands in signoff/pending with its figure.
    * - Z1
      - each rising enable lifted the deep-dip node to 2.42 V on 1.8 V gates
      - serious
-     - dpn, pgn, u4 between vddl tracks; pull-ups on 5 V devices
-     - system z1_lv_stress: 1.810 / 1.652 / 1.962 V, fast_hot pending
+     - dpn and pgn between vddl tracks and columns
+     - system z1_lv_stress: 1.910 / 1.699 / 2.068 V, fast_hot pending

@@ -362,10 +362,10 @@ for {set ri $nr0} {$ri < [llength $rows]} {incr ri} {xplace $ri [lindex $rows $r
 # spines: nets in several channels, and ports, on the side with the shorter tracks;
 # the boost's gate nets keep a free spine and track on either side
 set quiet {xboost_gp xboost_gn}
-# The comparator's nodes held at vddl by nanoamps (its output inverters' inputs and the
-# pull-up node next to one): an edge beside them lifts the inverters' gates past their
-# 1.8 V rating, so each runs between vddl tracks, its spine between vddl columns.
-set shielded {xpg_dpn xpg_pgn xpg_u4}
+# The comparator's output inverters' inputs, held at vddl by nanoamps: an edge beside one
+# lifts the gates past their 1.8 V rating, so each runs between vddl tracks, its spine
+# between vddl columns.
+set shielded {xpg_dpn xpg_pgn}
 set lone [concat $quiet $shielded]
 dict for {key v} $xs {dict incr nch [lindex $key 1]; dict lappend all [lindex $key 1] {*}$v}
 set left {}; set right {}
@@ -387,7 +387,8 @@ proc cols {nets} {
     global chs lone
     set col {}; set c {}
     foreach n [lsort -command {apply {{p q} {
-        expr {($q in $::lone) - ($p in $::lone) ? ($q in $::lone) - ($p in $::lone) : [tcl::mathfunc::min {*}[dict get $::chs $p]] - [tcl::mathfunc::min {*}[dict get $::chs $q]]}
+        set rp [expr {$p in $::quiet ? 0 : $p in $::shielded ? 2 : 1}]; set rq [expr {$q in $::quiet ? 0 : $q in $::shielded ? 2 : 1}]
+        expr {$rp != $rq ? $rp - $rq : [tcl::mathfunc::min {*}[dict get $::chs $p]] - [tcl::mathfunc::min {*}[dict get $::chs $q]]}
     }}} $nets] {
         set a [tcl::mathfunc::min {*}[dict get $chs $n]]; set b [tcl::mathfunc::max {*}[dict get $chs $n]]
         if {$n in $lone} {

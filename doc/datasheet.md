@@ -315,15 +315,15 @@ start-up figure above shows the order.
 
 | part | state | size |
 |---|---|---|
-| nepra_core (EA, boost path, power-good comparator) | drawn in one Magic script (layout/nepra_core.tcl), DRC clean and LVS matched (`signoff run signoff/nepra_core.toml`) | 166.4 x 299.2 um, 49,780 um2 (plan: 0.05 mm2), as `make layout` and signoff print it |
+| nepra_core (EA, boost path, power-good comparator) | drawn in one Magic script (layout/nepra_core.tcl), DRC clean and LVS matched (`signoff run signoff/nepra_core.toml`) | 164.8 x 300.2 um, 49,464 um2 (plan: 0.05 mm2), as `make layout` and signoff print it |
 | nepra_pass, nepra_fb (with the 100 pF MIM), Cz, nepra_lvlsh, nepra_ovr, nepra_seq | not drawn | plan: macro ~0.12 mm2 with the MIMs over the pass array |
 
-The core's floorplan: 18 rows of devices with the pseudo-resistors grouped and placed
+The core's floorplan: 19 rows of devices with the pseudo-resistors grouped and placed
 first, the boost's gate nets on met3 tracks with their neighbouring tracks left empty, the
-comparator's nanoamp nodes (dpn, pgn and the pull-up's u4) each between two vddl tracks and
-their spines between two vddl columns, and 99 spines (`make layout` prints the count and
-size). The EA's input pair and the comparator's four pairs are two halves a side drawn
-A B B A between end dummies (common centroid).
+comparator's output inverters' inputs (dpn, pgn) each between two vddl tracks and their
+spines between two vddl columns, and 100 spines (`make layout` prints the count and size).
+The EA's input pair and the comparator's four pairs are two halves a side drawn A B B A
+between end dummies (common centroid).
 
 ![core layout](nepra_core.png)
 

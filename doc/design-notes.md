@@ -96,9 +96,8 @@ fully cancelled. The specification's load range is 0.1-5 mA, where vout is
 **Model bin: pfet_01v8 at L 20 has none at ss, -40 C.** The comparator's ~50 nA
 vddl pull-up was ten pfet_01v8 0.42/20 in series; at ss, -40 C BSIM4 stops on a
 negative Pclm for that size, and the whole slow_cold dc run read nonsense. Found by
-sweeping every size used in cells/ through a one-device deck at ss, -40 C. Fix then:
-thirteen 0.42/15 in series (about the same total length), valid at all three corners;
-the pull-up is now five 5 V devices (Seventh round).
+sweeping every size used in cells/ through a one-device deck at ss, -40 C. Fix:
+thirteen 0.42/15 in series (about the same total length), valid at all three corners.
 
 **At -40 C the boost gates' DC is not defined by .op (first landing; the set-current
 pseudo-resistors of the second round removed the cause, and every bench now runs with
@@ -767,26 +766,21 @@ vddl by 0.2 uA, rose to 2.42 V at boost_en_h's rise and stayed over 1.95 V for a
 on the gates of the dip inverter. Cause: the layout ran dpn's metal 3 track beside
 boost_en_h's and bias_en_h's (8.7 and 2.4 fF of its 43 fF, extracted) and beside dip's
 (9.8 fF). Fix, in the layout script: dpn and pgn each run between two vddl tracks on metal
-3, their spines between two vddl columns, so their wiring capacitance is 87-90% to vddl
-(dpn 65 of 73 fF, pgn 44 of 51 fF, no other wire over 0.6 fF); they also follow vddl up
-at power-up, as pgc and dip must stay low.
+3, their spines between two vddl columns, so 87-91% of their wiring capacitance is to vddl
+(dpn 64 of 71 fF, pgn 42 of 48 fF; boost_en_h's 0.4 fF the largest from a moving net); they
+also follow vddl up at power-up, as pgc and dip must stay low. dpn now peaks at 1.812 V at
+tt and 1.964 V at fast_hot. The deep dip keeps its trip and response (dip bench, extracted
+core, tt / slow_cold / fast_hot): trip 1.311 / 1.312 / 1.313 V, delay 230 / 269 / 180 ns
+(before: 1.312 / 1.311 / 1.313 V, 227 / 275 / 180 ns); its release, with dpn's larger
+capacitance, moved up 5-9 mV to 1.459 / 1.431 / 1.483 V (at most 1.5). The core is 164.8 x 300.2 um = 49,464 um2, DRC clean and LVS
+matched (`signoff run signoff/nepra_core.toml --only drc,lvs`).
 
-**The row then found the pull-ups' inner nodes.** With dpn and pgn shielded the worst was
-2.068 V at fast_hot: the thin-oxide pull-up chains' inner nodes, held by nanoamps, rose by
-up to 0.12 V over vddl when pgc or dip rose beside them (3.1-3.6 fF each). Fix: both
-pull-ups on 5 V devices, pgn's five pfet_g5v0d10v5 0.42/15 in series (29-109 nA over the
-corners against the thirteen thin ones' 30-90 nA; one-device deck, not a bench), dpn's one
-0.42/15 (0.16-0.57 uA against 0.13-0.40 uA). The pull-up's node u4, beside od (4.1 fF),
-then pushed its charge into pgn at bias enable (2.037 V), so u4 is shielded too. After
-these: 1.810 V at tt, 1.652 V at slow_cold and 1.962 V at fast_hot (`signoff sim
-signoff/nepra.toml system --corner C --at iload=5e-3`, extracted core). The deep dip kept
-its trip and response (dip bench, extracted core, tt / slow_cold / fast_hot): trip
-1.312 / 1.312 / 1.312 V, release 1.455 / 1.427 / 1.479 V, delay 219 / 246 / 178 ns
-(before: 1.312 / 1.311 / 1.313 V, 1.454 / 1.422 / 1.478 V, 227 / 275 / 180 ns). The core is
-166.4 x 299.2 um = 49,780 um2, DRC clean and LVS matched (`signoff run
-signoff/nepra_core.toml --only drc,lvs`).
-
-**At fast_hot the row stays 12 mV over (1.962 V).** vddl is 1.95 V there, so a rail node
-crosses the limit with any overshoot: pgn reaches 1.961 V at 5.0 us, and pgc and dip go 4-5 mV
-under vss as their inverters' inputs fall, with no moving wire beside them then. Records
-and what was not tried: doc/attempts/z1_lv_stress.md.
+**The row then found the pull-ups' inner nodes, open at fast_hot.** With dpn and pgn shielded
+the row reads 1.910 V at tt and 1.699 V at slow_cold (met) and 2.068 V at fast_hot: the
+inner nodes of pgn's thin-oxide pull-up, held by ~80 nA, rise 0.12 V over vddl when pgc
+rises beside them (3.5-3.6 fF). Both pull-ups on 5 V devices with the node next to pgn
+shielded brought fast_hot to 1.962 V, but took a row out of the core; the router then moved
+the boost's neighbours, the p gate's rise in the model bench peaked at +42 mV in place of
++63 mV at tt, under the +50 mV that the boost fit needs, and the model rows lost their value
+at tt. That change was not kept. At fast_hot vddl is itself 1.95 V, and pgc and dip go
+4-7 mV under vss as their inverters' inputs fall. Records: doc/attempts/z1_lv_stress.md.

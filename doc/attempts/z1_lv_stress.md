@@ -8,19 +8,25 @@ released at 1 us, en at 2 us, 5 mA (`signoff sim signoff/nepra.toml system --cor
 folder's lvstress.txt lists each device's four figures, worst first. Every figure below is
 from the extracted core with the other cells from their netlists.
 
-| attempt | change | tt | slow_cold | fast_hot | worst device at fast_hot |
-|---|---|---|---|---|---|
-| 0 | as found | 2.190 V | - | 2.416 V | dip inverter's gate (dpn) at boost_en_h's rise, 14.5 us |
-| 1 | dpn and pgn each between vddl tracks and vddl columns (layout) | 1.910 V | 1.699 V | 2.068 V | pull-up inner node u1 at pgc's rise, 12.4 us |
-| 2 | attempt 1 with both pull-ups of 5 V devices (five 0.42/15 for pgn, one for dpn) | 1.872 V | 1.652 V | 2.037 V | pgn at bias enable, 4.4 us, through the pull-up's node u4 (od beside it, 4.1 fF) |
-| 3 | attempt 2 with u4 shielded as well | 1.810 V | 1.652 V | 1.962 V | pgn at 5.0 us |
+| attempt | change | tt | slow_cold | fast_hot | worst device at fast_hot | kept |
+|---|---|---|---|---|---|---|
+| 0 | as found | 2.190 V | - | 2.416 V | dip inverter's gate (dpn) at boost_en_h's rise, 14.5 us | - |
+| 1 | dpn and pgn each between vddl tracks, their spines between vddl columns (layout) | 1.910 V | 1.699 V | 2.068 V | pgn pull-up's inner node u1 at pgc's rise, 12.4 us | yes |
+| 2 | attempt 1 with both pull-ups of 5 V devices (five pfet_g5v0d10v5 0.42/15 for pgn, one for dpn) | 1.872 V | 1.652 V | 2.037 V | pgn at bias enable, 4.4 us, through the pull-up's node u4 (od beside it, 4.1 fF) | no |
+| 3 | attempt 2 with u4 shielded as well | 1.810 V | 1.652 V | 1.962 V | pgn at 5.0 us | no |
 
-After attempt 3 at fast_hot (lvstress.dat of that run): pgn 1.961 V at 5.0 us, pgc 1.955 V at
-boost_en_h's rise and -4.7 mV at 12.4 us, dip -4.0 mV at en's rise, dpn 1.951 V. Only the
-output inverters (xpi, xni, xpdi, xndi) and the boost's 1.8 V devices are left on thin
-oxide; the boost's largest is 1.543 V. vddl is 1.95 V at fast_hot, so a node that sits at a
-rail crosses the limit with any overshoot: the -4 to -5 mV on pgc and dip come as their
-inverter's input falls (pgn at 12.4 us, dpn at 2.0 us) with no wire beside them that moves
-then (pgc's largest couplings: ga 0.55 fF, dip 0.46 fF; the extraction of attempt 3), which
-reads as the inverters' own gate-drain capacitance; this was read from the waveforms and not
-run apart. Not yet tried: slower edges on pgn and dpn, or the inverters on 5 V devices.
+Attempts 2 and 3 took a row out of the core, and the router then moved the boost's
+neighbours (gn beside o2 and o3 at 3.0 fF where it had 2.0 fF or less): in the model bench at
+tt the p gate's rise peaked at +42 mV in place of +63 mV, under the +50 mV that the boost
+fit needs, and model_agreement, model_op and model_undershoot lost their value at tt (the
+CI run of d43d5b8, SIGNOFF OPEN; `signoff sim signoff/nepra.toml model --corner tt`). So
+attempt 1 stands: model_agreement 3.30 % at tt and 1.36 % at slow_cold with it.
+
+With attempt 1 at fast_hot (lvstress.dat of that run): u1 and u3, inner nodes of pgn's
+thin-oxide pull-up held by ~80 nA, reach 2.068 and 2.066 V at pgc's rise (pgc beside them,
+3.5-3.6 fF), du2 of dpn's pull-up 1.993 V at 4.3 us, dpn 1.964 V at boost_en_h's rise
+(0.4 fF left), pgc 1.956 V and -6.8 mV, dip -3.7 mV. vddl is 1.95 V at fast_hot, so a node
+at a rail crosses the limit with any overshoot; pgc's and dip's dips under vss come as their
+inverter's input falls, read from the waveforms and not run apart. Next: a form for a
+clamped gate in the boost fit (the same check has no value at fast_hot already), then the
+5 V pull-ups of attempt 3.
