@@ -225,6 +225,21 @@ proc ds::main {argv} {
     puts "datasheet.tcl: filled the tables of $out"
 }
 
+# Words a row's conditions carry beyond its corner and settings: what the figure counts.
+proc ds::conditions {} {
+    return {
+        shutdown_current "vin and vddl pins, clock running; the bias source's 2 uA into ibias not counted"
+    }
+}
+
+# A row's conditions: its settings, then its words from ds::conditions.
+proc ds::cond {name cond} {
+    set words [ds::conditions]
+    if {![dict exists $words $name]} { return $cond }
+    if {$cond eq ""} { return [dict get $words $name] }
+    return "$cond; [dict get $words $name]"
+}
+
 proc ds::spec_table {spec items notes vals} {
     set out {}
     lappend out "| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |"
@@ -249,7 +264,7 @@ proc ds::spec_table {spec items notes vals} {
             error "row $name is not in the report"
         }
         if {![dict exists $vals $name]} {
-            lappend out "| $about | | | | | [dict get $row unit] | $limit | $status | [ds::source $bench] |"
+            lappend out "| $about | [ds::cond $name {}] | | | | [dict get $row unit] | $limit | $status | [ds::source $bench] |"
             continue
         }
         set groups [dict create]
@@ -265,7 +280,7 @@ proc ds::spec_table {spec items notes vals} {
             set max [ds::fmt [dict get $c max]]
             if {$min ne ""} { append min " ([dict get $c min_at])" }
             if {$max ne ""} { append max " ([dict get $c max_at])" }
-            lappend out "| $about | $cond | $min | $typ | $max | [dict get $row unit] | $limit | $status | [ds::source $bench] |"
+            lappend out "| $about | [ds::cond $name $cond] | $min | $typ | $max | [dict get $row unit] | $limit | $status | [ds::source $bench] |"
         }
     }
     return $out

@@ -186,3 +186,11 @@ test fill_replaces_between_markers {
 }
 
 file delete -force $::ds_base
+
+test cond_words_follow_the_settings {
+    same [ds::cond shutdown_current "temp=27 vdd=3.6"] \
+        "temp=27 vdd=3.6; vin and vddl pins, clock running; the bias source's 2 uA into ibias not counted" shutdown_current
+    same [ds::cond shutdown_current ""] \
+        "vin and vddl pins, clock running; the bias source's 2 uA into ibias not counted" "shutdown_current alone"
+    same [ds::cond undershoot "temp=125 vdd=2.2"] "temp=125 vdd=2.2" "a row without words"
+}

@@ -56,7 +56,7 @@ synthesised to sky130_fd_sc_hd and simulated at transistor level with the rest.
 | vout | output | 1.8 V | 0.1-5 mA; 100 pF inside; the chip adds 20 pF |
 | vddl | supply | 1.60-1.95 V | always-on logic rail (sequencer, shifter inputs) |
 | vref | input | 1.2 V | gates only, no DC current; simulated behind 10 kOhm |
-| ibias | input | 2 uA | sunk to vss by a diode-connected 5 V NMOS; simulated behind 10 kOhm |
+| ibias | input | 2 uA | sunk to vss by a diode-connected 5 V NMOS that is never switched off: the bias source's 2 uA flows into ibias whenever that source is on, shut down too, and is not in the shutdown figure, which counts the vin and vddl pins with the clock running; simulated behind 10 kOhm |
 | clk | input | vddl | 1 MHz, 5 ns edges; simulated through 200 Ohm |
 | rst_n | input | vddl | asynchronous reset of the sequencer, active low |
 | en | input | vddl | asynchronous enable |
