@@ -55,7 +55,10 @@ proc ds::columns {pairs} {
 # post script's log (the later line wins). Fails if the folder has no run.log.
 proc ds::run_figures {dir} {
     set figs [dict create]
-    foreach f {run.log post.log} {
+    # a deck's run writes run.log, a command bench's command.log; post.log may follow
+    set logs [lmap f {run.log command.log} {if {[file exists [file join $dir $f]]} {set f} else continue}]
+    if {[llength $logs] == 0} { error "$dir: neither run.log nor command.log" }
+    foreach f [concat $logs post.log] {
         set path [file join $dir $f]
         if {$f eq "post.log" && ![file exists $path]} continue
         foreach line [split [ds::read_file $path] \n] {
@@ -267,15 +270,26 @@ proc ds::spec_table {spec items notes vals} {
             lappend out "| $about | [ds::cond $name {}] | | | | [dict get $row unit] | $limit | $status | [ds::source $bench] |"
             continue
         }
+        # a row held at every mismatch sample: one line a condition, over its samples
         set groups [dict create]
+        set samples [dict create]
         foreach v [dict get $vals $name] {
             lassign $v where value unit
             lassign [ds::split_where $where] corner cond
+            if {[regexp {^(.*?)\s*sample (\d+)$} $cond -> cond k]} { dict set samples $cond $k 1 }
             dict lappend groups $cond [list $corner $value]
         }
         dict for {cond pairs} $groups {
             set c [ds::columns $pairs]
             set typ [join [lmap x [dict get $c typ] {ds::fmt $x}] " / "]
+            if {[dict exists $samples $cond]} {
+                set t [dict get $c typ]
+                if {[llength $t]} {
+                    set typ "[ds::fmt [tcl::mathfunc::min {*}$t]] .. [ds::fmt [tcl::mathfunc::max {*}$t]]"
+                }
+                set each "each of [dict size [dict get $samples $cond]] samples"
+                set cond [expr {$cond eq "" ? $each : "$cond, $each"}]
+            }
             set min [ds::fmt [dict get $c min]]
             set max [ds::fmt [dict get $c max]]
             if {$min ne ""} { append min " ([dict get $c min_at])" }

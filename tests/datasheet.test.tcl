@@ -194,3 +194,34 @@ test cond_words_follow_the_settings {
         "vin and vddl pins, clock running; the bias source's 2 uA into ibias not counted" "shutdown_current alone"
     same [ds::cond undershoot "temp=125 vdd=2.2"] "temp=125 vdd=2.2" "a row without words"
 }
+
+test run_figures_from_a_deck_or_a_command {
+    set d [ds_scratch rf_deck]
+    ds_write [file join $d run.log] {{x = 1.5} {noise} {y = 2e-3}}
+    ds_write [file join $d post.log] {{z = 7}}
+    set f [ds::run_figures $d]
+    same [dict get $f x] 1.5 "deck x"; same [dict get $f y] 2e-3 "deck y"; same [dict get $f z] 7 "post z"
+    set d [ds_scratch rf_cmd]
+    ds_write [file join $d command.log] {{fc_khz = 120.5}}
+    same [dict get [ds::run_figures $d] fc_khz] 120.5 "command fc_khz"
+    fails {ds::run_figures [ds_scratch rf_none]} {*neither run.log nor command.log*}
+}
+
+test spec_table_sample_rows_in_one_line {
+    # two samples at two corners in either order: one line, the least and greatest of all
+    set spec [list [dict create name ds figure dc.ds_mv about "settled" unit mV min "" max 0.2 stretch 0]]
+    set items [dict create ds [dict create status fail text "missed" pending "open"]]
+    foreach order {fwd rev} {
+        set v {{{tt iload=0.005 vdd=3.6 sample 1} 0.05 mV} {{tt iload=0.005 vdd=3.6 sample 2} 0.01 mV}
+               {{fast_hot iload=0.005 vdd=3.6 sample 1} 0.9 mV} {{fast_hot iload=0.005 vdd=3.6 sample 2} 0.7 mV}}
+        if {$order eq "rev"} { set v [lreverse $v] }
+        set lines [ds::spec_table $spec $items {} [dict create ds $v]]
+        same [llength $lines] 3 "$order: header, rule and one row"
+        set cells [lmap x [split [lindex $lines 2] |] {string trim $x}]
+        same [lindex $cells 2] "iload=0.005 vdd=3.6, each of 2 samples" "$order: conditions"
+        same [lindex $cells 3] "0.01 (tt)" "$order: min"
+        same [lindex $cells 4] "0.01 .. 0.05" "$order: typ"
+        same [lindex $cells 5] "0.9 (fast_hot)" "$order: max"
+        same [lindex $cells 8] "unmet (pending)" "$order: status"
+    }
+}

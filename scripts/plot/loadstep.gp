@@ -3,7 +3,7 @@ set terminal pngcairo size 720,420 font ",10"
 set output out
 set multiplot layout 2,1 margins 0.1,0.97,0.1,0.95 spacing 0,0.04
 set grid
-set xrange [8:28]
+set xrange [58:78]
 set format x ""
 set ylabel "vout (V)"
 set key bottom right
