@@ -773,7 +773,11 @@ tt and 1.964 V at fast_hot. The deep dip keeps its trip and response (dip bench,
 core, tt / slow_cold / fast_hot): trip 1.311 / 1.312 / 1.313 V, delay 230 / 269 / 180 ns
 (before: 1.312 / 1.311 / 1.313 V, 227 / 275 / 180 ns); its release, with dpn's larger
 capacitance, moved up 5-9 mV to 1.459 / 1.431 / 1.483 V (at most 1.5). The core is 164.8 x 300.2 um = 49,464 um2, DRC clean and LVS
-matched (`signoff run signoff/nepra_core.toml --only drc,lvs`).
+matched (`signoff run signoff/nepra_core.toml --only drc,lvs`). The load step at 125 C,
+vin 2.2 V moved with the wiring around the shields: 262.28 mV at ss and 252.09 mV at ff
+in the CI run of 6dbb881, against 262.26 and 251.88 mV before; with the shielded spines
+sorted before the others in place of after them it read 262.19 and 252.00 mV (`signoff
+sim signoff/nepra.toml loadstep --corner slow_cold,fast_hot --at vdd=2.2 --at temp=125`).
 
 **The row then found the pull-ups' inner nodes, open at fast_hot.** With dpn and pgn shielded
 the row reads 1.910 V at tt and 1.699 V at slow_cold (met) and 2.068 V at fast_hot: the
