@@ -758,33 +758,47 @@ a clamped side yet; model_agreement, model_op and model_undershoot are open at f
 
 ## Seventh round: thin-oxide stress at enable
 
+Runs named here: the system bench is `signoff sim signoff/nepra.toml system --corner C
+--at iload=5e-3`, the dip bench `signoff sim signoff/nepra.toml dip --corner C`, the model
+bench `signoff sim signoff/nepra.toml model --corner C`; each on the extracted core with
+the other cells from their netlists.
+
 **Every rising enable lifted the deep-dip node past the 1.8 V devices' rating.** No bench
 read device voltages through start-up; the row z1_lv_stress now does (system bench: every
 1.8 V device of the extracted core, |vgs|, |vgd|, |vds| and |vgb| from the supplies' rise to
-40 us, 1.95 V). As found it read 2.190 V at tt and 2.416 V at fast_hot (5 mA): dpn, held at
-vddl by 0.2 uA, rose to 2.42 V at boost_en_h's rise and stayed over 1.95 V for about 0.9 us,
-on the gates of the dip inverter. Cause: the layout ran dpn's metal 3 track beside
+40 us, 1.95 V). As found it read 2.190 V at tt and 2.416 V at fast_hot (system bench): dpn,
+held at vddl by 0.2 uA, rose to 2.42 V at boost_en_h's rise and stayed over 1.95 V for about
+0.9 us, on the gates of the dip inverter. Cause: the layout ran dpn's metal 3 track beside
 boost_en_h's and bias_en_h's (8.7 and 2.4 fF of its 43 fF, extracted) and beside dip's
 (9.8 fF). Fix, in the layout script: dpn and pgn each run between two vddl tracks on metal
 3, their spines between two vddl columns, so 87-91% of their wiring capacitance is to vddl
 (dpn 64 of 71 fF, pgn 42 of 48 fF; boost_en_h's 0.4 fF the largest from a moving net); they
 also follow vddl up at power-up, as pgc and dip must stay low. dpn now peaks at 1.812 V at
-tt and 1.964 V at fast_hot. The deep dip keeps its trip and response (dip bench, extracted
-core, tt / slow_cold / fast_hot): trip 1.311 / 1.312 / 1.313 V, delay 230 / 269 / 180 ns
+tt and 1.964 V at fast_hot (system bench). The deep dip keeps its trip and response (dip
+bench, tt / slow_cold / fast_hot): trip 1.311 / 1.312 / 1.313 V, delay 230 / 269 / 180 ns
 (before: 1.312 / 1.311 / 1.313 V, 227 / 275 / 180 ns); its release, with dpn's larger
-capacitance, moved up 5-9 mV to 1.459 / 1.431 / 1.483 V (at most 1.5). The core is 164.8 x 300.2 um = 49,464 um2, DRC clean and LVS
-matched (`signoff run signoff/nepra_core.toml --only drc,lvs`). The load step at 125 C,
-vin 2.2 V moved with the wiring around the shields: 262.28 mV at ss and 252.09 mV at ff
-in the CI run of 6dbb881, against 262.26 and 251.88 mV before; with the shielded spines
-sorted before the others in place of after them it read 262.19 and 252.00 mV (`signoff
-sim signoff/nepra.toml loadstep --corner slow_cold,fast_hot --at vdd=2.2 --at temp=125`).
+capacitance, moved up 5-9 mV to 1.459 / 1.431 / 1.483 V (at most 1.5). The core is
+164.8 x 300.2 um = 49,464 um2, DRC clean and LVS matched (`signoff run
+signoff/nepra_core.toml --only drc,lvs`). The load step at 125 C, vin 2.2 V moved with the
+wiring around the shields: 262.28 mV at ss and 252.09 mV at ff in the CI run of 6dbb881,
+against 262.26 and 251.88 mV before; with the shielded spines sorted before the others in
+place of after them it read 262.19 and 252.00 mV (`signoff sim signoff/nepra.toml loadstep
+--corner slow_cold,fast_hot --at vdd=2.2 --at temp=125`).
 
 **The row then found the pull-ups' inner nodes, open at fast_hot.** With dpn and pgn shielded
-the row reads 1.910 V at tt and 1.699 V at slow_cold (met) and 2.068 V at fast_hot: the
-inner nodes of pgn's thin-oxide pull-up, held by ~80 nA, rise 0.12 V over vddl when pgc
-rises beside them (3.5-3.6 fF). Both pull-ups on 5 V devices with the node next to pgn
-shielded brought fast_hot to 1.962 V, but took a row out of the core; the router then moved
-the boost's neighbours, the p gate's rise in the model bench peaked at +42 mV in place of
-+63 mV at tt, under the +50 mV that the boost fit needs, and the model rows lost their value
-at tt. That change was not kept. At fast_hot vddl is itself 1.95 V, and pgc and dip go
-4-7 mV under vss as their inverters' inputs fall. Records: doc/attempts/z1_lv_stress.md.
+the row reads 1.910 V at tt and 1.699 V at slow_cold (met) and 2.068 V at fast_hot (system
+bench; the same in the CI run of 6dbb881): the inner nodes of pgn's thin-oxide pull-up, held
+by ~80 nA, rise 0.12 V over vddl when pgc rises beside them (3.5-3.6 fF). Both pull-ups on
+5 V devices with the node next to pgn shielded brought fast_hot to 1.962 V, but took a row
+out of the core; the router then moved the boost's neighbours, the p gate's rise peaked at
++42 mV in place of +63 mV at tt (model bench), under the +50 mV that the boost fit needs, and
+the model rows lost their value at tt (the CI run of d43d5b8). That change was not kept. At
+fast_hot vddl is itself 1.95 V, and pgc and dip go 4-7 mV under vss as their inverters'
+inputs fall. Records: doc/attempts/z1_lv_stress.md.
+
+**make datasheet no longer ran through.** The datasheet benches had become command benches
+(scripts/opstart.tcl), which log to command.log, and scripts/datasheet.tcl read only run.log;
+the load-step plot's window (8-28 us) predated the bench's start from no supply (steps at 60
+and 70 us), so gnuplot found no points; and the rows held at every mismatch sample gave one
+table line a sample (150 lines). Fix: datasheet.tcl reads either log and gives such a row one
+line a condition over its samples (tests/datasheet.test.tcl); the plot's window is 58-78 us.

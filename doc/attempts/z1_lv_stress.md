@@ -10,7 +10,7 @@ from the extracted core with the other cells from their netlists.
 
 | attempt | change | tt | slow_cold | fast_hot | worst device at fast_hot | kept |
 |---|---|---|---|---|---|---|
-| 0 | as found | 2.190 V | - | 2.416 V | dip inverter's gate (dpn) at boost_en_h's rise, 14.5 us | - |
+| 0 | as found | 2.190 V | not run | 2.416 V | dip inverter's gate (dpn) at boost_en_h's rise, 14.5 us | - |
 | 1 | dpn and pgn each between vddl tracks, their spines between vddl columns (layout) | 1.910 V | 1.699 V | 2.068 V | pgn pull-up's inner node u1 at pgc's rise, 12.4 us | yes |
 | 2 | attempt 1 with both pull-ups of 5 V devices (five pfet_g5v0d10v5 0.42/15 for pgn, one for dpn) | 1.872 V | 1.652 V | 2.037 V | pgn at bias enable, 4.4 us, through the pull-up's node u4 (od beside it, 4.1 fF) | no |
 | 3 | attempt 2 with u4 shielded as well | 1.810 V | 1.652 V | 1.962 V | pgn at 5.0 us | no |
